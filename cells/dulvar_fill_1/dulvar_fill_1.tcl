@@ -1,0 +1,1 @@
+frame dulvar_fill_1 1 [file join $cell_dir dulvar_fill_1.cdl] SPACER

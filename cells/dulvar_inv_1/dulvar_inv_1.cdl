@@ -1,0 +1,5 @@
+* dulvar_inv_1: Y = !A
+.SUBCKT dulvar_inv_1 A Y VPWR VGND
+MP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+MN0 Y A VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+.ENDS

@@ -1,0 +1,2 @@
+module dulvar_tap_1 ();
+endmodule
