@@ -23,7 +23,9 @@ lef: $(BUILD)/lef/dulvar.lef
 $(BUILD)/lef/dulvar.lef: $(CELLS:%=$(BUILD)/gds/%.gds) scripts/merge_lef.tcl
 	$(TCLSH) scripts/merge_lef.tcl $@ $(CELLS:%=$(BUILD)/lef/cells/%.lef)
 
-check: test signoff
+check: all
+	$(TCLSH) tests/all.tcl
+	signoff run signoff/dulvar.toml
 
 test:
 	$(TCLSH) tests/all.tcl

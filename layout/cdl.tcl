@@ -12,13 +12,14 @@ proc ::dulvar::cdl::_number {text what} {
 }
 
 proc ::dulvar::cdl::_minimum {model} {
-    if {[string match *nfet* $model]} {
+    namespace upvar ::dulvar::template nfet_model nfet pfet_model pfet pfet_hvt_model hvt
+    if {$model eq $nfet} {
         return [set ::dulvar::template::min_width_nfet]
     }
-    if {[string match *pfet* $model]} {
+    if {$model eq $pfet || $model eq $hvt} {
         return [set ::dulvar::template::min_width]
     }
-    error "unknown device model '$model'"
+    error "'$model' is not a device of the template"
 }
 
 # Returns a dict: name, ports, devices (instance -> dict model nets w l).

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan (Dulvar architecture) was reviewed once, before design work, by reviewers who had no part in it. They were given only the requirements, the plan, the sign-off manual and the reference document (CMOS VLSI Design, Sequential Circuits). Each finding was checked against the plan and the tools before the plan was changed. The table keeps the result. The full failing cases are given in the design review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 27 18 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - high
+     - A WD flop-to-latch path reaches the storage latch at 0.37 ns, with Tc = 2 ns and the latch opening at about 1.15 ns. OpenSTA reports 0.78 ns of slack against the opening edge, while the lecture's flop bound ("Max-Delay: Flip-Flops") gives a 1.68 ns margin to the closing edge. The two differ by the maximum borrow and never agree within 2 ps. A borrowing latch-to-latch path shows slack 0 and the borrowed time. The WA path ends on the clock gate's GATE pin, a half-cycle check.
+     - The hand calculation reports opening-edge slack, actual borrow, maximum borrow and the lecture's closing-edge margin, and compares that margin with slack + max borrow - actual borrow. Only the WD path is treated as flop to latch. The WA path is timed on its own.
+     - Tests with arrivals 1 ps either side of the opening edge and 1 ps past the maximum borrow. The block timing run, comparing both paths within 2 ps at both corners.
+     - Not in the project yet. Waits for the block timing part.
+   * - R2
+     - high
+     - signoff's ``routed`` check needs a block as soon as any row cell exists, and requires every row cell in it. The plan built no block until its fifth step, and the register file alone never places tie, inv_2, buf_4, every fill width, the datapath latch or the mux latch.
+     - The routed block exists from the second part on, with a cell sampler holding one instance of every row cell that the register file does not use. A product check before routing fails on any missing row cell.
+     - A test that drops one cell from the sampler, where the master check must fail. signoff ``routed`` at every landing.
+     - Not in the project yet. Waits for the routed-block part.
+   * - R3
+     - high
+     - Setup of ``dulvar_latch_1`` at the falling GATE edge. With ample margin Q follows D before the edge, so there is no clock-to-Q edge to measure and neither end of the bracket shows a Q edge. The bisection errors or converges on the capture cliff and gives an optimistic setup. Hold has the same gap.
+     - Latch constraints have their own rule. A setup point passes when Q settles within 10% of swing, holds after GATE falls, and D-to-Q stays within 10% of its ample-margin value. A hold point passes when the late D edge moves Q by less than 10% of swing. A bracket that passes or fails at both ends is an error.
+     - A brute-force sweep against the bisected latch setup at one point. A test where a non-bracketing start must fail.
+     - Not in the project yet. Waits for the characteriser.
+   * - R4
+     - high
+     - ``dulvar_tbufn_1`` with A = 1 and TE_B rising. Z was driven high and nothing moves it once the driver turns off, so Z never crosses 50% and the disable arc cannot be measured. signoff fails a three-state output with no disable arc, and does not re-simulate disable tables.
+     - Z is held through a stated resistor toward the opposite rail. Disable runs from TE_B at 50% until Z has moved 10% of swing.
+     - A test where a disable bench without the resistor must fail. One disable point compared with the time at which the driver current falls to 10% of its on value.
+     - Not in the project yet. Waits for the tristate driver and the characteriser.
+   * - R5
+     - medium
+     - Kit calibration on about eleven kit cells at two corners costs 11 to 14 min on two cores, against a 6 min line shared with Verilog and datasheets. The kitref sign-off run had no line. CI exceeded 60 min.
+     - Models are loaded once per worker and corner, not once per cell. Calibration uses four kit cells with tables and one constraint point each. Kit characterisation and the kitref run have their own budget lines.
+     - CI timed on two cores (``taskset -c 0,1``) on a clean clone, stage by stage, in the landing that adds each stage.
+     - Partly covered. This landing times CI on two cores for the stages that exist. The characterisation lines wait for the characteriser.
+   * - R6
+     - medium
+     - The sizing loop wrote ``sizing/chosen.tcl`` while the library reads widths from the CDL. An edited CDL width would ship untested while the acceptance check re-scored ``chosen.tcl`` and passed.
+     - The loop writes its choice into the CDL, the one record of widths, and records every candidate in ``sizing/scores.csv``. CI re-scores the shipped cells against the scores recorded for exactly those widths.
+     - A test that moves one CDL width by one grid step and must fail. The CI re-scoring run, within 5%.
+     - Not in the project yet. Waits for the sizing loop. The CDL is already the one record of widths, and the layout scripts read widths from it by device instance name.
+   * - R7
+     - medium
+     - Sixteen row cells give 528 side-by-side junctions, and an ordinary abutment run lays at most 500, so some junctions go unjudged in CI.
+     - Past 500 junctions CI adds ``signoff run signoff/dulvar.toml --release --only abutment``, which lays up to 5,000.
+     - The release-size abutment run in CI.
+     - Not in the project yet. Waits until there are more than 500 junctions. The four row cells of this landing give far fewer.
+   * - R8
+     - medium
+     - A schematic-level probe of a latch with swapped feedback phases held Q within 3 mV for 20 us at ss and 100 C for GATE pulses of 0.3 ns or more. It lost the state only in a window of about 0.06 ns near the minimum pulse. A margin on the pulse would let the planted fault through.
+     - The locked ``latch_write`` row runs at 25 C and 100 C at each corner, and the bench writes at the slow corner's minimum pulse width. At tt and 100 C the swapped latch loses its state within 20 us at every pulse width, while the correct latch holds.
+     - The ``feedback_phase_swap`` fault in ``signoff run``, which must fail ``lvs`` and ``spec:latch_write``.
+     - Not in the project yet. The latch write bench and the fault wait for the characterisation part.
+   * - R9
+     - checked, no fault
+     - An nfet between 0.36 and 0.42 um extracts as ``special_nfet_01v8`` while the CDL names ``nfet_01v8``, which was thought to fail LVS and simulation.
+     - None needed. signoff's LVS compares ``special_nfet_01v8`` as ``nfet_01v8``, and both models have bins from 0.36 um. The plan states this under Row template.
+     - None.
+     - No test needed. No nfet in this landing is narrower than 0.42 um, so no 0.36 um device is exercised yet.
+
+The review also noted that a 9-site latch fits only with one local clock inverter and with hvt confined to one diffusion island, because the hvtp spacing to svt pfets costs a site at the 0.48 um pitch. This is a design constraint rather than a fault, and the plan records it. The latch drawn at this landing is 10 sites wide (4.80 um by 3.33 um, 15.98 um2, against 15.01 um2 for ``sky130_fd_sc_hd__dlxtp_1``), so it does not meet the 9-site goal yet. It has one local clock inverter, no hvt device and two internal met1 wires. The transmission gate and the tristate's clocked devices take opposite clock phases in the pfet and nfet strips, so gate_n joins their halves through a poly jog under the x contact column and GATE joins the other two halves through li1. Both clock nets reach the clock inverter, which sits beyond the xb and q contact columns, on met1. The gate contacts beside the dn, x and xb columns need widened gaps, and these take the tenth site.

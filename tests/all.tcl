@@ -1,0 +1,57 @@
+# Runs every tests/*.test file in this interpreter. A failing case that
+# signoff/pending lists as "miss:tests:NAME" is reported but does not fail
+# the run. The last line is "N passed, N failed".
+
+package require tcltest 2.5
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+::tcltest::configure -testdir $here -singleproc 1 {*}$argv
+
+set results [dict create passed 0 failed 0 skipped 0]
+set failures {}
+
+# count each case as it ends, since cleanupTests resets the counts per file
+rename ::tcltest::test ::tcltest::test_case
+proc ::tcltest::test {name args} {
+    variable numTests
+    set failed $numTests(Failed)
+    set skipped $numTests(Skipped)
+    uplevel 1 [list ::tcltest::test_case $name {*}$args]
+    if {$numTests(Failed) > $failed} {
+        dict incr ::results failed
+        lappend ::failures $name
+    } elseif {$numTests(Skipped) > $skipped} {
+        dict incr ::results skipped
+    } else {
+        dict incr ::results passed
+    }
+}
+
+::tcltest::runAllTests
+
+set listed {}
+set pending [file join $root signoff pending]
+if {[file exists $pending]} {
+    set handle [open $pending]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^miss:tests:(\S+)} $line -> name]} {
+            lappend listed $name
+        }
+    }
+    close $handle
+}
+set unlisted {}
+foreach name $failures {
+    if {$name in $listed} {
+        puts "listed miss: $name"
+    } else {
+        lappend unlisted $name
+    }
+}
+if {[dict get $results skipped] > 0} {
+    puts "skipped: [dict get $results skipped] (a skip is never a pass)"
+    lappend unlisted skipped
+}
+puts "[dict get $results passed] passed, [dict get $results failed] failed"
+exit [expr {[llength $unlisted] > 0}]

@@ -1,0 +1,4 @@
+* a transistor with a net missing
+.SUBCKT three_nets A Y VPWR VGND
+MN0 Y A VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.ENDS

@@ -1,0 +1,5 @@
+* one instance name used twice
+.SUBCKT twice A Y VPWR VGND
+MN0 Y A VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MN0 Y A VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.ENDS

@@ -1,0 +1,46 @@
+# Dulvar
+
+Dulvar is a standard-cell library for SKY130 (sky130A) built for dense latch-based register files. Each cell is painted and labelled from the device widths in its CDL schematic by a Magic batch script, on a row template of 3.33 um rows and 0.48 um sites (`doc/template.rst`). The library is signed off by the `signoff` command.
+
+## Cells
+
+| Cell | Function | Sites | Size (um) |
+|---|---|---|---|
+| `dulvar_inv_1` | Y = !A | 2 | 0.96 by 3.33 |
+| `dulvar_latch_1` | Q follows D while GATE = 1, holds while GATE = 0 | 10 | 4.80 by 3.33 |
+| `dulvar_tap_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 0.48 by 3.33 |
+| `dulvar_fill_1` | rails, wells and implants only | 1 | 0.48 by 3.33 |
+
+The latch is the buffered-output static latch with tristate feedback (CMOS VLSI Design, Sequential Circuits, "Static Latch Design"). Every other cell is tapless and relies on `dulvar_tap_1` in the row.
+
+## Commands
+
+    make          # builds every cell's .mag, GDS and LEF under build/, and build/lef/dulvar.lef
+    make check    # builds, runs the tests (tests/all.tcl) and the sign-off
+
+`make check` is the test command. `.ci/run` installs what is missing, runs it on a clean clone and prints `signoff/pending` last.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: `signoff run signoff/dulvar.toml` |
+| Magic 8.3 with the sky130A tech file | painting, GDS and LEF |
+| KLayout, Netgen, ngspice | called by `signoff` for DRC, LVS and simulation |
+| tclsh 8.6 with tcltest 2.5 | generators and tests |
+| GNU make | the build |
+
+`PDK_ROOT` must hold `sky130A`. Sign-off reads `signoff/dulvar.toml`, which includes the locked `signoff/dulvar.limits.toml`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every cell, view, study and fault of the specification that is not built yet.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| `tech/` | row template (`template.tcl`), site LEF, routing tracks |
+| `layout/` | CDL reader and Magic generators (namespace `dulvar::layout`) |
+| `cells/CELL/` | schematic (`CELL.cdl`), layout script (`CELL.tcl`), functional Verilog (`CELL.v`) |
+| `scripts/` | Magic batch driver and LEF merger |
+| `lef/dulvar.lef` | generated abstract, held equal to a fresh build by sign-off |
+| `signoff/` | sign-off configuration and the pending list |
+| `tests/` | tcltest cases; inputs written here are in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `doc/` | row template and design review |
