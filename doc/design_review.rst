@@ -68,4 +68,4 @@ The plan (Dulvar architecture) was reviewed once, before design work, by reviewe
      - None.
      - No test needed. No nfet in this landing is narrower than 0.42 um, so no 0.36 um device is exercised yet.
 
-The review also noted that a 9-site latch fits only with one local clock inverter and with hvt confined to one diffusion island, because the hvtp spacing to svt pfets costs a site at the 0.48 um pitch. This is a design constraint rather than a fault, and the plan records it. The latch drawn at this landing is 10 sites wide (4.80 um by 3.33 um, 15.98 um2, against 15.01 um2 for ``sky130_fd_sc_hd__dlxtp_1``), so it does not meet the 9-site goal yet. It has one local clock inverter, no hvt device and two internal met1 wires. The transmission gate and the tristate's clocked devices take opposite clock phases in the pfet and nfet strips, so gate_n joins their halves through a poly jog under the x contact column and GATE joins the other two halves through li1. Both clock nets reach the clock inverter, which sits beyond the xb and q contact columns, on met1. The gate contacts beside the dn, x and xb columns need widened gaps, and these take the tenth site.
+The review also noted that a 9-site latch fits only with one local clock inverter and with hvt confined to one diffusion island, because the hvtp spacing to svt pfets costs a site at the 0.48 um pitch. This is a design constraint rather than a fault, and the plan records it. The latch drawn at this landing is 9 sites wide (4.32 um by 3.33 um, 14.39 um2, against 15.01 um2 for ``sky130_fd_sc_hd__dlxtp_1``). It has one local clock inverter, no hvt device and two internal met1 wires. The transmission gate and the tristate's clocked devices take opposite clock phases in the pfet and nfet strips, so gate_n joins their halves through a poly jog under the x contact column and GATE joins the other two halves through li1. Both clock nets reach the clock inverter, which sits beyond the xb and q contact columns, on met1. The output and clock inverters have equal widths (pfet 0.65 um, nfet 0.42 um), so that their shared rail contact needs no step in the diffusion, and the li1 of the xb and gn contact columns steps aside to let the neighbouring gate contacts sit on their gates. The output inverter is therefore smaller than the kit's (pfet 1.0 um hvt, nfet 0.65 um), and its drive is left to the sizing loop.

@@ -2,7 +2,6 @@
 # values of the row template; a cell script places columns and wires them.
 
 namespace eval ::dulvar::layout {
-    namespace import ::dulvar::template::*
     variable cell ""
     variable width 0
     variable schematic {}
@@ -209,8 +208,9 @@ proc ::dulvar::layout::gate_net {instance} {
 }
 
 # Places a row of columns along x and paints both diffusion strips.
-# Items: {contact NAME PTYPE NTYPE ?SHIFT?} with types rail, net or open and
-# a shift of the contact from the middle of its gap; {gate NAME PINSTANCE
+# Items: {contact NAME PTYPE NTYPE ?SHIFT? ?SIDE?} with types rail, net or
+# open, a shift of the contact from the middle of its gap, and the side
+# (band or rail) from which a net contact is stacked; {gate NAME PINSTANCE
 # NINSTANCE ?split?}; {break}; {space DISTANCE}, which widens the next gap.
 proc ::dulvar::layout::columns {items} {
     variable columns
@@ -231,11 +231,15 @@ proc ::dulvar::layout::columns {items} {
                 set run {}
             }
             contact {
-                lassign $item - name ptype ntype shift
+                lassign $item - name ptype ntype shift side
                 if {$shift eq ""} {
                     set shift 0.0
                 }
-                dict set columns $name [dict create kind contact p $ptype n $ntype extra $extra shift $shift]
+                if {$side ni {"" band rail}} {
+                    error "contact $name: '$side' is neither band nor rail"
+                }
+                dict set columns $name [dict create kind contact p $ptype n $ntype extra $extra shift $shift \
+                    side [expr {$side eq "" ? "band" : $side}]]
                 set extra 0.0
                 lappend run $name
             }
@@ -283,9 +287,9 @@ proc ::dulvar::layout::columns {items} {
                     set gap [_gap [dict get $columns $gate] $column $between]
                     set x [expr {[dict get $columns $gate x] + $length + $gap + [dict get $between extra]
                                  + [dict get $column extra]}]
-                    set x [_snap [dict get $columns $gate x] $x 0.01]
+                    set x [_snap [dict get $columns $gate x] $x 0.005]
                     set middle [expr {([dict get $columns $gate x] + $x) / 2.0 + [dict get $between shift]}]
-                    dict set columns $between_name x [_snap 0 $middle 0.005]
+                    dict set columns $between_name x [expr {round($middle / 0.005) * 0.005}]
                 }
                 dict set columns $name x $x
                 set gate $name
@@ -401,7 +405,7 @@ proc ::dulvar::layout::_strip {side run} {
     # channels
     foreach name $names {
         set gate [dict get $columns $name]
-        _fet_layer [dict get $gate ${side}inst]
+        _drawable [dict get $gate ${side}inst]
         lassign [_span $side [dict get $gate w$side]] y1 y2
         set x [dict get $gate x]
         rect $diff [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
@@ -424,17 +428,24 @@ proc ::dulvar::layout::_strip {side run} {
         set count [expr {int(floor(($h - 2 * [t diff_contact_side] - [t contact_size]) / ([t contact_size] + [t contact_spacing]) + 1e-9)) + 1}]
         lassign [_span $side $h] y1 y2
         set pitch [expr {[t contact_size] + [t contact_spacing]}]
-        set toward_rail [expr {($type eq "rail") == ($side eq "n")}]
+        set toward_rail [expr {$type eq "rail" || [dict get $column side] eq "rail"}]
+        set from_bottom [expr {$toward_rail == ($side eq "n")}]
         # a signal contact's li1 must clear the rail's li1
         set clear [expr {[t rail_li1_width] / 2.0 + [t li1_spacing] + [t li1_contact_end] + $c}]
+        set first_low [expr {$y1 + [t diff_contact_side] + $c}]
+        set first_high [expr {$y2 - [t diff_contact_side] - $c}]
+        if {$type eq "net"} {
+            set first_low [expr {max($first_low, $clear)}]
+            set first_high [expr {min($first_high, [t row_height] - $clear)}]
+        }
         set centres {}
         for {set k 0} {$k < $count} {incr k} {
-            if {$toward_rail} {
-                set y [expr {$y1 + [t diff_contact_side] + $c + $k * $pitch}]
+            if {$from_bottom} {
+                set y [expr {$first_low + $k * $pitch}]
             } else {
-                set y [expr {$y2 - [t diff_contact_side] - $c - $k * $pitch}]
+                set y [expr {$first_high - $k * $pitch}]
             }
-            if {$type eq "net" && ($y < $clear - 1e-9 || $y > [t row_height] - $clear + 1e-9)} continue
+            if {$y < $first_low - 1e-9 || $y > $first_high + 1e-9} continue
             lappend centres $y
         }
         if {$centres eq ""} {
@@ -454,13 +465,13 @@ proc ::dulvar::layout::_strip {side run} {
     }
 }
 
-proc ::dulvar::layout::_fet_layer {instance} {
+# the generator paints no hvtp layer yet, so an hvt device would be drawn as
+# a plain one
+proc ::dulvar::layout::_drawable {instance} {
     set model [dict get [::dulvar::cdl::device $::dulvar::layout::schematic $instance] model]
-    switch -- $model {
-        sky130_fd_pr__nfet_01v8 { return nfet }
-        sky130_fd_pr__pfet_01v8 { return pfet }
+    if {$model ni [list [t nfet_model] [t pfet_model]]} {
+        error "$instance: the generator cannot draw $model"
     }
-    error "$instance: $model is not a device of the template"
 }
 
 proc ::dulvar::layout::_gate_poly {name} {

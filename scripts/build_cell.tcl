@@ -33,5 +33,5 @@ if {[catch {namespace eval ::dulvar::cell [list set cell_dir $cell_dir]
 select top cell
 save $cell
 gds write [file join $build gds $cell.gds]
-lef write [file join $build lef cells $cell.lef]
+lef write [file join $build lef cells $cell.lef] -pinonly
 quit -noprompt

@@ -16,9 +16,9 @@ MND tn xb VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 MPF xb x VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 MNF xb x VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * output inverter
-MPO Q x VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-MNO Q x VGND VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+MPO Q x VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.65 L=0.15
+MNO Q x VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * local clock inverter
-MPK gate_n GATE VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPK gate_n GATE VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.65 L=0.15
 MNK gate_n GATE VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 .ENDS

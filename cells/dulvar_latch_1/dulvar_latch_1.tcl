@@ -1,46 +1,51 @@
-frame dulvar_latch_1 10 [file join $cell_dir dulvar_latch_1.cdl]
+set c      [expr {[t contact_size] / 2.0}]
+set half   [expr {[t poly_width] / 2.0}]
+set clear  [expr {2 * $c + [t li1_spacing]}]
+set tall   [expr {$c + [t poly_contact_end]}]
+set short  [expr {$c + [t poly_contact_enclosure]}]
+set beside [expr {$clear - ([t contact_to_gate] + $c + $half)}]
+
+frame dulvar_latch_1 9 [file join $cell_dir dulvar_latch_1.cdl]
 
 # Two diffusion islands. The first holds the input inverter, the transmission
 # gate, the feedback tristate and the feedback inverter; the second holds the
-# output and clock inverters. The gaps are widened where a gate contact must
-# clear the li1 of a neighbouring contact column.
-columns {
-    {contact vdd_in rail rail}
-    {gate input MPI MNI}
-    {space 0.13} {contact dn net net -0.065}
-    {gate pass MPT MNT split}
-    {space 0.13} {contact x net net 0.065}
-    {gate clocked MPC MNC split}
-    {space 0.06} {contact stack open open}
-    {gate data MPD MND}
-    {space 0.115} {contact vdd_feedback rail rail}
-    {gate feedback MPF MNF}
-    {contact xb net net}
-    {break}
-    {contact q net net}
-    {gate output MPO MNO}
-    {space 0.07} {contact vdd_clock rail rail}
-    {gate clock MPK MNK}
-    {space 0.14} {contact gn net net}
-}
-
-set half [expr {[t poly_width] / 2.0}]
-set offset 0.125
+# output and clock inverters, which have equal widths so that their shared
+# rail contact needs no step in the diffusion. The gaps beside dn and x let
+# the transmission gate's contacts sit on its gate; the stack gap makes room
+# for the data gate's contact beside the GATE pin.
+columns [list \
+    {contact vdd_in rail rail} \
+    {gate input MPI MNI} \
+    [list space $beside] [list contact dn net net [expr {-$beside / 2.0}]] \
+    {gate pass MPT MNT split} \
+    [list space $beside] [list contact x net net [expr {$beside / 2.0}]] \
+    {gate clocked MPC MNC split} \
+    {space 0.065} {contact stack open open} \
+    {gate data MPD MND} \
+    {contact vdd_feedback rail rail} \
+    {gate feedback MPF MNF} \
+    {contact xb net net 0 rail} \
+    {break} \
+    {contact q net net} \
+    {gate output MPO MNO} \
+    {contact vdd_clock rail rail} \
+    {gate clock MPK MNK} \
+    {contact gn net net}]
 
 # heights in the band between the strips
-set y_x_low   0.93
-set y_gate    [track_y 3]
-set y_xb      [track_y 4]
-set y_gn      [track_y 6]
-set y_x_high  2.505
-set y_gn_contact 2.355
-set jog_low   1.64
-set jog_high  [expr {$jog_low + [t poly_width]}]
-set y_clocked [expr {$jog_high + [t poly_spacing] + 0.165}]
+set y_x_low      [expr {[n_top feedback] + [t poly_contact_to_ndiff] + $c}]
+set y_gn_contact [expr {[p_bottom pass] - [t poly_contact_to_pdiff] - $c}]
+set y_gate       [track_y 3]
+set y_xb         [track_y 4]
+set y_gn         [track_y 6]
+set jog_low      [expr {$y_gate + $short + [t poly_spacing]}]
+set jog_high     [expr {$jog_low + [t poly_width]}]
+set y_clocked    [expr {$jog_high + [t poly_spacing] + $tall}]
+set y_x_high     [expr {$y_clocked + $clear}]
 
 # transmission gate and clocked tristate: gate_n joins the transmission
 # gate's pfet to the tristate's nfet through a poly jog under the x contact,
-# and GATE reaches the other two halves through li1
+# and GATE joins the other two halves through li1
 set xp [x pass]
 set xc [x clocked]
 poly $xp [expr {$jog_low + $half}] $xc [expr {$jog_low + $half}]
@@ -54,29 +59,38 @@ poly_contact $xc $y_clocked tall wide
 li $xp $y_gate $xc $y_gate $xc $y_clocked
 poly_contact $xp $y_gn_contact tall tall
 mcon $xp $y_gn
+track_pin GATE 3 3 5
 
 # x: each contact of the storage node runs to the feedback inverter's gate,
-# above and below the band, so that GATE can cross between them
+# above and below the band, so that GATE can cross between them. The upper
+# run steps down before the feedback gate, away from the xb contact.
 set xx [x x]
-set xf [expr {[x feedback] - $offset}]
-li $xx [lindex [contact_li x p] 0] $xx $y_x_high $xf $y_x_high
+set xf [x feedback]
+set drop [expr {$xf - $clear}]
+li $xx [lindex [contact_li x p] 0] $xx $y_x_high $drop $y_x_high $drop $y_gn_contact $xf $y_gn_contact
 li $xx [lindex [contact_li x n] 1] $xx $y_x_low $xf $y_x_low
 poly_contact $xf $y_x_low
 poly_contact $xf $y_gn_contact
-li $xf $y_gn_contact $xf $y_x_high
 
-# xb
+# xb: its contacts sit toward the rails and its li1 steps right, clear of the
+# feedback inverter's contacts
 set xxb [x xb]
-li $xxb [lindex [contact_li xb n] 1] $xxb [lindex [contact_li xb p] 0]
-li $xxb $y_xb [x data] $y_xb
-poly_contact [x data] $y_xb
+set step [expr {$xf + $clear}]
+set low [expr {[lindex [contact_li xb n] 1] - $c}]
+set high [expr {[lindex [contact_li xb p] 0] + $c}]
+li $xxb $low $step $low $step $high $xxb $high
+set xd [expr {[track_x 3] + $clear}]
+li $step $y_xb $xd $y_xb
+poly_contact $xd $y_xb
 
-# the output inverter's gate takes x through a poly bar under xb and q
-set y_bar 1.2
-poly [x feedback] $y_bar [x output] $y_bar
+# the output inverter's gate takes x through a poly bar under xb and q,
+# flush with the top of the feedback gate's lower contact so that no notch
+# opens between them
+set y_bar [expr {$y_x_low + $tall - $half}]
+poly $xf $y_bar [x output] $y_bar
 
 # input
-set xi [expr {[x input] - $offset}]
+set xi [expr {[x dn] - $clear}]
 poly_contact $xi [track_y 4]
 track_pin D 0 2 5
 
@@ -84,19 +98,21 @@ track_pin D 0 2 5
 set xdn [x dn]
 li $xdn [lindex [contact_li dn n] 1] $xdn [lindex [contact_li dn p] 0]
 
-# output: the pin stands left of the q contacts, clear of the spines
+# output: the pin stands on the met2 track left of the q contacts
 set xq [x q]
 li $xq [lindex [contact_li q n] 1] $xq [lindex [contact_li q p] 0]
 track_pin Q 6 4 5
-rect locali [track_x 6] [expr {[track_y 4] - 0.085}] $xq [expr {[track_y 5] + 0.085}]
 
-# clock inverter
-set xk [x clock]
+# clock inverter: the gate contact stands as close to the output gate as the
+# poly spacing allows, and the gn li1 steps right around it
+set xk [expr {[x output] + $half + [t poly_spacing] + $short}]
 poly_contact $xk $y_gate
 mcon $xk $y_gate
-track_pin GATE 8 3 5
 set xgn [x gn]
-li $xgn [lindex [contact_li gn n] 1] $xgn [lindex [contact_li gn p] 0]
+set step [expr {$xk + $clear}]
+set low [expr {[lindex [contact_li gn n] 1] - $c}]
+set high [expr {$y_gate + $tall + $clear - $c}]
+li $xgn $low $step $low $step $high $xgn $high $xgn [lindex [contact_li gn p] 0]
 mcon $xgn $y_gn
 
 # internal met1: GATE and gate_n to the transmission gate and the tristate

@@ -7,7 +7,7 @@ Dulvar is a standard-cell library for SKY130 (sky130A) built for dense latch-bas
 | Cell | Function | Sites | Size (um) |
 |---|---|---|---|
 | `dulvar_inv_1` | Y = !A | 2 | 0.96 by 3.33 |
-| `dulvar_latch_1` | Q follows D while GATE = 1, holds while GATE = 0 | 10 | 4.80 by 3.33 |
+| `dulvar_latch_1` | Q follows D while GATE = 1, holds while GATE = 0 | 9 | 4.32 by 3.33 |
 | `dulvar_tap_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 0.48 by 3.33 |
 | `dulvar_fill_1` | rails, wells and implants only | 1 | 0.48 by 3.33 |
 
