@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (Dulvar architecture) was reviewed once, before design work, by reviewers who had no part in it. They were given only the requirements, the plan, the sign-off manual and the reference document (CMOS VLSI Design, Sequential Circuits). Each finding was checked against the plan and the tools before the plan was changed. The table keeps the result. The full failing cases are given in the design review of the plan.
+The design review of the plan (Dulvar architecture) took place once, before design work, independently of the plan's writing. Its input was the requirements, the plan, the sign-off manual and the reference document (CMOS VLSI Design, Sequential Circuits) alone. Each finding was checked against the plan and the tools before the plan was changed. The table keeps the result, and the full failing cases stand in the design review of the plan.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,3 @@
-# Reader for the cells' CDL schematics, the one record of device widths.
-
 namespace eval ::dulvar::cdl {
     namespace export read device width
 }
@@ -22,7 +20,7 @@ proc ::dulvar::cdl::_minimum {model} {
     error "'$model' is not a device of the template"
 }
 
-# Returns a dict: name, ports, devices (instance -> dict model nets w l).
+# returns name, ports and devices (instance -> model nets w l)
 proc ::dulvar::cdl::read {path} {
     if {![file readable $path]} {
         error "cannot read CDL file '$path'"

@@ -1,8 +1,4 @@
-# Magic generators for Dulvar cells. Every shape is painted in um from the
-# values of the row template; a cell script places columns and wires them.
-
 namespace eval ::dulvar::layout {
-    variable cell ""
     variable width 0
     variable schematic {}
     variable columns [dict create]
@@ -38,7 +34,6 @@ proc ::dulvar::layout::hints {layer boxes} {
 # row frame
 
 proc ::dulvar::layout::frame {name sites schematic_path {class ""}} {
-    variable cell $name
     variable width [expr {$sites * [t site_width]}]
     variable schematic [::dulvar::cdl::read $schematic_path]
     variable columns [dict create]
@@ -53,17 +48,15 @@ proc ::dulvar::layout::frame {name sites schematic_path {class ""}} {
     property LEFsite [t site_name]
     property LEFsymmetry "X Y"
 
+    set metal [expr {[t rail_met1_width] / 2.0}]
+    set local [expr {[t rail_li1_width] / 2.0}]
     foreach {net y} [list VGND 0 VPWR $height] {
-        set half [expr {[t rail_met1_width] / 2.0}]
-        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
-        set half [expr {[t rail_li1_width] / 2.0}]
-        rect locali 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        rect metal1 0 [expr {$y - $metal}] $width [expr {$y + $metal}]
+        rect locali 0 [expr {$y - $local}] $width [expr {$y + $local}]
         for {set i 0} {$i < $sites} {incr i} {
-            set x [expr {[t met2_offset] + $i * [t met2_pitch]}]
-            square viali $x $y [t mcon_size]
+            square viali [track_x $i] $y [t mcon_size]
         }
-        set half [expr {[t rail_met1_width] / 2.0}]
-        port_label $net metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        port_label $net metal1 0 [expr {$y - $metal}] $width [expr {$y + $metal}]
     }
 
     set edge [t well_edge]
@@ -75,7 +68,7 @@ proc ::dulvar::layout::frame {name sites schematic_path {class ""}} {
     hints STDCELL [list 0 0 $width $height]
 }
 
-# ports take the position of their name in the schematic's .subckt line
+# port numbers follow the schematic's .subckt line
 proc ::dulvar::layout::port_label {net layer x1 y1 x2 y2} {
     variable schematic
     set index [lsearch -exact [dict get $schematic ports] $net]
@@ -138,8 +131,7 @@ proc ::dulvar::layout::poly {args} {
     wire poly [t poly_width] $args
 }
 
-# poly contact: licon with its poly and li1 enclosures. A tall pad runs
-# along y, a wide one along x; poly and li1 take their shapes apart.
+# a tall pad runs along y and a wide one along x, for poly and li1 apart
 proc ::dulvar::layout::poly_contact {x y {poly_shape tall} {li_shape ""}} {
     if {$li_shape eq ""} {
         set li_shape $poly_shape
@@ -161,7 +153,7 @@ proc ::dulvar::layout::poly_contact {x y {poly_shape tall} {li_shape ""}} {
     square polycont $x $y [t contact_size]
 }
 
-# mcon with li1 under it and a met1 pad that is longest along x
+# the met1 pad is longest along x
 proc ::dulvar::layout::mcon {x y} {
     set c [expr {[t mcon_size] / 2.0}]
     set along [expr {$c + [t met1_mcon_end]}]
@@ -196,9 +188,6 @@ proc ::dulvar::layout::track_pin {net i j1 j2} {
 
 proc ::dulvar::layout::fet_width {instance} {
     variable schematic
-    if {$instance eq "-"} {
-        return 0
-    }
     return [::dulvar::cdl::width $schematic $instance]
 }
 
@@ -207,11 +196,10 @@ proc ::dulvar::layout::gate_net {instance} {
     return [lindex [dict get [::dulvar::cdl::device $schematic $instance] nets] 1]
 }
 
-# Places a row of columns along x and paints both diffusion strips.
-# Items: {contact NAME PTYPE NTYPE ?SHIFT? ?SIDE?} with types rail, net or
-# open, a shift of the contact from the middle of its gap, and the side
-# (band or rail) from which a net contact is stacked; {gate NAME PINSTANCE
-# NINSTANCE ?split?}; {break}; {space DISTANCE}, which widens the next gap.
+# items: {contact NAME PTYPE NTYPE ?SHIFT? ?SIDE?} with types rail, net or
+# open, a shift from the middle of the gap, and the side (band or rail) from
+# which a net contact is stacked; {gate NAME PINSTANCE NINSTANCE ?split?};
+# {break}; {space DISTANCE}, which widens the next gap
 proc ::dulvar::layout::columns {items} {
     variable columns
     variable width
@@ -320,9 +308,9 @@ proc ::dulvar::layout::columns {items} {
         error "the columns need [expr {$edge + [t diff_edge_margin]}] um, the cell is $width um wide"
     }
 
-    # Magic makes a transistor where poly crosses diffusion. The GDS marks the
-    # whole cell as areaid.standardc, so a reader takes them as standard-cell
-    # devices.
+    # Magic makes a plain transistor where poly crosses diffusion; the GDS
+    # marks the whole cell as areaid.standardc, so a reader of the GDS takes
+    # every one as a standard-cell device
     foreach run $runs {
         foreach side {n p} {
             _strip $side $run
@@ -336,8 +324,8 @@ proc ::dulvar::layout::columns {items} {
     return $columns
 }
 
-# edge-to-edge gap between two gates; a change of width needs the diffusion
-# overhang on the wide side and the poly spacing on the narrow one
+# a change of width needs the diffusion overhang beyond the wide gate and the
+# poly spacing to the narrow one
 proc ::dulvar::layout::_gap {left right between} {
     set contacted [expr {[dict get $between p] ne "open" || [dict get $between n] ne "open"}]
     set gap [expr {$contacted ? 2 * [t contact_to_gate] + [t contact_size] : [t poly_spacing]}]
@@ -349,7 +337,7 @@ proc ::dulvar::layout::_gap {left right between} {
     return $gap
 }
 
-# snaps x up from base onto the grid, so that a distance is never shortened
+# snaps up, so that no distance is shortened
 proc ::dulvar::layout::_snap {base x grid} {
     set steps [expr {($x - $base) / $grid}]
     return [expr {$base + ceil($steps - 1e-6) * $grid}]
@@ -411,7 +399,7 @@ proc ::dulvar::layout::_strip {side run} {
         rect $diff [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     }
 
-    # contacts, stacked from the rail side for rails and from the band side for nets
+    # contacts
     foreach name $run {
         set column [dict get $columns $name]
         if {[dict get $column kind] eq "gate"} continue
@@ -430,7 +418,7 @@ proc ::dulvar::layout::_strip {side run} {
         set pitch [expr {[t contact_size] + [t contact_spacing]}]
         set toward_rail [expr {$type eq "rail" || [dict get $column side] eq "rail"}]
         set from_bottom [expr {$toward_rail == ($side eq "n")}]
-        # a signal contact's li1 must clear the rail's li1
+        # a net contact's li1 keeps the li1 spacing to the rail
         set clear [expr {[t rail_li1_width] / 2.0 + [t li1_spacing] + [t li1_contact_end] + $c}]
         set first_low [expr {$y1 + [t diff_contact_side] + $c}]
         set first_high [expr {$y2 - [t diff_contact_side] - $c}]
@@ -465,8 +453,7 @@ proc ::dulvar::layout::_strip {side run} {
     }
 }
 
-# the generator paints no hvtp layer yet, so an hvt device would be drawn as
-# a plain one
+# no hvtp layer is painted yet, so an hvt device would come out as a plain one
 proc ::dulvar::layout::_drawable {instance} {
     set model [dict get [::dulvar::cdl::device $::dulvar::layout::schematic $instance] model]
     if {$model ni [list [t nfet_model] [t pfet_model]]} {
@@ -483,21 +470,17 @@ proc ::dulvar::layout::_gate_poly {name} {
     set high [expr {[t p_top] + [t poly_endcap]}]
     set pinst [dict get $gate pinst]
     set ninst [dict get $gate ninst]
-    if {![dict get $gate split] && $pinst ne "-" && $ninst ne "-" && [gate_net $pinst] eq [gate_net $ninst]} {
+    if {![dict get $gate split] && [gate_net $pinst] eq [gate_net $ninst]} {
         rect poly [expr {$x - $half}] $low [expr {$x + $half}] $high
         return
     }
     if {[dict get $gate split] && [gate_net $pinst] eq [gate_net $ninst]} {
         error "$name is split, yet both its devices take [gate_net $pinst]"
     }
-    if {$ninst ne "-"} {
-        lassign [_span n [dict get $gate wn]] y1 y2
-        rect poly [expr {$x - $half}] $low [expr {$x + $half}] [expr {$y2 + [t poly_endcap]}]
-    }
-    if {$pinst ne "-"} {
-        lassign [_span p [dict get $gate wp]] y1 y2
-        rect poly [expr {$x - $half}] [expr {$y1 - [t poly_endcap]}] [expr {$x + $half}] $high
-    }
+    lassign [_span n [dict get $gate wn]] y1 y2
+    rect poly [expr {$x - $half}] $low [expr {$x + $half}] [expr {$y2 + [t poly_endcap]}]
+    lassign [_span p [dict get $gate wp]] y1 y2
+    rect poly [expr {$x - $half}] [expr {$y1 - [t poly_endcap]}] [expr {$x + $half}] $high
 }
 
 # accessors for cell scripts

@@ -1,6 +1,3 @@
-# Magic batch driver: paints one cell and writes its .mag, GDS and LEF.
-# Environment: DULVAR_ROOT (project), DULVAR_CELL, DULVAR_BUILD (output folder).
-
 set root $::env(DULVAR_ROOT)
 set cell $::env(DULVAR_CELL)
 set build $::env(DULVAR_BUILD)
@@ -13,8 +10,8 @@ foreach folder {mag gds lef/cells} {
     file mkdir [file join $build $folder]
 }
 
-# Magic loads an existing file of the same name, so the cell is built in its
-# own folder from nothing
+# Magic would load an older file of the same name, so the cell is built in
+# a folder that holds none
 file delete [file join $build mag $cell.mag]
 cd [file join $build mag]
 

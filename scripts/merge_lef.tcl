@@ -1,6 +1,3 @@
-# Joins the Magic abstracts of the cells into one library LEF.
-# usage: tclsh scripts/merge_lef.tcl OUTPUT CELL.lef ...
-
 lassign $argv output
 set inputs [lrange $argv 1 end]
 if {$output eq "" || $inputs eq ""} {

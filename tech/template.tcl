@@ -1,6 +1,4 @@
-# Row template of the Dulvar library. Every generator reads its geometry from
-# here, so a value changes in exactly one place. Lengths are in um.
-
+# lengths in um
 namespace eval ::dulvar::template {
 
     # row and site

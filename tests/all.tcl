@@ -1,7 +1,3 @@
-# Runs every tests/*.test file in this interpreter. A failing case that
-# signoff/pending lists as "miss:tests:NAME" is reported but does not fail
-# the run. The last line is "N passed, N failed".
-
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
@@ -11,7 +7,7 @@ set root [file dirname $here]
 set results [dict create passed 0 failed 0 skipped 0]
 set failures {}
 
-# count each case as it ends, since cleanupTests resets the counts per file
+# counted per case, since cleanupTests resets the counts of each file
 rename ::tcltest::test ::tcltest::test_case
 proc ::tcltest::test {name args} {
     variable numTests
@@ -30,6 +26,8 @@ proc ::tcltest::test {name args} {
 
 ::tcltest::runAllTests
 
+# a failing case listed as "miss:tests:NAME" in signoff/pending stays in
+# the count but does not fail the run
 set listed {}
 set pending [file join $root signoff pending]
 if {[file exists $pending]} {

@@ -6,7 +6,7 @@ columns {
     {contact out net net}
 }
 
-# input: the contact sits left of the gate to clear the output's li1
+# input contact left of the gate, clear of the output li1
 set y [expr {([track_y 3] + [track_y 4]) / 2.0}]
 set xa [expr {[x gate] - 0.125}]
 poly_contact $xa $y

@@ -7,11 +7,9 @@ set beside [expr {$clear - ([t contact_to_gate] + $c + $half)}]
 
 frame dulvar_latch_1 9 [file join $cell_dir dulvar_latch_1.cdl]
 
-# Two diffusion islands. The first holds the input inverter, the transmission
-# gate, the feedback tristate and the feedback inverter; the second holds the
-# output and clock inverters, which have equal widths so that their shared
-# rail contact needs no step in the diffusion. The gaps beside dn and x let
-# the transmission gate's contacts sit on its gate; the stack gap makes room
+# The output and clock inverters have equal widths, so that their shared rail
+# contact needs no step in the diffusion. The gaps beside dn and x let the
+# transmission gate's contacts sit on its gate, and the stack gap makes room
 # for the data gate's contact beside the GATE pin.
 columns [list \
     {contact vdd_in rail rail} \
@@ -43,9 +41,9 @@ set jog_high     [expr {$jog_low + [t poly_width]}]
 set y_clocked    [expr {$jog_high + [t poly_spacing] + $tall}]
 set y_x_high     [expr {$y_clocked + $clear}]
 
-# transmission gate and clocked tristate: gate_n joins the transmission
-# gate's pfet to the tristate's nfet through a poly jog under the x contact,
-# and GATE joins the other two halves through li1
+# The transmission gate and the clocked tristate take opposite phases in
+# each strip: gate_n joins their halves through a poly jog under the x
+# contact, and GATE joins the other two through li1.
 set xp [x pass]
 set xc [x clocked]
 poly $xp [expr {$jog_low + $half}] $xc [expr {$jog_low + $half}]
@@ -61,9 +59,9 @@ poly_contact $xp $y_gn_contact tall tall
 mcon $xp $y_gn
 track_pin GATE 3 3 5
 
-# x: each contact of the storage node runs to the feedback inverter's gate,
-# above and below the band, so that GATE can cross between them. The upper
-# run steps down before the feedback gate, away from the xb contact.
+# Each x contact runs to the feedback gate on its own, above and below the
+# band, so that GATE can cross between them. The upper run steps down before
+# the feedback gate, away from the xb contact.
 set xx [x x]
 set xf [x feedback]
 set drop [expr {$xf - $clear}]
@@ -72,8 +70,8 @@ li $xx [lindex [contact_li x n] 1] $xx $y_x_low $xf $y_x_low
 poly_contact $xf $y_x_low
 poly_contact $xf $y_gn_contact
 
-# xb: its contacts sit toward the rails and its li1 steps right, clear of the
-# feedback inverter's contacts
+# xb contacts sit toward the rails and their li1 steps right, clear of the
+# feedback gate's contacts
 set xxb [x xb]
 set step [expr {$xf + $clear}]
 set low [expr {[lindex [contact_li xb n] 1] - $c}]
@@ -83,9 +81,8 @@ set xd [expr {[track_x 3] + $clear}]
 li $step $y_xb $xd $y_xb
 poly_contact $xd $y_xb
 
-# the output inverter's gate takes x through a poly bar under xb and q,
-# flush with the top of the feedback gate's lower contact so that no notch
-# opens between them
+# The output gate takes x through a poly bar under xb and q. The bar is
+# flush with the top of the feedback gate's lower contact, so no notch opens.
 set y_bar [expr {$y_x_low + $tall - $half}]
 poly $xf $y_bar [x output] $y_bar
 
@@ -98,13 +95,13 @@ track_pin D 0 2 5
 set xdn [x dn]
 li $xdn [lindex [contact_li dn n] 1] $xdn [lindex [contact_li dn p] 0]
 
-# output: the pin stands on the met2 track left of the q contacts
+# output
 set xq [x q]
 li $xq [lindex [contact_li q n] 1] $xq [lindex [contact_li q p] 0]
 track_pin Q 6 4 5
 
-# clock inverter: the gate contact stands as close to the output gate as the
-# poly spacing allows, and the gn li1 steps right around it
+# The clock gate's contact stands as close to the output gate as the poly
+# spacing allows, and the gn li1 steps right around it.
 set xk [expr {[x output] + $half + [t poly_spacing] + $short}]
 poly_contact $xk $y_gate
 mcon $xk $y_gate
@@ -115,6 +112,6 @@ set high [expr {$y_gate + $tall + $clear - $c}]
 li $xgn $low $step $low $step $high $xgn $high $xgn [lindex [contact_li gn p] 0]
 mcon $xgn $y_gn
 
-# internal met1: GATE and gate_n to the transmission gate and the tristate
+# clock wires on met1
 m1 $xp $y_gate $xk $y_gate
 m1 $xp $y_gn $xgn $y_gn

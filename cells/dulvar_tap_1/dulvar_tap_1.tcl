@@ -9,9 +9,9 @@ set x [track_x 0]
 set c [expr {[t contact_size] / 2.0}]
 set pitch [expr {[t contact_size] + [t contact_spacing]}]
 
-# implants: the neighbours' implant continues at each rail, and the tap's own
+# The neighbours' implant bands continue over each rail. The tap's own
 # implants stop an implant spacing short of the well edge, so that they never
-# meet the neighbours' implants corner to corner
+# meet a neighbour's implant of the other type corner to corner.
 set low $over
 set high [expr {$height - $over}]
 set gap [t implant_spacing]
