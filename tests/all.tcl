@@ -2,7 +2,9 @@ package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-::tcltest::configure -testdir $here -singleproc 1 {*}$argv
+set scratch [file join $root build tests]
+file mkdir $scratch
+::tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
 
 set results [dict create passed 0 failed 0 skipped 0]
 set failures {}
