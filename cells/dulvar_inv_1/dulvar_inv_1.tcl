@@ -8,7 +8,7 @@ columns {
 
 # input contact left of the gate, clear of the output li1
 set y [expr {([track_y 3] + [track_y 4]) / 2.0}]
-set xa [expr {[x gate] - 0.125}]
+set xa [expr {[x out] - [t contact_size] - [t li1_spacing]}]
 poly_contact $xa $y
 track_pin A 0 3 4
 
