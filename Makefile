@@ -23,9 +23,10 @@ lef: $(BUILD)/lef/dulvar.lef
 $(BUILD)/lef/dulvar.lef: $(CELLS:%=$(BUILD)/gds/%.gds) scripts/merge_lef.tcl
 	$(TCLSH) scripts/merge_lef.tcl $@ $(CELLS:%=$(BUILD)/lef/cells/%.lef)
 
+# tests first, then sign-off, even under make -j
 check: all
-	$(TCLSH) tests/all.tcl
-	signoff run signoff/dulvar.toml
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory signoff
 
 test:
 	$(TCLSH) tests/all.tcl

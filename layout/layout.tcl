@@ -186,11 +186,6 @@ proc ::dulvar::layout::track_pin {net i j1 j2} {
 
 # device columns
 
-proc ::dulvar::layout::fet_width {instance} {
-    variable schematic
-    return [::dulvar::cdl::width $schematic $instance]
-}
-
 proc ::dulvar::layout::gate_net {instance} {
     variable schematic
     return [lindex [dict get [::dulvar::cdl::device $schematic $instance] nets] 1]
@@ -203,6 +198,7 @@ proc ::dulvar::layout::gate_net {instance} {
 proc ::dulvar::layout::columns {items} {
     variable columns
     variable width
+    variable schematic
     set c [expr {[t contact_size] / 2.0}]
     set length [t gate_length]
 
@@ -233,8 +229,8 @@ proc ::dulvar::layout::columns {items} {
             }
             gate {
                 lassign $item - name pinst ninst split
-                set wp [fet_width $pinst]
-                set wn [fet_width $ninst]
+                set wp [::dulvar::cdl::width $schematic $pinst]
+                set wn [::dulvar::cdl::width $schematic $ninst]
                 dict set columns $name [dict create kind gate pinst $pinst ninst $ninst wp $wp wn $wn \
                     split [expr {$split eq "split"}] extra $extra]
                 set extra 0.0
@@ -470,12 +466,16 @@ proc ::dulvar::layout::_gate_poly {name} {
     set high [expr {[t p_top] + [t poly_endcap]}]
     set pinst [dict get $gate pinst]
     set ninst [dict get $gate ninst]
-    if {![dict get $gate split] && [gate_net $pinst] eq [gate_net $ninst]} {
+    set same [expr {[gate_net $pinst] eq [gate_net $ninst]}]
+    if {$same && [dict get $gate split]} {
+        error "$name is split, yet both its devices take [gate_net $pinst]"
+    }
+    if {!$same && ![dict get $gate split]} {
+        error "$name's devices take [gate_net $pinst] and [gate_net $ninst], so it must be split"
+    }
+    if {$same} {
         rect poly [expr {$x - $half}] $low [expr {$x + $half}] $high
         return
-    }
-    if {[dict get $gate split] && [gate_net $pinst] eq [gate_net $ninst]} {
-        error "$name is split, yet both its devices take [gate_net $pinst]"
     }
     lassign [_span n [dict get $gate wn]] y1 y2
     rect poly [expr {$x - $half}] $low [expr {$x + $half}] [expr {$y2 + [t poly_endcap]}]

@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set scratch [file join $root build tests]
 file mkdir $scratch
-::tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
+::tcltest::configure -tmpdir $scratch {*}$argv
 
 set results [dict create passed 0 failed 0 skipped 0]
 set failures {}
@@ -26,7 +26,15 @@ proc ::tcltest::test {name args} {
     }
 }
 
-::tcltest::runAllTests
+# each file is sourced here, so that a file that stops with an error fails the run
+set broken {}
+foreach file [lsort [glob -directory $here *.test]] {
+    puts [file tail $file]
+    if {[catch {uplevel #0 [list source $file]} message]} {
+        puts "error in [file tail $file]: $message"
+        lappend broken [file tail $file]
+    }
+}
 
 # a failing case listed as "miss:tests:NAME" in signoff/pending stays in
 # the count but does not fail the run
@@ -48,6 +56,13 @@ foreach name $failures {
     } else {
         lappend unlisted $name
     }
+}
+if {$broken ne ""} {
+    lappend unlisted {*}$broken
+}
+if {[dict get $results passed] + [dict get $results failed] == 0} {
+    puts "no test case ran"
+    lappend unlisted none
 }
 if {[dict get $results skipped] > 0} {
     puts "skipped: [dict get $results skipped] (a skip is never a pass)"

@@ -75,6 +75,10 @@ test layout-11 "a split gate whose halves take one net fails" -body {
     columns_of pair 2 [list {contact vdd rail rail} {gate a MP0 MN0 split} {contact y net net}]
 } -returnCodes error -result {a is split, yet both its devices take A}
 
+test layout-17 "a gate whose halves take two nets must be marked split" -body {
+    columns_of pair 2 [list {contact vdd rail rail} {gate a MP0 MN1} {contact y net net}]
+} -returnCodes error -result {a's devices take A and B, so it must be split}
+
 test layout-12 "an hvt device is refused" -body {
     columns_of hvt 2 [inverter]
 } -returnCodes error -result {MP0: the generator cannot draw sky130_fd_pr__pfet_01v8_hvt}
