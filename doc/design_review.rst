@@ -65,7 +65,53 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - checked, no fault
      - An nfet between 0.36 and 0.42 um extracts as ``special_nfet_01v8`` while the CDL names ``nfet_01v8``, which was thought to fail LVS and simulation.
      - None needed. signoff's LVS compares ``special_nfet_01v8`` as ``nfet_01v8``, and both models have bins from 0.36 um. The plan states this under Row template.
-     - None.
-     - No test needed. No nfet in this landing is narrower than 0.42 um, so no 0.36 um device is exercised yet.
+     - The ``low`` width set, which takes every nfet to 0.36 um and passes ``lvs``.
+     - Covered. No shipped nfet is narrower than 0.42 um.
 
-The review also noted that a 9-site latch fits only with one local clock inverter and with hvt confined to one diffusion island, because the hvtp spacing to svt pfets costs a site at the 0.48 um pitch. This is a design constraint rather than a fault, and the plan records it. The latch drawn at this landing is 9 sites wide (4.32 um by 3.33 um, 14.39 um2, against 15.01 um2 for ``sky130_fd_sc_hd__dlxtp_1``). It has one local clock inverter, no hvt device and two internal met1 wires. The transmission gate and the tristate's clocked devices take opposite clock phases in the pfet and nfet strips, so gate_n joins their halves through a poly jog under the x contact column and GATE joins the other two halves through li1. Both clock nets reach the clock inverter, which sits beyond the xb and q contact columns, on met1. The output and clock inverters have equal widths (pfet 0.65 um, nfet 0.42 um), so that their shared rail contact needs no step in the diffusion, and the li1 of the xb and gn contact columns steps aside to let the neighbouring gate contacts sit on their gates. The output inverter is therefore smaller than the kit's (pfet 1.0 um hvt, nfet 0.65 um), and its drive is left to the sizing loop.
+The review also noted that a 9-site latch fits only with one local clock inverter and with hvt confined to one diffusion island, because the hvtp spacing to svt pfets costs a site at the 0.48 um pitch. This is a design constraint rather than a fault, and the plan records it. At its shipped widths the latch is 9 sites wide (4.32 um by 3.33 um, 14.39 um2, against 15.01 um2 for ``sky130_fd_sc_hd__dlxtp_1``). It has one local clock inverter, no hvt device and two internal met1 wires. The transmission gate and the tristate's clocked devices take opposite clock phases in the pfet and nfet strips, so gate_n joins their halves through a poly jog between the two GATE contacts and GATE joins the other two halves through li1. Both clock nets reach the clock inverter, beyond the xb and q contact columns, on met1. The output inverter (pfet 0.65 um, nfet 0.42 um) is smaller than the kit's (pfet 1.0 um hvt, nfet 0.65 um), and its drive is left to the sizing loop.
+
+Cells that follow their widths
+------------------------------
+
+The generator rules were added after a width probe of the first cells and reviewed once, by one reviewer who had no part in them, with the requirements, the plan and the landed generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 27 18 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R10
+     - high
+     - The first latch kept neighbouring gates at equal widths. Width sets that move every device the same way (``up``, ``low``, ``high``) keep them equal, so none draws a stepped diffusion, a wider frame or a moved pin, which is what the sizing loop draws.
+     - Two more sets, ``odd`` and ``even``, move neighbouring groups along each run in opposite directions.
+     - ``make widths`` in CI, all six sets through ``drc``, ``lvs`` and ``lef``.
+     - Covered. ``odd`` and ``even`` step every diffusion of the latch and widen it to 10 sites.
+   * - R11
+     - high
+     - From the first latch every legal single step cost a whole site, while a joint move of a run's five nfets stayed at 9 sites. Coordinate descent over single devices never reaches a 9-site improvement.
+     - Coordinates are the width groups of the cell's ``.widths`` file, and each pass also tries one joint move per diffusion run.
+     - A sizing test in which only a joint move improves, which the loop must find.
+     - Not in the project yet. Waits for the sizing loop. The ``.widths`` files already name the groups and the order of each run.
+   * - R12
+     - high
+     - ``down`` takes the five first-run pfets of the latch to 0.41 um, under the 0.42 um minimum, and the build stops on a correct library. A quiet clamp would leave those devices unproved without saying so.
+     - ``down`` and ``up`` stop at the end of each range, and each set's report lists the groups held back.
+     - Tests widths-28 (a pfet at 0.42 um gets no ``down`` step and is reported) and widths-6 (a range from 0.41 um fails).
+     - Covered.
+   * - R13
+     - high
+     - A read driver's stacked pull-up of 1.30 um, past the 1.25 um strip, drawn as two fingers in one diffusion has two internal nodes where the schematic has one, so LVS fails. At 0.62 um one finger breaks the poly contact spacing and two fingers of 0.31 um are under the minimum.
+     - A stacked device is fingered only as parallel branches with strapped internal nodes, or its range stops at its strip limit. Widths between the strip limit and two minimum fingers are refused.
+     - Test layout-23 (a stacked nfet whose range runs 0.01 um past its strip fails), widths-7 and widths-8 (a range into the refused gap fails, ranges ending at the strip and starting at two minimum fingers pass).
+     - Partly covered. No device in a stack is fingered yet, so every stacked range stops at its strip limit. A ``high`` set holding a fingered stack waits for ``dulvar_tbufn_1``.
+   * - R14
+     - low
+     - Range tops taken from the inverter (0.965 um n, 1.25 um p) make a ``high`` latch that cannot be drawn, because W(MNT) + W(MPC) must stay under 1.395 um in the band between the strips.
+     - The ranges form a box that draws clean in every combination, or the ``.widths`` file states the joint limit.
+     - The ``high`` set, the box's top corner, in CI.
+     - Covered by the planned test. Every range is a box and no joint limit is used. The latch's shared band holds MPT, MPC and MPD to 0.60 um and MPF to 0.65 um. CI judges the box at its two extreme corners and around the shipped widths, not at its mixed corners.

@@ -52,6 +52,9 @@ namespace eval ::dulvar::template {
     variable poly_contact_end 0.08
     variable poly_contact_to_ndiff 0.19
     variable poly_contact_to_pdiff 0.235
+    variable npc_enclosure 0.1
+    variable npc_spacing 0.27
+    variable npc_to_gate 0.09
     variable li1_width 0.17
     variable li1_spacing 0.17
     variable li1_contact_end 0.08

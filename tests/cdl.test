@@ -35,6 +35,14 @@ test cdl-6 "a pfet 5 nm under 0.42 um fails" -body {
     read_case narrow_pfet
 } -returnCodes error -match glob -result {*W of MP0 is 0.415 um, under the 0.42 um minimum*}
 
+test cdl-6a "an nfet 1 nm under 0.36 um fails" -body {
+    read_case near_nfet
+} -returnCodes error -match glob -result {*W of MN0 is 0.359 um, under the 0.36 um minimum*}
+
+test cdl-6b "a pfet 1 nm under 0.42 um fails" -body {
+    read_case near_pfet
+} -returnCodes error -match glob -result {*W of MP0 is 0.419 um, under the 0.42 um minimum*}
+
 test cdl-7 "a missing width fails" -body {
     read_case no_width
 } -returnCodes error -match glob -result {*MP0 has no W}

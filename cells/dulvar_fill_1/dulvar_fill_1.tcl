@@ -1,1 +1,2 @@
-frame dulvar_fill_1 1 [file join $cell_dir dulvar_fill_1.cdl] SPACER
+frame dulvar_fill_1 SPACER
+sites 1

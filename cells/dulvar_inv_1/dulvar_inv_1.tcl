@@ -1,17 +1,24 @@
-frame dulvar_inv_1 2 [file join $cell_dir dulvar_inv_1.cdl]
+frame dulvar_inv_1
 
 columns {
-    {contact rail rail rail}
+    {contact rail rail rail -most 1}
     {gate gate MP0 MN0}
     {contact out net net}
 }
 
 # input contact left of the gate, clear of the output li1
-set y [expr {([track_y 3] + [track_y 4]) / 2.0}]
 set xa [expr {[x out] - [t contact_size] - [t li1_spacing]}]
-poly_contact $xa $y
-track_pin A 0 3 4
+set low [contact_low $xa]
+set high [contact_high $xa]
+fits "the input contact" $low $high
+set ya [grid [expr {($low + $high) / 2.0}]]
+poly_contact A $xa $ya
 
 # output
-li [x out] [lindex [contact_li out n] 1] [x out] [lindex [contact_li out p] 0]
-track_pin Y 1 2 5
+set xo [x out]
+set bottom [lindex [contact_li out n] 1]
+set top [lindex [contact_li out p] 0]
+li Y $xo $bottom $xo $top
+
+pin A $xa
+pin Y $xo

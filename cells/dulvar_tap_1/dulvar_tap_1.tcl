@@ -1,4 +1,5 @@
-frame dulvar_tap_1 1 [file join $cell_dir dulvar_tap_1.cdl] WELLTAP
+frame dulvar_tap_1 WELLTAP
+sites 1
 
 set width [cell_width]
 set height [t row_height]
@@ -28,7 +29,7 @@ while {$y + $c + [t tap_contact_end] <= $top + 1e-9} {
     set last $y
     set y [expr {$y + $pitch}]
 }
-rect locali [expr {$x - $c}] 0 [expr {$x + $c}] [expr {$last + $c + [t li1_contact_end]}]
+rect locali [expr {$x - $c}] 0 [expr {$x + $c}] [expr {$last + $c + [t li1_contact_end]}] VGND
 
 # well tie
 set bottom [expr {$edge + $gap + [t implant_enclosure]}]
@@ -40,4 +41,4 @@ while {$y - $c - [t tap_contact_end] >= $bottom - 1e-9} {
     set last $y
     set y [expr {$y - $pitch}]
 }
-rect locali [expr {$x - $c}] [expr {$last - $c - [t li1_contact_end]}] [expr {$x + $c}] $height
+rect locali [expr {$x - $c}] [expr {$last - $c - [t li1_contact_end]}] [expr {$x + $c}] $height VPWR

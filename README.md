@@ -11,12 +11,13 @@ Dulvar is a standard-cell library for SKY130 (sky130A) built for dense latch-bas
 | `dulvar_tap_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 0.48 by 3.33 |
 | `dulvar_fill_1` | rails, wells and implants only | 1 | 0.48 by 3.33 |
 
-The latch is the buffered-output static latch with tristate feedback (CMOS VLSI Design, Sequential Circuits, "Static Latch Design"). Every other cell is tapless and relies on `dulvar_tap_1` in the row.
+The latch is the buffered-output static latch with tristate feedback (CMOS VLSI Design, Sequential Circuits, "Static Latch Design"). Every other cell is tapless and relies on `dulvar_tap_1` in the row. Sites are given at the shipped widths. A cell draws clean for every width in the stated ranges of its `.widths` file and takes as many sites as those widths need.
 
 ## Commands
 
     make          # builds every cell's .mag, GDS and LEF under build/, and build/lef/dulvar.lef
-    make check    # builds, runs the tests (tests/all.tcl) and the sign-off
+    make widths   # builds the six width sets under build/widths/ and signs each off for drc, lvs and lef
+    make check    # builds, runs the tests (tests/all.tcl), the sign-off and the width sets
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it on a clean clone and prints `signoff/pending` last.
 
@@ -30,16 +31,16 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 | tclsh 8.6 with tcltest 2.5 | generators and tests |
 | GNU make | the build |
 
-`PDK_ROOT` must hold `sky130A`. Sign-off reads `signoff/dulvar.toml`, which includes the locked `signoff/dulvar.limits.toml`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every cell, view, study and fault of the specification that is not built yet.
+`PDK_ROOT` must hold `sky130A`. Sign-off reads `signoff/dulvar.toml`, which includes the locked `signoff/dulvar.limits.toml`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every cell, view, study and fault of the specification that is not built yet. The width sets are judged by `signoff run signoff/widths.toml --only drc,lvs,lef -D set=SET`, whose last line is `SIGNOFF PARTIAL` because only those three checks run; `make widths` fails when any of them fails.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | `tech/` | row template (`template.tcl`), site LEF, routing tracks |
-| `layout/` | CDL reader and Magic generators (namespace `dulvar::layout`) |
-| `cells/CELL/` | schematic (`CELL.cdl`), layout script (`CELL.tcl`), functional Verilog (`CELL.v`) |
-| `scripts/` | Magic batch driver and LEF merger |
+| `layout/` | CDL reader, width-group reader and Magic generators (namespace `dulvar::layout`) |
+| `cells/CELL/` | schematic (`CELL.cdl`), layout script (`CELL.tcl`), width groups and ranges (`CELL.widths`), functional Verilog (`CELL.v`) |
+| `scripts/` | Magic batch driver, LEF merger and width-set writer |
 | `lef/dulvar.lef` | generated abstract, held equal to a fresh build by sign-off |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | tcltest cases; inputs written here are in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
