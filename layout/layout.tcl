@@ -1,17 +1,7 @@
+# the caller names the cell's sources; frame starts each cell's state
 namespace eval ::dulvar::layout {
     variable schematic_path ""
     variable widths_path ""
-    variable name ""
-    variable schematic {}
-    variable widths {}
-    variable columns [dict create]
-    variable runs {}
-    variable shapes {}
-    variable pins {}
-    variable hinted {}
-    variable cuts {}
-    variable sites 0
-    variable width 0
 }
 
 proc ::dulvar::layout::t {name} {
@@ -305,24 +295,20 @@ proc ::dulvar::layout::track_below {y} {
 
 # top of the n diffusion, and bottom of the p diffusion, over x1 to x2
 proc ::dulvar::layout::n_edge {x1 x2} {
-    variable shapes
-    set edge [t n_bottom]
-    foreach shape $shapes {
-        lassign $shape layer net sx1 sy1 sx2 sy2
-        if {$layer eq "ndiff" && $sx2 > $x1 + 1e-6 && $sx1 < $x2 - 1e-6} {
-            set edge [expr {max($edge, $sy2)}]
-        }
-    }
-    return $edge
+    return [_edge ndiff 1 $x1 $x2]
 }
 
 proc ::dulvar::layout::p_edge {x1 x2} {
+    return [_edge pdiff 0 $x1 $x2]
+}
+
+proc ::dulvar::layout::_edge {layer top x1 x2} {
     variable shapes
-    set edge [t p_top]
+    set edge [expr {$top ? [t n_bottom] : [t p_top]}]
     foreach shape $shapes {
-        lassign $shape layer net sx1 sy1 sx2 sy2
-        if {$layer eq "pdiff" && $sx2 > $x1 + 1e-6 && $sx1 < $x2 - 1e-6} {
-            set edge [expr {min($edge, $sy1)}]
+        lassign $shape kind net sx1 sy1 sx2 sy2
+        if {$kind eq $layer && $sx2 > $x1 + 1e-6 && $sx1 < $x2 - 1e-6} {
+            set edge [expr {$top ? max($edge, $sy2) : min($edge, $sy1)}]
         }
     }
     return $edge
