@@ -73,7 +73,7 @@ The review also noted that a 9-site latch fits only with one local clock inverte
 Cells that follow their widths
 ------------------------------
 
-The generator rules were added after a width probe of the first cells and reviewed once, by one reviewer who had no part in them, with the requirements, the plan and the landed generator.
+The generator rules were added to the plan after a width probe of the first cells. Their design review took place once, independently of their writing, and its input was the requirements, the plan and the landed generator.
 
 .. list-table::
    :header-rows: 1
