@@ -131,6 +131,9 @@ proc ::dulvar::layout::finish {} {
         if {$margin ne "" && $x1 < $margin - 1e-6} {
             error "$name: $layer at x = $x1 um lies within $margin um of the left side"
         }
+        if {$margin ne "" && $x2 > $width - $margin + 1e-6} {
+            error "$name: $layer at x = $x2 um lies within $margin um of the right side"
+        }
     }
 
     set height [t row_height]

@@ -373,6 +373,14 @@ test layout-43 "a shape inside the left side's margin fails" -body {
     ::dulvar::layout::finish
 } -returnCodes error -match glob -result {inv: locali at x = -0.035 um lies within 0.085 um of the left side}
 
+test layout-43b "a cell of given sites whose shape enters the right side's margin fails" -body {
+    set ::dulvar::layout::schematic_path [file join $root cells dulvar_fill_1 dulvar_fill_1.cdl]
+    ::dulvar::layout::frame dulvar_fill_1
+    ::dulvar::layout::sites 1
+    ::dulvar::layout::li VGND 0.24 1.0 0.34 1.0
+    ::dulvar::layout::finish
+} -returnCodes error -result {dulvar_fill_1: locali at x = 0.425 um lies within 0.085 um of the right side}
+
 # every cell's script draws at its shipped widths
 proc draw {cell} {
     set ::painted {}
