@@ -42,7 +42,7 @@ signoff: all
 
 widths: $(SETS:%=widths-%)
 
-widths-%: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(wildcard cells/*/*.widths) scripts/width_set.tcl
+widths-%:
 	$(TCLSH) scripts/width_set.tcl $* $(BUILD)/widths/$* $(CELLS)
 	$(MAKE) --no-print-directory BUILD=$(BUILD)/widths/$* CDL_DIR=$(BUILD)/widths/$*/cells lef
 	signoff run signoff/widths.toml --only drc,lvs,lef -D set=$*

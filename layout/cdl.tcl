@@ -1,5 +1,5 @@
 namespace eval ::dulvar::cdl {
-    namespace export read device width
+    namespace export read device width minimum
 }
 
 proc ::dulvar::cdl::_number {text what} {
@@ -9,7 +9,7 @@ proc ::dulvar::cdl::_number {text what} {
     return [expr {double($value)}]
 }
 
-proc ::dulvar::cdl::_minimum {model} {
+proc ::dulvar::cdl::minimum {model} {
     namespace upvar ::dulvar::template nfet_model nfet pfet_model pfet pfet_hvt_model hvt
     if {$model eq $nfet} {
         return [set ::dulvar::template::min_width_nfet]
@@ -81,7 +81,7 @@ proc ::dulvar::cdl::read {path} {
         }
         set w [_number [dict get $params w] "$path: W of $instance"]
         set l [_number [dict get $params l] "$path: L of $instance"]
-        set least [_minimum $model]
+        set least [minimum $model]
         if {$w < $least - 1e-9} {
             error "$path: W of $instance is $w um, under the $least um minimum of $model"
         }

@@ -708,7 +708,11 @@ proc ::dulvar::layout::_fingers {run} {
             error "column [dict get $right name] is given twice"
         }
         set left [lindex $run $k-1]
-        set stacked [expr {"open" in [list [dict get $left p] [dict get $left n] [dict get $right p] [dict get $right n]]}]
+        set stacked {}
+        foreach side {p n} {
+            dict set stacked $side [expr {"open" in [list [dict get $left $side] [dict get $right $side]]}]
+        }
+        set unfingered [expr {[dict get $stacked p] || [dict get $stacked n] || [dict get $column split]}]
         set pinst [dict get $column pinst]
         set ninst [dict get $column ninst]
         set fingers 1
@@ -717,11 +721,17 @@ proc ::dulvar::layout::_fingers {run} {
             _drawable $instance
             set w [::dulvar::cdl::width $schematic $instance]
             lassign [::dulvar::widths::range $widths $instance] least most strip
-            if {($stacked || [dict get $column split]) && $most > $strip + 1e-9} {
-                set why [expr {$stacked ? "is in a series stack" : "has a split gate"}]
+            if {$unfingered && $most > $strip + 1e-9} {
+                if {[dict get $stacked $side]} {
+                    set why "is in a series stack"
+                } elseif {[dict get $column split]} {
+                    set why "has a split gate"
+                } else {
+                    set why "shares its gate with a device in a series stack"
+                }
                 error "$instance $why, so its range must stop at its $strip um strip limit, yet it reaches $most um"
             }
-            set minimum [::dulvar::widths::least [dict get [device $instance] model]]
+            set minimum [::dulvar::cdl::minimum [dict get [device $instance] model]]
             dict set sizes $side [list $w $least $most $strip $minimum]
             set fingers [expr {max($fingers, [::dulvar::widths::finger_count $w $strip])}]
         }
@@ -806,25 +816,11 @@ proc ::dulvar::layout::_nets {run} {
                     }
                 }
             }
-            if {!$changed} {
-                # two neighbours that share exactly one net fix the contact between them
-                for {set k 2} {$k < [llength $run] - 1} {incr k 2} {
-                    set name [lindex $run $k]
-                    if {[dict exists $nets $name]} continue
-                    set a [_terminals [dict get $columns [lindex $run $k-1] ${side}inst]]
-                    set b [_terminals [dict get $columns [lindex $run $k+1] ${side}inst]]
-                    set shared [lsort -unique [lmap net $a {expr {$net in $b ? $net : [continue]}}]]
-                    if {[llength $shared] == 1} {
-                        dict set nets $name [lindex $shared 0]
-                        set changed 1
-                    }
-                }
-            }
         }
         for {set k 0} {$k < [llength $run]} {incr k 2} {
             set name [lindex $run $k]
             if {![dict exists $nets $name]} {
-                error "contact $name: no device fixes its [expr {$side eq "p" ? "p" : "n"}] net; give it with -${side}net"
+                error "contact $name: no device fixes its $side net; give it with -${side}net"
             }
         }
         for {set k 1} {$k < [llength $run]} {incr k 2} {

@@ -8,13 +8,6 @@ proc ::dulvar::widths::on_grid {value grid} {
     return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
 }
 
-proc ::dulvar::widths::least {model} {
-    if {$model eq [t nfet_model]} {
-        return [t min_width_nfet]
-    }
-    return [t min_width]
-}
-
 # widest single finger that the template's strip holds, before a cell's own limit
 proc ::dulvar::widths::strip_limit {model} {
     if {$model eq [t nfet_model]} {
@@ -163,12 +156,14 @@ proc ::dulvar::widths::read {path schematic} {
                 error "$where: $name mixes [join [lsort -unique $models] { and }]"
             }
             set model [lindex $models 0]
-            if {$least < [least $model] - 1e-9} {
-                error "$where: $name starts at $least um, under the [least $model] um minimum of $model"
+            if {$least < [::dulvar::cdl::minimum $model] - 1e-9} {
+                error "$where: $name starts at $least um, under the [::dulvar::cdl::minimum $model] um minimum of $model"
             }
             if {$strip eq ""} {
                 set strip [strip_limit $model]
                 dict set groups $name strip $strip
+            } elseif {![on_grid $strip 0.005]} {
+                error "$where: strip $strip um of $name is off the 0.005 um drawing grid"
             }
             foreach device $devices w $shipped {
                 if {![on_grid $w 0.01]} {
@@ -190,7 +185,7 @@ proc ::dulvar::widths::read {path schematic} {
             set count [finger_count $most $strip]
             for {set fingers 2} {$fingers <= $count} {incr fingers} {
                 set gap_low [expr {($fingers - 1) * $strip}]
-                set gap_high [expr {$fingers * [least $model]}]
+                set gap_high [expr {$fingers * [::dulvar::cdl::minimum $model]}]
                 set first [expr {(floor($gap_low / 0.01 + 1e-6) + 1) * 0.01}]
                 set last [expr {(ceil($gap_high / 0.01 - 1e-6) - 1) * 0.01}]
                 if {max($first, $least) <= min($last, $most) + 1e-9} {

@@ -205,6 +205,12 @@ test layout-23 "a stacked device whose range runs past its strip fails" -body {
         {gate b MP1 MN1} {contact c2 rail rail}}
 } -returnCodes error -result {MN1 is in a series stack, so its range must stop at its 1.09 um strip limit, yet it reaches 1.1 um}
 
+test layout-23b "a pfet on the gate of a stacked nfet whose range runs past its strip fails" -body {
+    start nand nand_pover
+    ::dulvar::layout::columns {{contact c0 rail net} {gate a MP0 MN0} {contact c1 net open}
+        {gate b MP1 MN1} {contact c2 rail rail}}
+} -returnCodes error -result {MP1 shares its gate with a device in a series stack, so its range must stop at its 1.25 um strip limit, yet it reaches 1.26 um}
+
 test layout-24 "ranges whose finger counts cannot match fail" -body {
     inverter_at 1.00 0.65 inv_fingers
     ::dulvar::layout::columns [inverter]
@@ -228,7 +234,7 @@ test layout-27 "a rail contact where the device needs a signal fails" -body {
 
 test layout-27b "a signal contact that would carry a rail fails" -body {
     start pair
-    ::dulvar::layout::columns {{contact y net net} {gate a MP0 MN0} {contact z net net}
+    ::dulvar::layout::columns {{contact y net net} {gate a MP0 MN0} {contact z net net -pnet VPWR -nnet VGND}
         {gate b MP1 MN1} {contact w net net}}
 } -returnCodes error -result {contact z: a net contact on the p strip cannot carry VPWR}
 

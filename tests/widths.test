@@ -65,6 +65,7 @@ foreach {number name message} {
     21 mixed {*MP0 mixes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8}
     22 unequal {*the devices of P differ in width (0.42, 0.84 um)}
     23 empty {*no width group}
+    23b strip_offgrid {*strip 0.613 um of MN0 is off the 0.005 um drawing grid}
 } {
     test widths-$number "a garbled or inconsistent widths file fails: $name" -body [list groups_of $name] \
         -returnCodes error -match glob -result $message
