@@ -9,6 +9,8 @@ PYTHON_EXE ?= python3
 OPENROAD := openroad -exit -no_init
 TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK := $(BUILD)/block
+CORNERS := tt_025C_1v80 ss_100C_1v60
+CHARACTERISER := $(wildcard char/*.tcl)
 BLOCK_SOURCES := block/flow.tcl block/masters.tcl tech/template.tcl $(wildcard block/rtl/*.v) \
 	tech/dulvar_site.lef tech/tracks.tcl lef/dulvar.lef signoff/dulvar.toml
 
@@ -16,11 +18,11 @@ BLOCK_SOURCES := block/flow.tcl block/masters.tcl tech/template.tcl $(wildcard b
 CDL_DIR :=
 schematic = $(if $(CDL_DIR),$(CDL_DIR)/$(1).cdl,cells/$(1)/$(1).cdl)
 
-.PHONY: all layout lef block pin-access check test signoff widths clean
+.PHONY: all layout lef extract lib verilog views block pin-access check test signoff widths clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: layout lef block
+all: layout lef lib verilog block
 
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -34,6 +36,36 @@ lef: $(BUILD)/lef/dulvar.lef
 
 $(BUILD)/lef/dulvar.lef: $(CELLS:%=$(BUILD)/gds/%.gds) scripts/merge_lef.tcl
 	$(TCLSH) scripts/merge_lef.tcl $@ $(CELLS:%=$(BUILD)/lef/cells/%.lef)
+
+# netlists with parasitics, which sign-off always writes to build/extracted
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(CELLS:%=$(BUILD)/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(BUILD)/lef/dulvar.lef
+	signoff extract signoff/dulvar.toml > /dev/null
+
+# Liberty at every corner from our own ngspice runs, then Verilog from the typical one
+lib: $(CORNERS:%=$(BUILD)/lib/dulvar_%.lib)
+
+$(CORNERS:%=$(BUILD)/lib/dulvar_%.lib) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).arcs.tcl) \
+		$(CHARACTERISER) signoff/dulvar.limits.toml $(BUILD)/lef/dulvar.lef
+	@mkdir -p $(BUILD)/log
+	$(TCLSH) char/char.tcl --limits signoff/dulvar.limits.toml --netlists build/extracted \
+		--lef $(BUILD)/lef/dulvar.lef --run $(BUILD)/char --out $(BUILD)/lib $(CELLS) > $(BUILD)/log/char.log 2>&1 \
+		|| { tail -n 20 $(BUILD)/log/char.log; exit 1; }
+	@tail -n 1 $(BUILD)/log/char.log
+
+verilog: $(BUILD)/verilog/dulvar.v
+
+$(BUILD)/verilog/dulvar.v: $(BUILD)/lib/dulvar_tt_025C_1v80.lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(CHARACTERISER)
+	$(TCLSH) char/verilog.tcl $< $@ cells $(CELLS)
+
+# the committed views, from a fresh build
+views: lef lib verilog
+	cp $(BUILD)/lef/dulvar.lef lef/dulvar.lef
+	cp $(CORNERS:%=$(BUILD)/lib/dulvar_%.lib) lib/
+	cp $(BUILD)/verilog/dulvar.v verilog/dulvar.v
 
 # the routed block: the flow, its pin-access report, then the GDS from the cells' own
 block: $(BLOCK)/6_final.gds

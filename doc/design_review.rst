@@ -30,7 +30,7 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - Setup of ``dulvar_latch_1`` at the falling GATE edge. With ample margin Q follows D before the edge, so there is no clock-to-Q edge to measure and neither end of the bracket shows a Q edge. The bisection errors or converges on the capture cliff and gives an optimistic setup. Hold has the same gap.
      - Latch constraints have their own rule. A setup point passes when Q settles within 10% of swing, holds after GATE falls, and D-to-Q stays within 10% of its ample-margin value. A hold point passes when the late D edge moves Q by less than 10% of swing. A bracket that passes or fails at both ends is an error.
      - A brute-force sweep against the bisected latch setup at one point. A test where a non-bracketing start must fail.
-     - Not in the project yet. Waits for the characteriser.
+     - Covered. The characteriser applies the latch rule for setup, hold and GATE pulse width (``doc/characterisation.rst``). Tests char-2 to char-4 (brackets that pass at both ends, fail at both ends or are reversed), char-38 and char-39 (a model latch that never captures, and one that holds even 2 ns early) must fail. The brute-force sweep at one point is in ``doc/characterisation.rst``, and signoff's ``arcs`` check finds the latch working at each sampled setup, hold and pulse width and disturbed 30% short of it, at both corners.
    * - R4
      - high
      - ``dulvar_tbufn_1`` with A = 1 and TE_B rising. Z was driven high and nothing moves it once the driver turns off, so Z never crosses 50% and the disable arc cannot be measured. signoff fails a three-state output with no disable arc, and does not re-simulate disable tables.
@@ -42,7 +42,7 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - Kit calibration on about eleven kit cells at two corners costs 11 to 14 min on two cores, against a 6 min line shared with Verilog and datasheets. The kitref sign-off run had no line. CI exceeded 60 min.
      - Models are loaded once per worker and corner, not once per cell. Calibration uses four kit cells with tables and one constraint point each. Kit characterisation and the kitref run have their own budget lines.
      - CI timed on two cores (``taskset -c 0,1``) on a clean clone, stage by stage, in the landing that adds each stage.
-     - Partly covered. This landing times CI on two cores for the stages that exist. The characterisation lines wait for the characteriser.
+     - Partly covered. Each ngspice process loads one corner's models once and runs every job of that corner that it takes. CI on two cores is timed with the characterisation stage in it. The kit calibration lines wait for the calibration.
    * - R6
      - medium
      - The sizing loop wrote ``sizing/chosen.tcl`` while the library reads widths from the CDL. An edited CDL width would ship untested while the acceptance check re-scored ``chosen.tcl`` and passed.
@@ -60,13 +60,33 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - A schematic-level probe of a latch with swapped feedback phases held Q within 3 mV for 20 us at ss and 100 C for GATE pulses of 0.3 ns or more. It lost the state only in a window of about 0.06 ns near the minimum pulse. A margin on the pulse would let the planted fault through.
      - The locked ``latch_write`` row runs at 25 C and 100 C at each corner, and the bench writes at the slow corner's minimum pulse width. At tt and 100 C the swapped latch loses its state within 20 us at every pulse width, while the correct latch holds.
      - The ``feedback_phase_swap`` fault in ``signoff run``, which must fail ``lvs`` and ``spec:latch_write``.
-     - Not in the project yet. The latch write bench and the fault wait for the characterisation part.
+     - Partly covered. The patch ``tests/faults/feedback_phase_swap.patch`` is caught by ``lvs``. Its ``spec:latch_write`` entry cannot be judged while the correct latch fails that row at ss and 25 C (R15). With the swap, ``q_droop_v`` is 1.60 V to 1.80 V at both corners, both temperatures and both pulses tried (0.246 ns and 0.5 ns), against at most 2.3 mV for the correct latch at tt (``doc/characterisation.rst``).
    * - R9
      - checked, no fault
      - An nfet between 0.36 and 0.42 um extracts as ``special_nfet_01v8`` while the CDL names ``nfet_01v8``, which was thought to fail LVS and simulation.
      - None needed. signoff's LVS compares ``special_nfet_01v8`` as ``nfet_01v8``, and both models have bins from 0.36 um. The plan states this under Row template.
      - The ``low`` width set, which takes every nfet to 0.36 um and passes ``lvs``.
      - Covered. No shipped nfet is narrower than 0.42 um.
+
+Findings after the review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 27 18 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R15
+     - high
+     - The ``latch_write`` bench writes at the slow corner's minimum GATE pulse width, 0.246 ns at ss, 1.60 V and 100 C, and the row also runs at 25 C. At 1.60 V the ss devices are slower at 25 C than at 100 C (temperature inversion), and the latch's minimum pulse there is 0.266 ns. The correct latch does not write a 0 at ss and 25 C, and ``q_droop_v`` is 1.611 V.
+     - None yet. The bench keeps the pulse that the specification names, so the row stays unmet. A fix changes the plan, for example a slow corner at low temperature whose minimum pulse the bench then takes, and needs its own review.
+     - ``signoff run`` spec ``latch_write`` at ss and 25 C.
+     - Open, listed in ``signoff/pending``.
 
 The review also noted that a 9-site latch fits only with one local clock inverter and with hvt confined to one diffusion island, because the hvtp spacing to svt pfets costs a site at the 0.48 um pitch. This is a design constraint rather than a fault, and the plan records it. At its shipped widths the latch is 9 sites wide (4.32 um by 3.33 um, 14.39 um2, against 15.01 um2 for ``sky130_fd_sc_hd__dlxtp_1``). It has one local clock inverter, no hvt device and two internal met1 wires. The transmission gate and the tristate's clocked devices take opposite clock phases in the pfet and nfet strips, so gate_n joins their halves through a poly jog between the two GATE contacts and GATE joins the other two halves through li1. Both clock nets reach the clock inverter, beyond the xb and q contact columns, on met1. The output inverter (pfet 0.65 um, nfet 0.42 um) is smaller than the kit's (pfet 1.0 um hvt, nfet 0.65 um), and its drive is left to the sizing loop.
 

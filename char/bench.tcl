@@ -1,0 +1,163 @@
+namespace eval ::dulvar::char::bench {
+    # breakpoints of each input's PWL source, the first at t = 0
+    variable points 16
+    # slews are 20% to 80% of a straight ramp
+    variable slew_low 0.2
+    variable slew_high 0.8
+}
+
+# time of the whole ramp for a 20%-80% slew
+proc ::dulvar::char::bench::ramp {slew} {
+    variable slew_low
+    variable slew_high
+    return [expr {$slew / ($slew_high - $slew_low)}]
+}
+
+# a wave is a list of {time level} points, starting at t = 0
+proc ::dulvar::char::bench::start {level} {
+    return [list [list 0.0 $level]]
+}
+
+proc ::dulvar::char::bench::level {wave} {
+    return [lindex $wave end 1]
+}
+
+# a ramp to `to` whose 50% crossing is at `middle`
+proc ::dulvar::char::bench::edge {waveName middle slew to} {
+    upvar 1 $waveName wave
+    set half [expr {[ramp $slew] / 2.0}]
+    lassign [lindex $wave end] last from
+    if {$middle - $half <= $last} {
+        error "an edge at [_ns $middle] ns starts before the wave's last point at [_ns $last] ns"
+    }
+    lappend wave [list [expr {$middle - $half}] $from] [list [expr {$middle + $half}] $to]
+}
+
+# a pulse to `to` and back, 50% to 50% wide; a pulse shorter than its
+# ramp is a triangle with the same 50% crossings
+proc ::dulvar::char::bench::pulse {waveName middle width slew to} {
+    upvar 1 $waveName wave
+    set full [ramp $slew]
+    lassign [lindex $wave end] last from
+    if {$width >= $full} {
+        edge wave $middle $slew $to
+        edge wave [expr {$middle + $width}] $slew $from
+        return
+    }
+    set begin [expr {$middle - $full / 2.0}]
+    if {$begin <= $last} {
+        error "a pulse at [_ns $middle] ns starts before the wave's last point at [_ns $last] ns"
+    }
+    if {$width <= 0} return
+    set peak [expr {$from + ($to - $from) * (0.5 + $width / (2.0 * $full))}]
+    lappend wave [list $begin $from] [list [expr {$middle + $width / 2.0}] $peak] \
+        [list [expr {$middle + $width + $full / 2.0}] $from]
+}
+
+proc ::dulvar::char::bench::_ns {seconds} {
+    return [format %.4g [expr {$seconds * 1e9}]]
+}
+
+# the PWL parameters of one input, padded with its last level
+proc ::dulvar::char::bench::wave_params {prefix wave} {
+    variable points
+    if {[llength $wave] > $points} {
+        error "$prefix: [llength $wave] points, the bench takes $points"
+    }
+    set last [lindex $wave end 0]
+    while {[llength $wave] < $points} {
+        set last [expr {$last + 1e-3}]
+        lappend wave [list $last [lindex $wave end 1]]
+    }
+    set params [dict create ${prefix}_v0 [lindex $wave 0 1]]
+    for {set k 1} {$k < $points} {incr k} {
+        lassign [lindex $wave $k] time value
+        dict set params ${prefix}_t$k $time
+        dict set params ${prefix}_v$k $value
+    }
+    return $params
+}
+
+# ports of a netlist's one .subckt, in order
+proc ::dulvar::char::bench::ports {netlist cell} {
+    if {![file readable $netlist]} {
+        error "cannot read netlist '$netlist'"
+    }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "$netlist: no .subckt $cell"
+}
+
+# names of a cell's nodes and sources on the bench
+proc ::dulvar::char::bench::node {index pin} {
+    return [string tolower "n${index}_$pin"]
+}
+
+proc ::dulvar::char::bench::source {index pin} {
+    return [string tolower "v${index}_$pin"]
+}
+
+proc ::dulvar::char::bench::supply {index} {
+    return "vsup$index"
+}
+
+proc ::dulvar::char::bench::prefix {index pin} {
+    return [string tolower "c${index}_$pin"]
+}
+
+# one deck for a corner, with every cell on it; cells is a list of
+# {index name netlist inputs outputs}, and each idle input sits at 0
+proc ::dulvar::char::bench::deck {corner models cells} {
+    set lines [list "* dulvar characterisation bench, [dict get $corner name]"]
+    lappend lines ".lib \"$models\" [dict get $corner process]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    set idle [dict create]
+    foreach cell $cells {
+        dict with cell {
+            lappend lines "" ".include \"$netlist\""
+            set nodes {}
+            foreach port [ports $netlist $name] {
+                switch -- $port {
+                    VPWR { lappend nodes "vpwr$index" }
+                    VGND { lappend nodes 0 }
+                    default {
+                        if {$port ni $inputs && $port ni $outputs} {
+                            error "$name: port $port is neither a supply nor a described pin"
+                        }
+                        lappend nodes [node $index $port]
+                    }
+                }
+            }
+            lappend lines "[supply $index] vpwr$index 0 {vdd}"
+            foreach pin $inputs {
+                set prefix [prefix $index $pin]
+                set pwl [list 0 "{${prefix}_v0}"]
+                set params [wave_params $prefix [start 0.0]]
+                for {set k 1} {$k < [set [namespace current]::points]} {incr k} {
+                    lappend pwl "{${prefix}_t$k}" "{${prefix}_v$k}"
+                }
+                set idle [dict merge $idle $params]
+                lappend lines ".param [join [lmap {key value} $params {string cat $key = $value}]]"
+                lappend lines "[source $index $pin] [node $index $pin] 0 pwl([join $pwl])"
+            }
+            lappend lines "x$index [join $nodes] $name"
+            foreach pin $outputs {
+                set prefix [prefix $index $pin]
+                dict set idle ${prefix}_load 1e-15
+                lappend lines ".param ${prefix}_load=1e-15"
+                lappend lines "c${index}_[string tolower $pin] [node $index $pin] 0 {${prefix}_load}"
+            }
+        }
+    }
+    lappend lines .end
+    return [list [join $lines \n]\n $idle]
+}

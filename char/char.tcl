@@ -1,0 +1,228 @@
+set here [file dirname [file normalize [info script]]]
+foreach part {corners spice measure bench cell jobs liberty} {
+    source [file join $here $part.tcl]
+}
+
+namespace eval ::dulvar::char {
+    variable queues
+    variable results
+    variable failures {}
+    variable running 0
+    variable done 0
+    variable runs 0
+}
+
+proc ::dulvar::char::usage {} {
+    puts stderr "usage: char.tcl --limits FILE --netlists DIR --lef FILE --run DIR --out DIR\
+                 ?--workers N? ?--corner NAME ...? CELL ..."
+    exit 2
+}
+
+# cell areas from the SIZE of each LEF macro
+proc ::dulvar::char::areas {path} {
+    if {![file readable $path]} {
+        error "cannot read LEF '$path'"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set areas [dict create]
+    set macro ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} continue
+        if {$macro ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
+            dict set areas $macro [expr {$width * $height}]
+        }
+    }
+    return $areas
+}
+
+proc ::dulvar::char::_simulate {id idle params stop measures {limit ""}} {
+    variable runs
+    variable step
+    incr runs
+    if {$limit eq ""} { set limit $step }
+    return [spice::run $id [dict merge $idle $params] $stop $limit $measures]
+}
+
+# a worker keeps its corner's models loaded while that corner has jobs,
+# then moves to the corner with the most jobs left
+proc ::dulvar::char::worker {number setup} {
+    variable queues
+    variable results
+    variable failures
+    variable running
+    variable done
+    set current ""
+    set id ""
+    while {$failures eq ""} {
+        set corner $current
+        if {$corner eq "" || ![llength $queues($corner)]} {
+            set corner ""
+            set most 0
+            foreach name [array names queues] {
+                if {[llength $queues($name)] > $most} {
+                    set most [llength $queues($name)]
+                    set corner $name
+                }
+            }
+        }
+        if {$corner eq ""} break
+        set job [lindex $queues($corner) 0]
+        set queues($corner) [lrange $queues($corner) 1 end]
+        if {[catch {
+            if {$corner ne $current} {
+                if {$id ne ""} { spice::stop $id }
+                set id ""
+                set folder [dict get $setup $corner folder]
+                set idle [dict get $setup $corner idle]
+                set id [spice::start [file join $folder w$number] [dict get $setup $corner deck]]
+                spice::assume $id $idle
+                set current $corner
+            }
+            lassign $job index description task
+            set sim [list ::dulvar::char::_simulate $id $idle]
+            set values [run_job $sim [dict get $setup $corner corner] $index $description $task]
+            dict for {key value} $values {
+                dict set results($corner) [list [dict get $description name] {*}$key] $value
+            }
+        } message]} {
+            lappend failures "[dict get $setup $corner corner name] [dict get [lindex $job 1] name] {[lindex $job 2]}: $message"
+        }
+    }
+    if {$id ne ""} { catch {spice::stop $id} }
+    incr running -1
+    if {$running == 0} { set done 1 }
+}
+
+proc ::dulvar::char::main {argv} {
+    variable queues
+    variable results
+    variable failures
+    variable running
+    variable done
+    variable runs
+
+    set options [dict create --workers "" --corner {}]
+    set cells {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        if {[string match --* $word]} {
+            if {![llength $argv]} { usage }
+            set argv [lassign $argv value]
+            if {$word eq "--corner"} {
+                dict lappend options --corner $value
+            } else {
+                dict set options $word $value
+            }
+        } else {
+            lappend cells $word
+        }
+    }
+    foreach key {--limits --netlists --lef --run --out} {
+        if {![dict exists $options $key]} { usage }
+    }
+    if {![llength $cells]} { usage }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        error "cannot read the models '$models'"
+    }
+    set workers [dict get $options --workers]
+    if {$workers eq ""} {
+        set workers [exec nproc]
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "--workers must be a whole number from 1: '$workers'"
+    }
+
+    set corners [corners [dict get $options --limits]]
+    if {[llength [dict get $options --corner]]} {
+        set corners [lmap name [dict get $options --corner] {corner $corners $name}]
+    }
+    set areas [areas [dict get $options --lef]]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+
+    # descriptions, and the cells that are simulated
+    set described {}
+    set simulated {}
+    set index 0
+    foreach name $cells {
+        set description [describe [file join $root cells $name $name.arcs.tcl] $name]
+        if {![dict exists $areas $name]} {
+            error "no LEF macro for $name"
+        }
+        lappend described $description
+        if {[dict get $description physical] eq ""} {
+            incr index
+            set netlist [file normalize [file join [dict get $options --netlists] $name.spice]]
+            lappend simulated [dict create index $index name $name netlist $netlist \
+                inputs [inputs $description] outputs [outputs $description] description $description]
+        }
+    }
+
+    # one deck and one queue a corner
+    set setup [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        lassign [bench::deck $corner $models $simulated] deck idle
+        dict set setup $name [dict create corner $corner folder [file join [dict get $options --run] $name] \
+                                  deck $deck idle $idle]
+        set queues($name) {}
+        set results($name) [dict create]
+        foreach cell $simulated {
+            foreach task [jobs [dict get $cell description]] {
+                lappend queues($name) [list [dict get $cell index] [dict get $cell description] $task]
+            }
+        }
+    }
+
+    set started [clock milliseconds]
+    set running $workers
+    for {set number 1} {$number <= $workers} {incr number} {
+        coroutine ::dulvar::char::worker$number ::dulvar::char::worker $number $setup
+    }
+    if {$running > 0} {
+        vwait ::dulvar::char::done
+    }
+    if {$failures ne ""} {
+        foreach failure $failures {
+            puts stderr "characterisation failed: $failure"
+        }
+        exit 1
+    }
+
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set entries {}
+        foreach description $described {
+            set cell [dict get $description name]
+            set own [dict create]
+            dict for {key value} $results($name) {
+                if {[lindex $key 0] eq $cell} {
+                    dict set own [lrange $key 1 end] $value
+                }
+            }
+            lappend entries [list $description [dict get $areas $cell] $own]
+        }
+        set path [file join [dict get $options --out] dulvar_$name.lib]
+        liberty::write $path $corner $entries
+        puts "wrote $path"
+    }
+    puts "[llength $corners] corners, $runs transient runs, $workers workers,\
+          [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+}
+
+if {[info script] eq $::argv0} {
+    interp bgerror {} [list apply {{message options} {
+        puts stderr "characterisation failed: $message"
+        exit 1
+    }}]
+    if {[catch {::dulvar::char::main $argv} message]} {
+        puts stderr "characterisation failed: $message"
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,545 @@
+namespace eval ::dulvar::char {
+    # table axes: input slews (s) and loads (F) of a drive-1 cell
+    variable slews {0.01e-9 0.04e-9 0.15e-9 0.5e-9 1.5e-9}
+    variable loads {0.0005e-12 0.002e-12 0.009e-12 0.04e-12 0.16e-12}
+    variable constraint_slews {0.01e-9 0.5e-9 1.5e-9}
+    # input capacitance is taken at this slew, with the least load
+    variable capacitance_slew 2
+
+    # first edge of a run, settling after an edge, and the check of a
+    # stored value after the latch closes
+    variable first 0.5e-9
+    variable settle 3e-9
+    variable settle_per_farad 5e4
+    variable check_after 2e-9
+    # A stored state holds nodes between two off devices (the feedback
+    # stack's middle nodes) that settle over tens of microseconds, so the
+    # leakage is read 2 ms after the state is set, and the two last
+    # windows must agree.
+    variable leakage_hold 2e-3
+    variable leakage_window 0.2e-3
+    variable leakage_step 5e-6
+    variable leakage_agreement 0.02
+
+    # bisection brackets {failing passing}, 4 ns wide so that 12 steps reach 1 ps
+    variable setup_bracket {-1.5e-9 2.5e-9}
+    variable hold_bracket {-2.0e-9 2.0e-9}
+    variable pulse_bracket {0.0 4.0e-9}
+    # ample margin: this far past the bracket's passing end
+    variable ample_beyond 2e-9
+
+    # transient step limit
+    variable step 10e-12
+}
+
+proc ::dulvar::char::loads_of {description} {
+    variable loads
+    return [lmap load $loads {expr {$load * [dict get $description drive]}}]
+}
+
+proc ::dulvar::char::_gap {slew load drive} {
+    variable settle
+    variable settle_per_farad
+    return [expr {[bench::ramp $slew] + $settle + $settle_per_farad * $load / $drive}]
+}
+
+# levels of a product term such as "A&!B"
+proc ::dulvar::char::levels {when vdd} {
+    set levels [dict create]
+    if {[string trim $when] eq ""} { return $levels }
+    foreach literal [split $when &] {
+        set literal [string trim $literal]
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $literal -> negated pin]} {
+            error "cannot read the condition '$when'"
+        }
+        dict set levels $pin [expr {$negated eq "" ? $vdd : 0.0}]
+    }
+    return $levels
+}
+
+proc ::dulvar::char::_cross {name node level direction after {optional 1}} {
+    return [list $name "meas tran $name when v($node)=$level $direction=1 td=$after" $optional]
+}
+
+# measures of one output event in [from, to): 50%, 20% and 80% crossings,
+# supply charge, leakage current at the end, and the charge of one input
+proc ::dulvar::char::_event_measures {tag index output direction from to vdd input} {
+    set node [bench::node $index $output]
+    set supply [bench::supply $index]
+    set measures [list \
+        [_cross ${tag}_mid $node [expr {0.5 * $vdd}] $direction $from 0] \
+        [_cross ${tag}_low $node [expr {0.2 * $vdd}] $direction $from 0] \
+        [_cross ${tag}_high $node [expr {0.8 * $vdd}] $direction $from 0] \
+        [list ${tag}_charge "meas tran ${tag}_charge integ i($supply) from=$from to=$to"] \
+        [list ${tag}_leak "meas tran ${tag}_leak avg i($supply) from=[expr {$to - 0.1 * ($to - $from)}] to=$to"]]
+    if {$input ne ""} {
+        lappend measures [list ${tag}_input "meas tran ${tag}_input integ i([bench::source $index $input]) from=$from to=$to"]
+    }
+    return $measures
+}
+
+# delay, transition and internal energy of one event
+proc ::dulvar::char::_event_figures {values tag middle direction from to vdd load} {
+    set mid [dict get $values ${tag}_mid]
+    set low [dict get $values ${tag}_low]
+    set high [dict get $values ${tag}_high]
+    set delay [expr {$mid - $middle}]
+    set transition [expr {abs($high - $low)}]
+    set charge [expr {-[dict get $values ${tag}_charge]}]
+    set leakage [expr {-$vdd * [dict get $values ${tag}_leak]}]
+    set energy [internal_energy $charge $vdd $leakage [expr {$to - $from}] $load [expr {$direction eq "rise"}]]
+    return [list $delay $transition $energy]
+}
+
+proc ::dulvar::char::_params {index waves load_pin load} {
+    set params [dict create]
+    dict for {pin wave} $waves {
+        set params [dict merge $params [bench::wave_params [bench::prefix $index $pin] $wave]]
+    }
+    if {$load_pin ne ""} {
+        dict set params [bench::prefix $index $load_pin]_load $load
+    }
+    return $params
+}
+
+# a latch starts transparent with its data pin at `stored`, so that Q is
+# known at t = 0
+proc ::dulvar::char::_start_waves {description levels} {
+    set waves [dict create]
+    foreach pin [inputs $description] {
+        dict set waves $pin [bench::start [expr {[dict exists $levels $pin] ? [dict get $levels $pin] : 0.0}]]
+    }
+    return $waves
+}
+
+# one row of an arc's tables: both output edges at every load of one slew
+proc ::dulvar::char::job_table {sim corner index description arc_number slew_index} {
+    variable slews
+    variable first
+    set vdd [dict get $corner vdd]
+    set drive [dict get $description drive]
+    set arc [lindex [dict get $description arcs] $arc_number]
+    set from [dict get $arc from]
+    set output [dict get $arc to]
+    set slew [lindex $slews $slew_index]
+    set half [expr {[bench::ramp $slew] / 2.0}]
+    set results {}
+    set load_index 0
+    foreach load [loads_of $description] {
+        set gap [_gap $slew $load $drive]
+        if {[dict get $arc type] eq "combinational"} {
+            set waves [_start_waves $description [levels [dict get $arc when] $vdd]]
+            dict set waves $from [bench::start 0.0]
+            set first_edge [expr {$first + $half}]
+            set second_edge [expr {$first_edge + $gap}]
+            set wave [dict get $waves $from]
+            bench::edge wave $first_edge $slew $vdd
+            bench::edge wave $second_edge $slew 0.0
+            dict set waves $from $wave
+            set directions [expr {[dict get $arc sense] eq "positive_unate" ? {rise fall} : {fall rise}}]
+        } else {
+            # the opening edge: data is changed while the latch is opaque
+            set latch [dict get $description latch]
+            set enable [dict get $latch enable]
+            set data [dict get $latch data]
+            set fast [bench::ramp [lindex $slews 0]]
+            set gate [bench::start $vdd]
+            set input [bench::start 0.0]
+            set time [expr {$first + $half}]
+            bench::edge gate $time $slew 0.0
+            set time [expr {$time + $half + $first + $fast / 2.0}]
+            bench::edge input $time [lindex $slews 0] $vdd
+            set first_edge [expr {$time + $fast / 2.0 + $first + $half}]
+            bench::edge gate $first_edge $slew $vdd
+            set time [expr {$first_edge + $gap}]
+            bench::edge gate $time $slew 0.0
+            set time [expr {$time + $half + $first + $fast / 2.0}]
+            bench::edge input $time [lindex $slews 0] 0.0
+            set second_edge [expr {$time + $fast / 2.0 + $first + $half}]
+            bench::edge gate $second_edge $slew $vdd
+            set waves [_start_waves $description {}]
+            dict set waves $enable $gate
+            dict set waves $data $input
+            set directions {rise fall}
+        }
+        set windows [list [expr {$first_edge - $half}] [expr {$first_edge - $half + $gap}] \
+                         [expr {$second_edge - $half}] [expr {$second_edge - $half + $gap}]]
+        set measures [concat \
+            [_event_measures first $index $output [lindex $directions 0] {*}[lrange $windows 0 1] $vdd ""] \
+            [_event_measures second $index $output [lindex $directions 1] {*}[lrange $windows 2 3] $vdd ""]]
+        set values [{*}$sim [_params $index $waves $output $load] [lindex $windows 3] $measures]
+        foreach tag {first second} middle [list $first_edge $second_edge] direction $directions \
+                window [list [lrange $windows 0 1] [lrange $windows 2 3]] {
+            lassign [_event_figures $values $tag $middle $direction {*}$window $vdd $load] delay transition energy
+            if {$delay <= 0} {
+                error "[dict get $description name] $from to $output: the output $direction crossed 50% before the input"
+            }
+            set kind [expr {$direction eq "rise" ? "rise" : "fall"}]
+            lappend results [list arc $arc_number cell_$kind $slew_index $load_index] $delay \
+                [list arc $arc_number ${kind}_transition $slew_index $load_index] $transition \
+                [list arc $arc_number ${kind}_power $slew_index $load_index] $energy
+        }
+        incr load_index
+    }
+    return $results
+}
+
+# an input toggled in its stated state: charge drawn from the pin and,
+# where the pin has internal power, the supply energy
+proc ::dulvar::char::job_pin {sim corner index description pin slew_index} {
+    variable slews
+    variable first
+    variable capacitance_slew
+    set vdd [dict get $corner vdd]
+    set drive [dict get $description drive]
+    set slew [lindex $slews $slew_index]
+    set half [expr {[bench::ramp $slew] / 2.0}]
+    set load [lindex [loads_of $description] 0]
+    set gap [_gap $slew $load $drive]
+    set state [dict map {name level} [dict get $description pins $pin state] {
+        expr {$level ? $vdd : 0.0}}]
+    set latch [dict get $description latch]
+
+    # a latch writes its data level first, then takes the state
+    set time $first
+    if {$latch ne ""} {
+        set enable [dict get $latch enable]
+        set data [dict get $latch data]
+        set start [dict create $enable $vdd $data [expr {[dict exists $state $data] ? [dict get $state $data] : 0.0}]]
+        set waves [_start_waves $description $start]
+        if {$pin ne $enable && [dict exists $state $enable] && [dict get $state $enable] == 0} {
+            set wave [dict get $waves $enable]
+            bench::edge wave [expr {$time + $half}] $slew 0.0
+            dict set waves $enable $wave
+            set time [expr {$time + 2 * $half + $first}]
+        }
+    } else {
+        set waves [_start_waves $description $state]
+    }
+    set wave [dict get $waves $pin]
+    set from [bench::level $wave]
+    set to [expr {$from > 0 ? 0.0 : $vdd}]
+    set first_edge [expr {$time + $half}]
+    set second_edge [expr {$first_edge + $gap}]
+    bench::edge wave $first_edge $slew $to
+    bench::edge wave $second_edge $slew $from
+    dict set waves $pin $wave
+
+    set windows [list [expr {$first_edge - $half}] [expr {$first_edge - $half + $gap}] \
+                     [expr {$second_edge - $half}] [expr {$second_edge - $half + $gap}]]
+    set measures {}
+    set supply [bench::supply $index]
+    foreach tag {first second} {from_time to_time} $windows {
+        lappend measures \
+            [list ${tag}_input "meas tran ${tag}_input integ i([bench::source $index $pin]) from=$from_time to=$to_time"] \
+            [list ${tag}_charge "meas tran ${tag}_charge integ i($supply) from=$from_time to=$to_time"] \
+            [list ${tag}_leak "meas tran ${tag}_leak avg i($supply) from=[expr {$to_time - 0.1 * $gap}] to=$to_time"]
+    }
+    set output [lindex [outputs $description] 0]
+    set values [{*}$sim [_params $index $waves $output $load] [lindex $windows 3] $measures]
+
+    set results {}
+    set directions [expr {$to > 0 ? {rise fall} : {fall rise}}]
+    foreach tag {first second} direction $directions {
+        set charge [expr {abs([dict get $values ${tag}_input])}]
+        if {$slew_index == $capacitance_slew} {
+            lappend results [list pin $pin ${direction}_capacitance] [expr {$charge / $vdd}]
+        }
+        set supplied [expr {-[dict get $values ${tag}_charge]}]
+        set leakage [expr {-$vdd * [dict get $values ${tag}_leak]}]
+        lappend results [list pin $pin ${direction}_power $slew_index] \
+            [internal_energy $supplied $vdd $leakage $gap 0 0]
+    }
+    return $results
+}
+
+# every input vector and, in a latch, every stored state it can hold
+proc ::dulvar::char::leakage_states {description} {
+    set pins [inputs $description]
+    set latch [dict get $description latch]
+    set states {}
+    set count [llength $pins]
+    for {set vector 0} {$vector < (1 << $count)} {incr vector} {
+        set levels [dict create]
+        foreach pin $pins position [lreverse [_range $count]] {
+            dict set levels $pin [expr {($vector >> $position) & 1}]
+        }
+        if {$latch eq ""} {
+            lappend states $levels
+            continue
+        }
+        set output [lindex [outputs $description] 0]
+        if {[dict get $levels [dict get $latch enable]]} {
+            lappend states [dict merge $levels [dict create $output [dict get $levels [dict get $latch data]]]]
+        } else {
+            lappend states [dict merge $levels [dict create $output 1]] [dict merge $levels [dict create $output 0]]
+        }
+    }
+    return $states
+}
+
+proc ::dulvar::char::_range {count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} { lappend values $i }
+    return $values
+}
+
+proc ::dulvar::char::when_text {levels} {
+    return [join [lmap {pin level} $levels {expr {$level ? $pin : "!$pin"}}] &]
+}
+
+# power from every source in each state, averaged once the state has settled
+proc ::dulvar::char::job_leakage {sim corner index description} {
+    variable first
+    variable slews
+    variable leakage_hold
+    variable leakage_window
+    variable leakage_step
+    variable leakage_agreement
+    set vdd [dict get $corner vdd]
+    set latch [dict get $description latch]
+    set slew [lindex $slews 0]
+    set late [expr {$leakage_hold - $leakage_window}]
+    set early [expr {$late - $leakage_window}]
+    set results {}
+    foreach state [leakage_states $description] {
+        set levels [dict map {pin level} $state {expr {$level * $vdd}}]
+        if {$latch eq ""} {
+            set waves [_start_waves $description $levels]
+        } else {
+            set enable [dict get $latch enable]
+            set data [dict get $latch data]
+            set output [lindex [outputs $description] 0]
+            set waves [_start_waves $description [dict create $enable $vdd $data [dict get $levels $output]]]
+            set time $first
+            foreach pin [list $enable $data] {
+                set wave [dict get $waves $pin]
+                if {[bench::level $wave] != [dict get $levels $pin]} {
+                    bench::edge wave $time $slew [dict get $levels $pin]
+                    set time [expr {$time + $first}]
+                }
+                dict set waves $pin $wave
+            }
+        }
+        set sources [list [bench::supply $index] $vdd]
+        foreach pin [inputs $description] {
+            lappend sources [bench::source $index $pin] [dict get $levels $pin]
+        }
+        set measures {}
+        foreach {source level} $sources {
+            foreach window {early late} from [list $early $late] {
+                lappend measures [list ${window}_$source \
+                    "meas tran ${window}_$source avg i($source) from=$from to=[expr {$from + $leakage_window}]"]
+            }
+        }
+        set values [{*}$sim [_params $index $waves "" 0] $leakage_hold $measures $leakage_step]
+        set power [dict create early 0.0 late 0.0]
+        foreach {source level} $sources {
+            foreach window {early late} {
+                dict set power $window [expr {[dict get $power $window] - $level * [dict get $values ${window}_$source]}]
+            }
+        }
+        set settled [dict get $power late]
+        if {abs([dict get $power early] - $settled) > $leakage_agreement * abs($settled)} {
+            error "[dict get $description name] [when_text $state]: leakage has not settled\
+                   ([dict get $power early] W, then $settled W)"
+        }
+        lappend results [list leakage [when_text $state]] $settled
+    }
+    return $results
+}
+
+# one setup or hold point of data against the latch's closing edge;
+# edge is the data edge (rise or fall) and margin the time between them
+proc ::dulvar::char::constraint_run {sim corner index description kind edge related_slew slew margin} {
+    variable first
+    variable check_after
+    set vdd [dict get $corner vdd]
+    set latch [dict get $description latch]
+    set enable [dict get $latch enable]
+    set data [dict get $latch data]
+    set output [lindex [outputs $description] 0]
+    set gate_half [expr {[bench::ramp $related_slew] / 2.0}]
+    set data_half [expr {[bench::ramp $slew] / 2.0}]
+    set new [expr {$edge eq "rise" ? $vdd : 0.0}]
+    set old [expr {$vdd - $new}]
+
+    # setup: data moves `margin` before the closing edge; hold: after it
+    set offset [expr {$kind eq "setup" ? -$margin : $margin}]
+    set close [expr {$first + max($gate_half, $data_half - $offset)}]
+    set moves [expr {$close + $offset}]
+    set check [expr {max($close + $gate_half, $moves + $data_half) + $check_after}]
+    set gate [bench::start $vdd]
+    bench::edge gate $close $related_slew 0.0
+    set input [bench::start $old]
+    bench::edge input $moves $slew $new
+    set waves [_start_waves $description {}]
+    dict set waves $enable $gate
+    dict set waves $data $input
+
+    set node [bench::node $index $output]
+    set begin [expr {min($close - $gate_half, $moves - $data_half)}]
+    set measures [list [list final "meas tran final find v($node) at=$check"]]
+    if {$kind eq "setup"} {
+        lappend measures [_cross delay $node [expr {0.5 * $vdd}] $edge [expr {$moves - $data_half}]]
+    } else {
+        lappend measures [list highest "meas tran highest max v($node) from=$begin to=$check"] \
+            [list lowest "meas tran lowest min v($node) from=$begin to=$check"]
+    }
+    set load [lindex [loads_of $description] 0]
+    set values [{*}$sim [_params $index $waves $output $load] [expr {$check + 0.1e-9}] $measures]
+    set final [dict get $values final]
+    if {$kind eq "setup"} {
+        set delay [expr {[dict exists $values delay] ? [dict get $values delay] - $moves : ""}]
+        return [list $final $delay]
+    }
+    set deviation [expr {$old > 0 ? $old - [dict get $values lowest] : [dict get $values highest]}]
+    return [list $final $deviation]
+}
+
+proc ::dulvar::char::_setup_passes {sim corner index description edge related_slew slew ample margin} {
+    lassign [constraint_run $sim $corner $index $description setup $edge $related_slew $slew $margin] final delay
+    set vdd [dict get $corner vdd]
+    return [captured $vdd [expr {$edge eq "rise" ? $vdd : 0.0}] $final $delay $ample]
+}
+
+proc ::dulvar::char::_hold_passes {sim corner index description edge related_slew slew margin} {
+    lassign [constraint_run $sim $corner $index $description hold $edge $related_slew $slew $margin] final deviation
+    set vdd [dict get $corner vdd]
+    return [held $vdd [expr {$edge eq "rise" ? 0.0 : $vdd}] $final $deviation]
+}
+
+# setup or hold of one table point by bisection
+proc ::dulvar::char::job_constraint {sim corner index description kind edge related_index slew_index} {
+    variable constraint_slews
+    variable setup_bracket
+    variable hold_bracket
+    variable ample_beyond
+    set related_slew [lindex $constraint_slews $related_index]
+    set slew [lindex $constraint_slews $slew_index]
+    if {$kind eq "setup"} {
+        lassign $setup_bracket failing passing
+        set ample_margin [expr {$passing + $ample_beyond}]
+        lassign [constraint_run $sim $corner $index $description setup $edge $related_slew $slew $ample_margin] final ample
+        set vdd [dict get $corner vdd]
+        if {$ample eq "" || ![captured $vdd [expr {$edge eq "rise" ? $vdd : 0.0}] $final $ample $ample]} {
+            error "[dict get $description name]: no capture at ample setup margin ($edge, slews $related_slew $slew)"
+        }
+        set value [bisect [list ::dulvar::char::_setup_passes $sim $corner $index $description $edge \
+                               $related_slew $slew $ample] $failing $passing]
+    } else {
+        lassign $hold_bracket failing passing
+        set value [bisect [list ::dulvar::char::_hold_passes $sim $corner $index $description $edge \
+                               $related_slew $slew] $failing $passing]
+    }
+    return [list [list $kind $edge $related_index $slew_index] $value]
+}
+
+# a high pulse on the enable that writes `value`; returns the final Q and
+# the enable-to-Q delay
+proc ::dulvar::char::pulse_run {sim corner index description value related_slew width} {
+    variable first
+    variable slews
+    variable check_after
+    set vdd [dict get $corner vdd]
+    set latch [dict get $description latch]
+    set enable [dict get $latch enable]
+    set data [dict get $latch data]
+    set output [lindex [outputs $description] 0]
+    set half [expr {[bench::ramp $related_slew] / 2.0}]
+    set fast [expr {[bench::ramp [lindex $slews 0]] / 2.0}]
+    set new [expr {$value ? $vdd : 0.0}]
+    set old [expr {$vdd - $new}]
+
+    set gate [bench::start $vdd]
+    set input [bench::start $old]
+    set time [expr {$first + $half}]
+    bench::edge gate $time $related_slew 0.0
+    set time [expr {$time + $half + $first + $fast}]
+    bench::edge input $time [lindex $slews 0] $new
+    set opens [expr {$time + $fast + $first + $half}]
+    bench::pulse gate $opens $width $related_slew $vdd
+    set check [expr {$opens + $width + $half + $check_after}]
+    set waves [_start_waves $description {}]
+    dict set waves $enable $gate
+    dict set waves $data $input
+
+    set node [bench::node $index $output]
+    set measures [list [list final "meas tran final find v($node) at=$check"] \
+        [_cross delay $node [expr {0.5 * $vdd}] [expr {$value ? "rise" : "fall"}] [expr {$opens - $half}]]]
+    set load [lindex [loads_of $description] 0]
+    set values [{*}$sim [_params $index $waves $output $load] [expr {$check + 0.1e-9}] $measures]
+    set delay [expr {[dict exists $values delay] ? [dict get $values delay] - $opens : ""}]
+    return [list [dict get $values final] $delay]
+}
+
+proc ::dulvar::char::_pulse_passes {sim corner index description value related_slew ample width} {
+    lassign [pulse_run $sim $corner $index $description $value $related_slew $width] final delay
+    set vdd [dict get $corner vdd]
+    return [captured $vdd [expr {$value ? $vdd : 0.0}] $final $delay $ample]
+}
+
+proc ::dulvar::char::job_pulse {sim corner index description value related_index} {
+    variable constraint_slews
+    variable pulse_bracket
+    variable ample_beyond
+    set related_slew [lindex $constraint_slews $related_index]
+    lassign $pulse_bracket failing passing
+    lassign [pulse_run $sim $corner $index $description $value $related_slew [expr {$passing + $ample_beyond}]] final ample
+    set vdd [dict get $corner vdd]
+    if {$ample eq "" || ![captured $vdd [expr {$value ? $vdd : 0.0}] $final $ample $ample]} {
+        error "[dict get $description name]: no write with an ample pulse (value $value, slew $related_slew)"
+    }
+    set width [bisect [list ::dulvar::char::_pulse_passes $sim $corner $index $description $value \
+                           $related_slew $ample] $failing $passing]
+    return [list [list pulse $value $related_index] $width]
+}
+
+# every job of a cell at one corner, the longest first
+proc ::dulvar::char::jobs {description} {
+    variable slews
+    variable constraint_slews
+    variable capacitance_slew
+    set long {}
+    set short {}
+    if {[dict get $description physical] ne ""} { return {} }
+    foreach constraint [dict get $description constraints] {
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                for {set related 0} {$related < [llength $constraint_slews]} {incr related} {
+                    for {set slew 0} {$slew < [llength $constraint_slews]} {incr slew} {
+                        lappend long [list constraint $kind $edge $related $slew]
+                    }
+                }
+            }
+        }
+    }
+    foreach pulse [dict get $description pulses] {
+        foreach value {1 0} {
+            for {set related 0} {$related < [llength $constraint_slews]} {incr related} {
+                lappend long [list pulse $value $related]
+            }
+        }
+    }
+    for {set arc 0} {$arc < [llength [dict get $description arcs]]} {incr arc} {
+        for {set slew 0} {$slew < [llength $slews]} {incr slew} {
+            lappend short [list table $arc $slew]
+        }
+    }
+    foreach pin [inputs $description] {
+        if {[dict exists $description pins $pin power]} {
+            for {set slew 0} {$slew < [llength $slews]} {incr slew} {
+                lappend short [list pin $pin $slew]
+            }
+        } else {
+            lappend short [list pin $pin $capacitance_slew]
+        }
+    }
+    lappend short leakage
+    return [concat $long $short]
+}
+
+proc ::dulvar::char::run_job {sim corner index description job} {
+    set arguments [lassign $job kind]
+    return [job_$kind $sim $corner $index $description {*}$arguments]
+}

@@ -1,0 +1,160 @@
+namespace eval ::dulvar::char::spice {
+    variable workers
+    variable serial 0
+}
+
+# one ngspice process a worker, models loaded once, driven through its
+# interactive pipe; a run inside a coroutine yields while ngspice works
+proc ::dulvar::char::spice::start {folder deck} {
+    variable workers
+    variable serial
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    file mkdir $folder
+    _write [file join $folder .spiceinit] "set num_threads=1\nset rndseed=1\n"
+    _write [file join $folder bench.sp] $deck
+    set chan [open |[list sh -c {cd "$1" && exec ngspice -p bench.sp 2>&1} sh $folder] r+]
+    fconfigure $chan -buffering line
+    set id [incr serial]
+    set workers($id) [dict create chan $chan params {} marker 0 folder $folder]
+    set lines [_exchange $id {}]
+    foreach line $lines {
+        if {[_fatal $line]} {
+            stop $id
+            error "ngspice could not load $folder/bench.sp: $line"
+        }
+    }
+    return $id
+}
+
+proc ::dulvar::char::spice::stop {id} {
+    variable workers
+    set chan [dict get $workers($id) chan]
+    catch {fileevent $chan readable {}}
+    catch {fconfigure $chan -blocking 1}
+    catch {puts $chan quit; flush $chan}
+    catch {read $chan}
+    catch {close $chan}
+    unset workers($id)
+}
+
+proc ::dulvar::char::spice::_write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# params: name -> value in SI units; measures: list of {name command
+# optional}; returns name -> value for every measure that ngspice gave
+proc ::dulvar::char::spice::run {id params stop step measures} {
+    variable workers
+    set commands {}
+    set current [dict get $workers($id) params]
+    dict for {name value} $params {
+        if {![dict exists $current $name] || [dict get $current $name] != $value} {
+            lappend commands "alterparam $name=$value"
+            dict set current $name $value
+        }
+    }
+    dict set workers($id) params $current
+    lappend commands reset "tran [expr {$step / 10.0}] $stop 0 $step"
+    foreach measure $measures {
+        lappend commands [lindex $measure 1]
+    }
+    set lines [_exchange $id $commands]
+    return [parse $lines $measures]
+}
+
+# the values an idle bench starts from, so that a diff sends only changes
+proc ::dulvar::char::spice::assume {id params} {
+    variable workers
+    dict set workers($id) params [dict merge [dict get $workers($id) params] $params]
+}
+
+proc ::dulvar::char::spice::_exchange {id commands} {
+    variable workers
+    set chan [dict get $workers($id) chan]
+    dict incr workers($id) marker
+    set marker "@@done [dict get $workers($id) marker]"
+    foreach command $commands {
+        puts $chan $command
+    }
+    puts $chan "echo $marker"
+    flush $chan
+
+    set coroutine [info coroutine]
+    if {$coroutine ne ""} {
+        fconfigure $chan -blocking 0
+        fileevent $chan readable [list $coroutine]
+    }
+    set lines {}
+    while 1 {
+        if {[gets $chan line] >= 0} {
+            if {[string trim $line] eq $marker} break
+            lappend lines $line
+            continue
+        }
+        if {[eof $chan]} {
+            catch {close $chan}
+            error "ngspice stopped in [dict get $workers($id) folder]: [join [lrange $lines end-5 end] { | }]"
+        }
+        if {$coroutine eq ""} {
+            error "ngspice pipe blocked outside a coroutine"
+        }
+        yield
+    }
+    if {$coroutine ne ""} {
+        fileevent $chan readable {}
+        fconfigure $chan -blocking 1
+    }
+    return $lines
+}
+
+# The slow corner's model cards set a negative Eta0, which BSIM4 reports
+# at every setup of the devices; that one notice is not a failed run.
+proc ::dulvar::char::spice::_fatal {line} {
+    if {[regexp {^\s*Warning: Eta0 = -[0-9.e+-]+ is negative\.$} $line]} {
+        return 0
+    }
+    return [regexp -nocase {error|warning|no such command|aborted|too small|singular|not found|cannot|can't} $line]
+}
+
+# measured values from ngspice's output; a failed measure is allowed only
+# where it is optional, and any other complaint stops the run
+proc ::dulvar::char::spice::parse {lines measures} {
+    set wanted [dict create]
+    foreach measure $measures {
+        lassign $measure name command optional
+        dict set wanted [string tolower $name] [expr {$optional eq "" ? 0 : $optional}]
+    }
+    set values [dict create]
+    set failed {}
+    foreach line $lines {
+        set text [string trim $line]
+        if {[regexp {^(\S+)\s*=\s*(\S*)} $text -> name value] && [dict exists $wanted [string tolower $name]]} {
+            if {![string is double -strict $value]} {
+                error "garbled measurement line: '$text'"
+            }
+            dict set values [string tolower $name] [expr {double($value)}]
+            continue
+        }
+        if {[regexp -nocase {^meas\s+\S+\s+(\S+)\s.*failed!$} $text -> name]} {
+            lappend failed [string tolower $name]
+            continue
+        }
+        if {[regexp -nocase {^Error: measure\s+(\S+)\s+.*out of interval} $text]} continue
+        if {[_fatal $text]} {
+            error "ngspice: $text"
+        }
+    }
+    set result [dict create]
+    dict for {name optional} $wanted {
+        if {[dict exists $values $name]} {
+            dict set result $name [dict get $values $name]
+        } elseif {!($optional && $name in $failed)} {
+            error "ngspice gave no value for measure $name"
+        }
+    }
+    return $result
+}

@@ -1,0 +1,6 @@
+library ("garbled") {
+    time_unit : "1ns"
+    cell ("dulvar_inv_1") {
+        area : 3.1968;
+    }
+}

@@ -1,0 +1,3 @@
+pin A input
+pin Y output -function {!A}
+arc A Y

@@ -1,0 +1,2 @@
+physical fill
+pin A input

@@ -1,0 +1,3 @@
+[[corner]]
+name = "tt_025C_1v80"
+process "tt"

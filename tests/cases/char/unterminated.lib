@@ -1,0 +1,3 @@
+library ("unterminated") {
+    time_unit : "1ns;
+}
