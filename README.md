@@ -15,7 +15,11 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 
 ## Commands
 
-    make          # builds every cell's .mag, GDS and LEF under build/, build/lef/dulvar.lef and the routed block
+    make          # builds every cell's .mag, GDS and LEF under build/, the Liberty files, the Verilog and the routed block
+    make extract  # extracts every cell with signoff extract into build/extracted/
+    make lib      # characterises the extracted cells with ngspice at every corner into build/lib/ (doc/characterisation.rst)
+    make verilog  # writes build/verilog/dulvar.v with specify blocks from the typical Liberty
+    make views    # copies the freshly built LEF, Liberty and Verilog to lef/, lib/ and verilog/ for a commit
     make block    # places and routes the cell sampler in build/block/ (doc/block.rst)
     make pin-access   # counts the on-grid access points of every signal pin in each cell's GDS
     make widths   # builds the six width sets under build/widths/, checks their pin access and signs each off for drc, lvs and lef
@@ -31,7 +35,8 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 | Magic 8.3 with the sky130A tech file | painting, GDS and LEF |
 | OpenROAD | placement and routing of the block |
 | KLayout's Python module (`$PYTHON_EXE`, default `python3`) | the block's GDS and the pin-access check |
-| KLayout, Netgen, ngspice | called by `signoff` for DRC, LVS and simulation |
+| ngspice | characterisation (`char/`), one process a worker and corner; also called by `signoff` |
+| KLayout, Netgen | called by `signoff` for DRC and LVS |
 | tclsh 8.6 with tcltest 2.5 | generators and tests |
 | GNU make | the build |
 
@@ -43,10 +48,12 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 |---|---|
 | `tech/` | row template (`template.tcl`), site LEF, routing tracks |
 | `layout/` | CDL reader, width-group reader and Magic generators (namespace `dulvar::layout`) |
-| `cells/CELL/` | schematic (`CELL.cdl`), layout script (`CELL.tcl`), width groups and ranges (`CELL.widths`), functional Verilog (`CELL.v`) |
+| `cells/CELL/` | schematic (`CELL.cdl`), layout script (`CELL.tcl`), width groups and ranges (`CELL.widths`), functional Verilog (`CELL.v`), what to characterise (`CELL.arcs.tcl`) |
+| `char/` | characteriser, Liberty reader and writer, Verilog writer |
+| `benches/` | the specification's benches, run by `signoff` |
 | `scripts/` | Magic batch driver, LEF merger, width-set writer and pin-access check |
 | `block/` | the routed block: sampler RTL, OpenROAD flow, master check, routing-log reader, GDS writer |
-| `lef/dulvar.lef` | generated abstract, held equal to a fresh build by sign-off |
+| `lef/dulvar.lef`, `lib/dulvar_CORNER.lib`, `verilog/dulvar.v` | generated abstract, Liberty and Verilog, held equal to a fresh build by sign-off |
 | `signoff/` | sign-off configuration and the pending list |
-| `tests/` | tcltest cases; inputs written here are in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
-| `doc/` | row template, routed block and design review |
+| `tests/` | tcltest cases; inputs written here are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, patches that plant a deliberate test bug in `tests/faults/` |
+| `doc/` | row template, routed block, characterisation and design review |
