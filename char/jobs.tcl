@@ -62,8 +62,8 @@ proc ::dulvar::char::_cross {name node level direction after {optional 1}} {
 }
 
 # measures of one output event in [from, to): 50%, 20% and 80% crossings,
-# supply charge, leakage current at the end, and the charge of one input
-proc ::dulvar::char::_event_measures {tag index output direction from to vdd input} {
+# supply charge and the settled supply current at the end
+proc ::dulvar::char::_event_measures {tag index output direction from to vdd} {
     set node [bench::node $index $output]
     set supply [bench::supply $index]
     set measures [list \
@@ -72,9 +72,6 @@ proc ::dulvar::char::_event_measures {tag index output direction from to vdd inp
         [_cross ${tag}_high $node [expr {0.8 * $vdd}] $direction $from 0] \
         [list ${tag}_charge "meas tran ${tag}_charge integ i($supply) from=$from to=$to"] \
         [list ${tag}_leak "meas tran ${tag}_leak avg i($supply) from=[expr {$to - 0.1 * ($to - $from)}] to=$to"]]
-    if {$input ne ""} {
-        lappend measures [list ${tag}_input "meas tran ${tag}_input integ i([bench::source $index $input]) from=$from to=$to"]
-    }
     return $measures
 }
 
@@ -102,8 +99,12 @@ proc ::dulvar::char::_params {index waves load_pin load} {
     return $params
 }
 
-# a latch starts transparent with its data pin at `stored`, so that Q is
-# known at t = 0
+proc ::dulvar::char::_latch_pins {description} {
+    set latch [dict get $description latch]
+    return [list [dict get $latch enable] [dict get $latch data] [lindex [outputs $description] 0]]
+}
+
+# every input held at its given level, or at 0
 proc ::dulvar::char::_start_waves {description levels} {
     set waves [dict create]
     foreach pin [inputs $description] {
@@ -139,9 +140,7 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
             set directions [expr {[dict get $arc sense] eq "positive_unate" ? {rise fall} : {fall rise}}]
         } else {
             # the opening edge: data is changed while the latch is opaque
-            set latch [dict get $description latch]
-            set enable [dict get $latch enable]
-            set data [dict get $latch data]
+            lassign [_latch_pins $description] enable data
             set fast [bench::ramp [lindex $slews 0]]
             set gate [bench::start $vdd]
             set input [bench::start 0.0]
@@ -165,8 +164,8 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
         set windows [list [expr {$first_edge - $half}] [expr {$first_edge - $half + $gap}] \
                          [expr {$second_edge - $half}] [expr {$second_edge - $half + $gap}]]
         set measures [concat \
-            [_event_measures first $index $output [lindex $directions 0] {*}[lrange $windows 0 1] $vdd ""] \
-            [_event_measures second $index $output [lindex $directions 1] {*}[lrange $windows 2 3] $vdd ""]]
+            [_event_measures first $index $output [lindex $directions 0] {*}[lrange $windows 0 1] $vdd] \
+            [_event_measures second $index $output [lindex $directions 1] {*}[lrange $windows 2 3] $vdd]]
         set values [{*}$sim [_params $index $waves $output $load] [lindex $windows 3] $measures]
         foreach tag {first second} middle [list $first_edge $second_edge] direction $directions \
                 window [list [lrange $windows 0 1] [lrange $windows 2 3]] {
@@ -174,10 +173,9 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
             if {$delay <= 0} {
                 error "[dict get $description name] $from to $output: the output $direction crossed 50% before the input"
             }
-            set kind [expr {$direction eq "rise" ? "rise" : "fall"}]
-            lappend results [list arc $arc_number cell_$kind $slew_index $load_index] $delay \
-                [list arc $arc_number ${kind}_transition $slew_index $load_index] $transition \
-                [list arc $arc_number ${kind}_power $slew_index $load_index] $energy
+            lappend results [list arc $arc_number cell_$direction $slew_index $load_index] $delay \
+                [list arc $arc_number ${direction}_transition $slew_index $load_index] $transition \
+                [list arc $arc_number ${direction}_power $slew_index $load_index] $energy
         }
         incr load_index
     }
@@ -203,8 +201,7 @@ proc ::dulvar::char::job_pin {sim corner index description pin slew_index} {
     # a latch writes its data level first, then takes the state
     set time $first
     if {$latch ne ""} {
-        set enable [dict get $latch enable]
-        set data [dict get $latch data]
+        lassign [_latch_pins $description] enable data
         set start [dict create $enable $vdd $data [expr {[dict exists $state $data] ? [dict get $state $data] : 0.0}]]
         set waves [_start_waves $description $start]
         if {$pin ne $enable && [dict exists $state $enable] && [dict get $state $enable] == 0} {
@@ -307,9 +304,7 @@ proc ::dulvar::char::job_leakage {sim corner index description} {
         if {$latch eq ""} {
             set waves [_start_waves $description $levels]
         } else {
-            set enable [dict get $latch enable]
-            set data [dict get $latch data]
-            set output [lindex [outputs $description] 0]
+            lassign [_latch_pins $description] enable data output
             set waves [_start_waves $description [dict create $enable $vdd $data [dict get $levels $output]]]
             set time $first
             foreach pin [list $enable $data] {
@@ -355,10 +350,7 @@ proc ::dulvar::char::constraint_run {sim corner index description kind edge rela
     variable first
     variable check_after
     set vdd [dict get $corner vdd]
-    set latch [dict get $description latch]
-    set enable [dict get $latch enable]
-    set data [dict get $latch data]
-    set output [lindex [outputs $description] 0]
+    lassign [_latch_pins $description] enable data output
     set gate_half [expr {[bench::ramp $related_slew] / 2.0}]
     set data_half [expr {[bench::ramp $slew] / 2.0}]
     set new [expr {$edge eq "rise" ? $vdd : 0.0}]
@@ -442,10 +434,7 @@ proc ::dulvar::char::pulse_run {sim corner index description value related_slew 
     variable slews
     variable check_after
     set vdd [dict get $corner vdd]
-    set latch [dict get $description latch]
-    set enable [dict get $latch enable]
-    set data [dict get $latch data]
-    set output [lindex [outputs $description] 0]
+    lassign [_latch_pins $description] enable data output
     set half [expr {[bench::ramp $related_slew] / 2.0}]
     set fast [expr {[bench::ramp [lindex $slews 0]] / 2.0}]
     set new [expr {$value ? $vdd : 0.0}]
