@@ -49,9 +49,9 @@ $(EXTRACTED) &: $(CELLS:%=$(BUILD)/gds/%.gds) $(foreach cell,$(CELLS),cells/$(ce
 lib: $(CORNERS:%=$(BUILD)/lib/dulvar_%.lib)
 
 $(CORNERS:%=$(BUILD)/lib/dulvar_%.lib) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).arcs.tcl) \
-		$(CHARACTERISER) signoff/dulvar.limits.toml $(BUILD)/lef/dulvar.lef
+		$(CHARACTERISER) signoff/dulvar.limits.toml signoff/dulvar.toml $(BUILD)/lef/dulvar.lef
 	@mkdir -p $(BUILD)/log
-	$(TCLSH) char/char.tcl --limits signoff/dulvar.limits.toml --netlists build/extracted \
+	$(TCLSH) char/char.tcl --limits signoff/dulvar.limits.toml --config signoff/dulvar.toml --netlists build/extracted \
 		--lef $(BUILD)/lef/dulvar.lef --run $(BUILD)/char --out $(BUILD)/lib $(CELLS) > $(BUILD)/log/char.log 2>&1 \
 		|| { tail -n 20 $(BUILD)/log/char.log; exit 1; }
 	@tail -n 1 $(BUILD)/log/char.log

@@ -115,10 +115,13 @@ proc ::dulvar::char::bench::prefix {index pin} {
 
 # one deck for a corner, with every cell on it; cells is a list of
 # {index name netlist inputs outputs}, and each idle input sits at 0
-proc ::dulvar::char::bench::deck {corner models cells} {
+proc ::dulvar::char::bench::deck {corner models options cells} {
     set lines [list "* dulvar characterisation bench, [dict get $corner name]"]
     lappend lines ".lib \"$models\" [dict get $corner process]"
     lappend lines ".temp [dict get $corner temp]"
+    if {$options ne ""} {
+        lappend lines ".options $options"
+    }
     lappend lines ".param vdd=[dict get $corner vdd]"
     set idle [dict create]
     foreach cell $cells {

@@ -13,7 +13,7 @@ namespace eval ::dulvar::char {
 }
 
 proc ::dulvar::char::usage {} {
-    puts stderr "usage: char.tcl --limits FILE --netlists DIR --lef FILE --run DIR --out DIR\
+    puts stderr "usage: char.tcl --limits FILE --config FILE --netlists DIR --lef FILE --run DIR --out DIR\
                  ?--workers N? ?--corner NAME ...? CELL ..."
     exit 2
 }
@@ -119,7 +119,7 @@ proc ::dulvar::char::main {argv} {
             lappend cells $word
         }
     }
-    foreach key {--limits --netlists --lef --run --out} {
+    foreach key {--limits --config --netlists --lef --run --out} {
         if {![dict exists $options $key]} { usage }
     }
     if {![llength $cells]} { usage }
@@ -143,6 +143,7 @@ proc ::dulvar::char::main {argv} {
         set corners [lmap name [dict get $options --corner] {corner $corners $name}]
     }
     set areas [areas [dict get $options --lef]]
+    set spice_options [spice_options [dict get $options --config]]
     set root [file dirname [file dirname [file normalize [info script]]]]
 
     # descriptions, and the cells that are simulated
@@ -167,7 +168,7 @@ proc ::dulvar::char::main {argv} {
     set setup [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
-        lassign [bench::deck $corner $models $simulated] deck idle
+        lassign [bench::deck $corner $models $spice_options $simulated] deck idle
         dict set setup $name [dict create corner $corner folder [file join [dict get $options --run] $name] \
                                   deck $deck idle $idle]
         set queues($name) {}

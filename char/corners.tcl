@@ -63,3 +63,30 @@ proc ::dulvar::char::corner {corners name} {
     }
     error "no corner '$name'"
 }
+
+# options of the [spice] table of a sign-off configuration, so that the
+# characteriser simulates as sign-off does; "" where the table has none
+proc ::dulvar::char::spice_options {path} {
+    if {![file readable $path]} {
+        error "cannot read the sign-off configuration '$path'"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq "\[spice\]"}]
+            continue
+        }
+        if {!$inside || ![regexp {^options\s*=\s*(.*)$} $line -> value]} continue
+        if {![regexp {^"([^"]*)"$} $value -> text]} {
+            error "$path:$number: options is not a string: '$value'"
+        }
+        return $text
+    }
+    return ""
+}

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Every Liberty figure of the library comes from the project's own ngspice runs on the netlists that ``signoff extract signoff/dulvar.toml`` writes to ``build/extracted/`` (Magic's extraction with wiring capacitance, the netlist that signoff's own checks simulate). The models are ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. ``make lib`` runs ``char/char.tcl`` and writes ``build/lib/dulvar_CORNER.lib`` for every corner of ``signoff/dulvar.limits.toml``. ``make verilog`` writes ``build/verilog/dulvar.v`` from the typical Liberty and each cell's functional body. ``make views`` copies the LEF, the Liberty files and the Verilog to ``lef/``, ``lib/`` and ``verilog/``, where they are committed. ``[[rebuilt]]`` holds the committed views equal to a fresh build.
+Every Liberty figure of the library comes from the project's own ngspice runs on the netlists that ``signoff extract signoff/dulvar.toml`` writes to ``build/extracted/`` (Magic's extraction with wiring capacitance, the netlist that signoff's own checks simulate). The models are ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, and the simulator options are those of the ``[spice]`` table of ``signoff/dulvar.toml``, as in signoff's own runs. ``make lib`` runs ``char/char.tcl`` and writes ``build/lib/dulvar_CORNER.lib`` for every corner of ``signoff/dulvar.limits.toml``. ``make verilog`` writes ``build/verilog/dulvar.v`` from the typical Liberty and each cell's functional body. ``make views`` copies the LEF, the Liberty files and the Verilog to ``lef/``, ``lib/`` and ``verilog/``, where they are committed. ``[[rebuilt]]`` holds the committed views equal to a fresh build.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ Methods
    * - pin capacitance
      - charge drawn from the pin's source over the edge window divided by VDD, taken in the input's own run at 0.15 ns. Rise and fall are given, and ``capacitance`` is their mean.
    * - leakage
-     - power from every source in each input vector and stored state, with ``when``. A state is set in a transient and held for 2 ms, and the mean power of the last 0.2 ms is taken; the 0.2 ms before must agree within 2%, or the run fails. ``cell_leakage_power`` is the mean of the states.
+     - power from every source in each input vector and stored state, with ``when``. A state is set in a transient and held for 2 ms, because the feedback stack's middle node sits between two off devices and settles over tens of microseconds. The mean power of the last 0.2 ms is taken, and the run fails unless the 0.2 ms before agrees within 2%. ``cell_leakage_power`` is the mean of the states.
    * - setup of the latch
      - bisection on the time from D's 50% point to the falling GATE's 50% point. A point passes when Q crosses 50% toward the new value, is within 10% of swing of the new rail 2 ns after both ramps end, and its D-to-Q delay is at most 10% above the delay with ample margin (the bracket's passing end plus 2 ns).
    * - hold of the latch
@@ -143,6 +143,66 @@ Latch write bench
 The figures are from ``signoff sim signoff/dulvar.toml latch_write --corner tt_025C_1v80,ss_100C_1v60 --at temp=25,100 --at write_pulse=0.2460937n,0.2656n`` on 2026-12-19. At ss and 1.60 V the devices are slower at 25 C than at 100 C, and the latch's minimum pulse there is 0.2656 ns (``char/char.tcl --limits char/corners/ss_025C_1v60.toml``, same day). At the slow corner's 0.246 ns the latch does not write a 0 at 25 C, so the row is unmet and listed in ``signoff/pending``, and design review finding R15 keeps the case.
 
 With the planted fault ``tests/faults/feedback_phase_swap.patch`` (the feedback tristate's clock phases swapped in the latch's layout script), ``q_droop_v`` is 1.80 V at tt and 1.60 V at ss, at both temperatures and at pulses of 0.246 ns and 0.5 ns (the same ``signoff sim`` on a patched copy). The fault's ``lvs`` entry is caught in ``signoff run``. Its ``spec:latch_write`` entry cannot be judged while the correct latch fails the row.
+
+Figures checked a second way
+----------------------------
+
+One figure of each kind in ``lib/dulvar_tt_025C_1v80.lib`` was compared once with a hand calculation or a second simulation, in separate Tcl scripts and ngspice decks written for the purpose (one-off runs of 2026-12-19 on the same extracted netlists and models, with gmin at 1e-15 S; the scripts are not in the repository). Each ratio is the Liberty figure over the second way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 30 20
+
+   * - Figure
+     - Liberty
+     - Second way
+     - Ratio
+   * - inverter fall delay, 0.01 ns, 0.009 pF
+     - 41.5 ps
+     - 37.0 ps, 0.69 R C
+     - 1.12
+   * - inverter rise delay, 0.01 ns, 0.009 pF
+     - 66.9 ps
+     - 62.9 ps, 0.69 R C
+     - 1.06
+   * - latch setup, D rising, GATE and D at 0.01 ns
+     - 85.9 ps
+     - fails at 86 ps, passes from 87 ps (sweep in 1 ps steps)
+     - 0.99
+   * - inverter A capacitance
+     - 2.72 fF
+     - 2.39 fF, gate and wiring capacitance
+     - 1.14
+   * - latch D capacitance
+     - 1.82 fF
+     - 1.58 fF, gate and wiring capacitance
+     - 1.16
+   * - latch GATE capacitance
+     - 4.03 fF
+     - 3.76 fF, gate and wiring capacitance
+     - 1.07
+   * - latch leakage, D&GATE&Q
+     - 0.2321 nW
+     - 0.2321 nW, sum of the off devices
+     - 1.00
+   * - latch leakage, !D&!GATE&Q
+     - 0.03894 nW
+     - 0.03895 nW, sum of the off devices
+     - 1.00
+   * - inverter rise plus fall energy, 0.01 ns, 0.0005 pF
+     - 5.72 fJ
+     - 7.14 fJ, C V\ :sup:`2` of the output node
+     - 0.80
+   * - latch D-to-Q rise plus fall energy, 0.01 ns, 0.0005 pF
+     - 37.8 fJ
+     - 40.7 fJ, C V\ :sup:`2` of Q, xb, dn and x
+     - 0.93
+
+The delay estimate is t = 0.69 R C, with R the mean of V/I of the driving device alone (nfet 4.79 kohm, pfet 8.14 kohm at VDD) and C the load plus the charge that Y takes over an edge divided by VDD (11.2 fF). The rise is slower than the fall at every table point, as the weaker pfet drives it. The plain capacitance sums count each gate and wiring capacitance once, and the Liberty is 7% to 16% above them because the node each pin drives swings the other way (Miller). A charge calculation of the same edges in the cell gives the Liberty values within 0.2%. Leakage is the sum of each off device's current at its bias in the state, with the feedback stack's middle node free. The energy estimate is the charge that the switching nodes take from VPWR, times VDD. The inverter's Liberty energy is 20% below it because a fast input edge lifts Y to 2.08 V through the gate-drain overlap and the wiring to A, and the turning-off pfet returns that charge to VPWR (the negative fall energy). Second transients of the same arcs agree with the Liberty within 3% (inverter) and 0.1% (latch).
+
+The first comparison of leakage found the Liberty 10% to 72% above the device sums in the latch, and 16 times in the inverter's !A state. The difference was ngspice's default gmin of 1e-12 S across every junction, 3.24 pW a reverse-biased junction at 1.8 V. The characteriser now takes its simulator options from the ``[spice]`` table of ``signoff/dulvar.toml`` (``gmin=1e-15``), so that the Liberty and signoff's re-simulation both hold device leakage only. The ratios above are from the Liberty written after that change, whose other figures moved by at most one unit in the seventh decimal.
+
+Not compared a second way: the ss library, transition tables, the latch's delays and its GATE-to-Q arc, hold, fall setup, pulse width and the GATE pin's energy. signoff's ``arcs`` check re-simulates a sample of each of these at both corners. The second simulations use the same ngspice, models and netlists, so they check the characteriser's benches and measures, not the extraction or the models. At ss the inverter's leakage in state A is 2.706 nW in the Liberty and in a plain ngspice operating point, and 2.823 nW in signoff's own run, which the check accepts.
 
 Tests
 -----

@@ -152,7 +152,7 @@ test char-22 "a missing netlist fails before any run" -body {
 test char-23 "the characteriser stops with an error on a missing netlist" -body {
     set out [makeDirectory char_missing]
     list [catch {exec tclsh [file join $::root char char.tcl] --limits [file join $::root signoff dulvar.limits.toml] \
-        --netlists /nonexistent --lef [file join $::root lef dulvar.lef] --run $out --out $out dulvar_inv_1} message] \
+        --config [file join $::root signoff dulvar.toml] --netlists /nonexistent --lef [file join $::root lef dulvar.lef] --run $out --out $out dulvar_inv_1} message] \
         [string match "*cannot read netlist*" $message]
 } -result {1 1}
 
@@ -179,6 +179,17 @@ test char-28 "a file without corners, an unreadable line and a missing file fail
         catch {::dulvar::char::corners [file join $::cases $name]}
     }
 } -result {1 1 1}
+
+test char-28a "the simulator options of the sign-off configuration are read" -body {
+    list [::dulvar::char::spice_options [file join $root signoff dulvar.toml]] \
+        [::dulvar::char::spice_options [file join $cases no_corner.toml]]
+} -result {gmin=1e-15 {}}
+
+test char-28b "unquoted simulator options and a missing configuration fail" -body {
+    lmap name {unquoted_options.toml missing.toml} {
+        catch {::dulvar::char::spice_options [file join $::cases $name]}
+    }
+} -result {1 1}
 
 # cell descriptions
 

@@ -1,0 +1,2 @@
+[spice]
+options = gmin=1e-15
