@@ -156,6 +156,21 @@ test char-23 "the characteriser stops with an error on a missing netlist" -body 
         [string match "*cannot read netlist*" $message]
 } -result {1 1}
 
+test char-23a "cell areas are read from the LEF, and a missing LEF fails" -body {
+    source [file join $::root char char.tcl]
+    set areas [::dulvar::char::areas [file join $::root lef dulvar.lef]]
+    list [dict get $areas dulvar_inv_1] [format %.4f [dict get $areas dulvar_latch_1]] \
+        [catch {::dulvar::char::areas /nonexistent/dulvar.lef}]
+} -result {3.1968 14.3856 1}
+
+test char-23b "a cell without a LEF macro fails" -body {
+    set out [makeDirectory char_no_macro]
+    set lef [makeFile "MACRO dulvar_inv_1\n  SIZE 0.960 BY 3.330 ;\nEND dulvar_inv_1\n" only_inv.lef $out]
+    list [catch {exec tclsh [file join $::root char char.tcl] --limits [file join $::root signoff dulvar.limits.toml] \
+        --config [file join $::root signoff dulvar.toml] --netlists /nonexistent --lef $lef \
+        --run $out --out $out dulvar_latch_1} message] [string match "*no LEF macro for dulvar_latch_1*" $message]
+} -result {1 1}
+
 # corners
 
 test char-24 "the corners of the limits file are read" -body {
@@ -430,6 +445,11 @@ test char-48 "the body and its specify block make one module" -body {
     close $handle
     list [regexp -all {endmodule} $text] [regexp {assign Y = ~A;\n\n    specify\n        \(A => Y\) = \(0.500, 1.500\);\n    endspecify\nendmodule} $text]
 } -result {1 1}
+
+test char-48a "a cell missing from the Liberty fails the Verilog" -body {
+    ::dulvar::verilog::write [file join $cases small.lib] [file join [makeDirectory verilog_missing] out.v] \
+        [file join $root cells] dulvar_latch_1
+} -returnCodes error -match glob -result {*has 0 cell groups named 'dulvar_latch_1'}
 
 # the latch write bench
 
