@@ -1,13 +1,18 @@
 namespace eval ::dulvar::char {}
 
-# [[corner]] tables of a sign-off limits file: name, process, vdd, temp
-proc ::dulvar::char::corners {path} {
+proc ::dulvar::char::_toml_lines {path what} {
     if {![file readable $path]} {
-        error "cannot read corners from '$path'"
+        error "cannot read $what '$path'"
     }
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
+    return $lines
+}
+
+# [[corner]] tables of a sign-off limits file: name, process, vdd, temp
+proc ::dulvar::char::corners {path} {
+    set lines [_toml_lines $path "corners from"]
 
     set corners {}
     set corner ""
@@ -67,12 +72,7 @@ proc ::dulvar::char::corner {corners name} {
 # options of the [spice] table of a sign-off configuration, so that the
 # characteriser simulates as sign-off does; "" where the table has none
 proc ::dulvar::char::spice_options {path} {
-    if {![file readable $path]} {
-        error "cannot read the sign-off configuration '$path'"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [_toml_lines $path "the sign-off configuration"]
     set inside 0
     set number 0
     foreach line $lines {
