@@ -75,7 +75,7 @@ One ngspice process serves one worker at one corner. It loads the corner's model
 
 The slow corner's models print ``Warning: Eta0 = ... is negative`` at every device setup. That exact notice is accepted; any other warning fails the run.
 
-On 2 cores (``taskset -c 0,1``, a clean clone with an empty HOME, 2026-12-19) the stage took 144 s for 1412 transient runs at two corners, and ``make check`` took 208 s in all.
+On 2 cores (``taskset -c 0,1``, a clean clone with an empty HOME, 2026-12-19, at commit 76077c1) the stage took 130 s for 1412 transient runs at two corners, and ``make check`` took 195 s in all.
 
 Results at tt
 -------------
