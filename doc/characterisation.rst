@@ -142,7 +142,7 @@ Latch write bench
 
 The figures are from ``signoff sim signoff/dulvar.toml latch_write --corner tt_025C_1v80,ss_100C_1v60 --at temp=25,100 --at write_pulse=0.2460937n,0.2656n`` on 2026-12-19. At ss and 1.60 V the devices are slower at 25 C than at 100 C, and the latch's minimum pulse there is 0.2656 ns (``char/char.tcl --limits char/corners/ss_025C_1v60.toml``, same day). At the slow corner's 0.246 ns the latch does not write a 0 at 25 C, so the row is unmet and listed in ``signoff/pending``, and design review finding R15 keeps the case.
 
-At both ss temperatures the write of 0 sets the minimum pulse: x is pulled up through the input inverter's pfet and the transmission gate's pfet in series, both 0.42 um. A write of 1 needs 0.135 ns at ss and 100 C and 0.125 ns at 25 C, and a write of 0 needs 0.246 ns and 0.266 ns (the characteriser's pulse jobs run alone for each value, same day). Widening that pull-up path is left to the sizing loop.
+At both ss temperatures the write of 0 sets the minimum pulse: x is pulled up through the input inverter's pfet and the transmission gate's pfet in series, both 0.42 um. A write of 1 needs 0.135 ns at ss and 100 C and 0.125 ns at 25 C, and a write of 0 needs 0.246 ns and 0.266 ns (the characteriser's pulse jobs run alone for each value, same day). Widening that path (MPI 0.95 um, MPT 0.60 um, MNF 0.65 um, in a copy) shortens the write of 0 to 0.166 ns at 100 C and 0.177 ns at 25 C, so the cold pulse stays 7% longer. The shipped widths are left to the sizing loop.
 
 With the planted fault ``tests/faults/feedback_phase_swap.patch`` (the feedback tristate's clock phases swapped in the latch's layout script), ``q_droop_v`` is 1.80 V at tt and 1.60 V at ss, at both temperatures and at pulses of 0.246 ns and 0.5 ns (the same ``signoff sim`` on a patched copy). The fault's ``lvs`` entry is caught in ``signoff run``. Its ``spec:latch_write`` entry cannot be judged while the correct latch fails the row.
 

@@ -84,7 +84,7 @@ Findings after the review
    * - R15
      - high
      - The ``latch_write`` bench writes at the slow corner's minimum GATE pulse width, 0.246 ns at ss, 1.60 V and 100 C, and the row also runs at 25 C. At 1.60 V the ss devices are slower at 25 C than at 100 C (temperature inversion), and the latch's minimum pulse there is 0.266 ns. The correct latch does not write a 0 at ss and 25 C, and ``q_droop_v`` is 1.611 V.
-     - None yet. The bench keeps the pulse that the specification names, so the row stays unmet. A fix changes the plan, for example a slow corner at low temperature whose minimum pulse the bench then takes, and needs its own review.
+     - None yet. The bench keeps the pulse that the specification names, so the row stays unmet. Sizing does not remove the case: with MPI at 0.95 um, MPT at 0.60 um and MNF at 0.65 um the write of 0 needs 0.166 ns at 100 C and 0.177 ns at 25 C, still 7% longer when cold. A fix changes the plan, for example a slow corner at low temperature whose minimum pulse the bench then takes, and needs its own review.
      - ``signoff run`` spec ``latch_write`` at ss and 25 C.
      - Open, listed in ``signoff/pending``.
 
