@@ -202,7 +202,7 @@ One figure of each kind in ``lib/dulvar_tt_025C_1v80.lib`` was compared once wit
 
 The delay estimate is t = 0.69 R C, with R the mean of V/I of the driving device alone (nfet 4.79 kohm, pfet 8.14 kohm at VDD) and C the load plus the charge that Y takes over an edge divided by VDD (11.2 fF). The rise is slower than the fall at every table point, as the weaker pfet drives it. The plain capacitance sums count each gate and wiring capacitance once, and the Liberty is 7% to 16% above them because the node each pin drives swings the other way (Miller). A charge calculation of the same edges in the cell gives the Liberty values within 0.2%. Leakage is the sum of each off device's current at its bias in the state, with the feedback stack's middle node free. The energy estimate is the charge that the switching nodes take from VPWR, times VDD. The inverter's Liberty energy is 20% below it because a fast input edge lifts Y to 2.08 V through the gate-drain overlap and the wiring to A, and the turning-off pfet returns that charge to VPWR (the negative fall energy). Second transients of the same arcs agree with the Liberty within 3% (inverter) and 0.1% (latch).
 
-The first comparison of leakage found the Liberty 10% to 72% above the device sums in the latch, and 16 times in the inverter's !A state. The difference was ngspice's default gmin of 1e-12 S across every junction, 3.24 pW a reverse-biased junction at 1.8 V. The characteriser now takes its simulator options from the ``[spice]`` table of ``signoff/dulvar.toml`` (``gmin=1e-15``), so that the Liberty and signoff's re-simulation both hold device leakage only. The ratios above are from the Liberty written after that change, whose other figures moved by at most one unit in the seventh decimal.
+The first comparison of leakage found the Liberty 10% to 72% above the device sums in the latch, and 16 times in the inverter's !A state. The difference was ngspice's default gmin of 1e-12 S across every junction, 3.24 pW a reverse-biased junction at 1.8 V. The characteriser now takes its simulator options from the ``[spice]`` table of ``signoff/dulvar.toml`` (``gmin=1e-15``), so that the Liberty and signoff's re-simulation both hold device leakage only. The ratios above are from the Liberty written after that change. Its delays and transitions moved by at most 0.008 ps, its energies by at most 0.05 fJ, and four constraint entries at tt and two at ss by one bisection step (0.98 ps).
 
 Not compared a second way: the ss library, transition tables, the latch's delays and its GATE-to-Q arc, hold, fall setup, pulse width and the GATE pin's energy. signoff's ``arcs`` check re-simulates a sample of each of these at both corners. The second simulations use the same ngspice, models and netlists, so they check the characteriser's benches and measures, not the extraction or the models. At ss the inverter's leakage in state A is 2.706 nW in the Liberty and in a plain ngspice operating point, and 2.823 nW in signoff's own run, which the check accepts.
 
