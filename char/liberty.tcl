@@ -26,11 +26,7 @@ proc ::dulvar::char::liberty::_rows {results key rows columns} {
     for {set row 0} {$row < $rows} {incr row} {
         set values {}
         for {set column 0} {$column < $columns} {incr column} {
-            set name [concat $key $row $column]
-            if {![dict exists $results $name]} {
-                error "no result for $name"
-            }
-            lappend values [dict get $results $name]
+            lappend values [_value $results [concat $key $row $column]]
         }
         lappend table $values
     }
@@ -165,7 +161,6 @@ proc ::dulvar::char::liberty::cell {description area results} {
 
     set loads [::dulvar::char::loads_of $description]
     set delay_indices [list [list $slews 1e9] [list $loads 1e12]]
-    set energy_indices $delay_indices
     set constraint_indices [list [list $constraint_slews 1e9] [list $constraint_slews 1e9]]
     set rows [llength $slews]
     set columns [llength $loads]
@@ -249,7 +244,7 @@ proc ::dulvar::char::liberty::cell {description area results} {
                 }
                 foreach kind {rise fall} {
                     set table [_rows $results [list arc $number ${kind}_power] $rows $columns]
-                    lappend lines {*}[_table 16 ${kind}_power energy_template $energy_indices $table 1e12]
+                    lappend lines {*}[_table 16 ${kind}_power energy_template $delay_indices $table 1e12]
                 }
                 lappend lines "            \}"
                 incr number

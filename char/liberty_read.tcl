@@ -89,7 +89,9 @@ proc ::dulvar::liberty::_statements {top} {
             _take punct "\}"
         }
         if {[lindex $token 0] eq "punct" && [lindex $token 1] eq "\}"} {
-            if {$top} { _take word }
+            if {$top} {
+                error "$::dulvar::liberty::origin:[lindex $token 2]: unmatched '\}'"
+            }
             return $statements
         }
         set name [lindex [_take word] 1]

@@ -419,11 +419,11 @@ test char-44 "a Liberty written here reads back" -body {
         [::dulvar::liberty::attribute [::dulvar::liberty::group $cell pin Y] function]
 } -result {3.1968 !A}
 
-test char-45 "a garbled or unterminated Liberty file and a missing one fail" -body {
-    lmap name {garbled.lib unterminated.lib missing.lib} {
+test char-45 "a garbled, unterminated or unbalanced Liberty file and a missing one fail" -body {
+    lmap name {garbled.lib unterminated.lib extra_brace.lib missing.lib} {
         catch {::dulvar::liberty::read [file join $::cases $name]}
     }
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 # Verilog
 

@@ -1,0 +1,4 @@
+library ("extra") {
+    time_unit : "1ns";
+}
+}
