@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 OPENROAD := openroad -exit -no_init
 TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK := $(BUILD)/block
-CORNERS := tt_025C_1v80 ss_100C_1v60
+CORNERS := tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60
 CHARACTERISER := $(wildcard char/*.tcl)
 BLOCK_SOURCES := block/flow.tcl block/masters.tcl tech/template.tcl $(wildcard block/rtl/*.v) \
 	tech/dulvar_site.lef tech/tracks.tcl lef/dulvar.lef signoff/dulvar.toml

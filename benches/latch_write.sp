@@ -1,9 +1,9 @@
 latch write and hold, dulvar_latch_1
 
-* GATE pulse: the slow corner's minimum pulse width at its fastest GATE
-* slew, 0.01 ns from 20% to 80% (min_pulse_width of dulvar_latch_1 in
-* dulvar_ss_100C_1v60.lib)
-.param write_pulse = 0.2460937n
+* GATE pulse: the greater minimum pulse width of the two slow corners at
+* their fastest GATE slew, 0.01 ns from 20% to 80% (min_pulse_width of
+* dulvar_latch_1 in dulvar_ss_n40C_1v60.lib, as char/write_pulse.tcl prints)
+.param write_pulse = 0.2998047n
 .param ramp = '0.01n / 0.6'
 .param lead = 2n
 .param settle = 1n

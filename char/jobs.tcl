@@ -401,8 +401,30 @@ proc ::dulvar::char::_hold_passes {sim corner index description edge related_sle
     return [held $vdd [expr {$edge eq "rise" ? 0.0 : $vdd}] $final $deviation]
 }
 
-# setup or hold of one table point by bisection
-proc ::dulvar::char::job_constraint {sim corner index description kind edge related_index slew_index} {
+# points of a table in an order where each follows a neighbour
+proc ::dulvar::char::table_order {rows columns} {
+    set order {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set across [_range $columns]
+        if {$row % 2} { set across [lreverse $across] }
+        foreach column $across {
+            lappend order [list $row $column]
+        }
+    }
+    return $order
+}
+
+# bisection over the full bracket, or from a neighbouring result
+proc ::dulvar::char::_search {evaluate bracket near} {
+    lassign $bracket failing passing
+    if {$near eq ""} {
+        return [bisect $evaluate $failing $passing]
+    }
+    return [bisect_near $evaluate $near $failing $passing]
+}
+
+# setup or hold of one table point, searched from `near` where given
+proc ::dulvar::char::constraint_point {sim corner index description kind edge related_index slew_index {near ""}} {
     variable constraint_slews
     variable setup_bracket
     variable hold_bracket
@@ -410,21 +432,35 @@ proc ::dulvar::char::job_constraint {sim corner index description kind edge rela
     set related_slew [lindex $constraint_slews $related_index]
     set slew [lindex $constraint_slews $slew_index]
     if {$kind eq "setup"} {
-        lassign $setup_bracket failing passing
-        set ample_margin [expr {$passing + $ample_beyond}]
+        set ample_margin [expr {[lindex $setup_bracket 1] + $ample_beyond}]
         lassign [constraint_run $sim $corner $index $description setup $edge $related_slew $slew $ample_margin] final ample
         set vdd [dict get $corner vdd]
         if {$ample eq "" || ![captured $vdd [expr {$edge eq "rise" ? $vdd : 0.0}] $final $ample $ample]} {
             error "[dict get $description name]: no capture at ample setup margin ($edge, slews $related_slew $slew)"
         }
-        set value [bisect [list ::dulvar::char::_setup_passes $sim $corner $index $description $edge \
-                               $related_slew $slew $ample] $failing $passing]
-    } else {
-        lassign $hold_bracket failing passing
-        set value [bisect [list ::dulvar::char::_hold_passes $sim $corner $index $description $edge \
-                               $related_slew $slew] $failing $passing]
+        return [_search [list ::dulvar::char::_setup_passes $sim $corner $index $description $edge \
+                             $related_slew $slew $ample] $setup_bracket $near]
     }
-    return [list [list $kind $edge $related_index $slew_index] $value]
+    return [_search [list ::dulvar::char::_hold_passes $sim $corner $index $description $edge \
+                         $related_slew $slew] $hold_bracket $near]
+}
+
+# a whole setup or hold table; each point after the first starts from the
+# result of the point before it
+proc ::dulvar::char::job_constraint {sim corner index description kind edge} {
+    variable constraint_slews
+    set count [llength $constraint_slews]
+    set results {}
+    set near ""
+    foreach point [table_order $count $count] {
+        lassign $point related slew
+        if {[catch {constraint_point $sim $corner $index $description $kind $edge $related $slew $near} value]} {
+            error "$kind $edge at slews [lindex $constraint_slews $related] [lindex $constraint_slews $slew]: $value"
+        }
+        lappend results [list $kind $edge $related $slew] $value
+        set near $value
+    }
+    return $results
 }
 
 # a high pulse on the enable that writes `value`; returns the final Q and
@@ -468,20 +504,35 @@ proc ::dulvar::char::_pulse_passes {sim corner index description value related_s
     return [captured $vdd [expr {$value ? $vdd : 0.0}] $final $delay $ample]
 }
 
-proc ::dulvar::char::job_pulse {sim corner index description value related_index} {
+proc ::dulvar::char::pulse_point {sim corner index description value related_index {near ""}} {
     variable constraint_slews
     variable pulse_bracket
     variable ample_beyond
     set related_slew [lindex $constraint_slews $related_index]
-    lassign $pulse_bracket failing passing
-    lassign [pulse_run $sim $corner $index $description $value $related_slew [expr {$passing + $ample_beyond}]] final ample
+    set ample_width [expr {[lindex $pulse_bracket 1] + $ample_beyond}]
+    lassign [pulse_run $sim $corner $index $description $value $related_slew $ample_width] final ample
     set vdd [dict get $corner vdd]
     if {$ample eq "" || ![captured $vdd [expr {$value ? $vdd : 0.0}] $final $ample $ample]} {
         error "[dict get $description name]: no write with an ample pulse (value $value, slew $related_slew)"
     }
-    set width [bisect [list ::dulvar::char::_pulse_passes $sim $corner $index $description $value \
-                           $related_slew $ample] $failing $passing]
-    return [list [list pulse $value $related_index] $width]
+    return [_search [list ::dulvar::char::_pulse_passes $sim $corner $index $description $value \
+                         $related_slew $ample] $pulse_bracket $near]
+}
+
+# the pulse widths that write `value` at every enable slew, each searched
+# from the one before
+proc ::dulvar::char::job_pulse {sim corner index description value} {
+    variable constraint_slews
+    set results {}
+    set near ""
+    foreach related [_range [llength $constraint_slews]] {
+        if {[catch {pulse_point $sim $corner $index $description $value $related $near} width]} {
+            error "pulse writing $value at slew [lindex $constraint_slews $related]: $width"
+        }
+        lappend results [list pulse $value $related] $width
+        set near $width
+    }
+    return $results
 }
 
 # every job of a cell at one corner, the longest first
@@ -495,19 +546,13 @@ proc ::dulvar::char::jobs {description} {
     foreach constraint [dict get $description constraints] {
         foreach kind {setup hold} {
             foreach edge {rise fall} {
-                for {set related 0} {$related < [llength $constraint_slews]} {incr related} {
-                    for {set slew 0} {$slew < [llength $constraint_slews]} {incr slew} {
-                        lappend long [list constraint $kind $edge $related $slew]
-                    }
-                }
+                lappend long [list constraint $kind $edge]
             }
         }
     }
     foreach pulse [dict get $description pulses] {
         foreach value {1 0} {
-            for {set related 0} {$related < [llength $constraint_slews]} {incr related} {
-                lappend long [list pulse $value $related]
-            }
+            lappend long [list pulse $value]
         }
     }
     for {set arc 0} {$arc < [llength [dict get $description arcs]]} {incr arc} {

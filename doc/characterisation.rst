@@ -18,6 +18,12 @@ Every Liberty figure of the library comes from the project's own ngspice runs on
      - ss
      - 1.60 V
      - 100 C
+   * - ``ss_n40C_1v60``
+     - ss
+     - 1.60 V
+     - -40 C
+
+The slow process is characterised at both ends of the temperature range. At 1.60 V some arcs of the slow process are slower cold than hot (temperature inversion), so a figure taken from the slow corner is the worst of the two slow Liberty files.
 
 Conventions
 -----------
@@ -64,87 +70,141 @@ Methods
    * - minimum pulse width
      - bisection on a high GATE pulse, measured between its 50% points, that writes a value set long before. The rule is the setup rule with the GATE-to-Q delay. The table takes the greater of writing 1 and writing 0. A pulse shorter than its ramps is a triangle with the same 50% points.
 
-A bisection first checks its bracket, which must pass at one end and fail at the other. A bracket that passes or fails at both ends, or is reversed, stops the run with an error. The brackets are 4 ns wide (setup from -1.5 to 2.5 ns, hold from -2 to 2 ns, pulse from 0 to 4 ns), and 12 halvings reach 1 ps. The passing end is reported.
+A bisection first checks its bracket, which must pass at one end and fail at the other. A bracket that passes or fails at both ends, or is reversed, stops the run with an error. The full brackets are 4 ns wide (setup from -1.5 to 2.5 ns, hold from -2 to 2 ns, pulse from 0 to 4 ns), and 12 halvings reach 1 ps. The passing end is reported.
+
+Each setup and hold table, and each row of pulse widths, is one job that visits its points in order, so that every point follows a neighbour (along the first row of a constraint table, back along the second and forward along the third). The first point takes the full bracket. Every later point starts from a bracket 64 ps either side of the result before it, clipped to the full bracket. Where that bracket passes at both ends, its lower end becomes the passing end and the failing end moves twice as far below the neighbour's result, and the same holds upward where it fails at both ends. The bracket may double six times, to 4.096 ns either side, and a search that still does not bracket, or that reaches the full bracket and still passes or fails at both ends there, stops the run. A point found this way costs 10 runs for setup (the ample-margin run, both ends and 7 halvings) and 9 for hold, plus one run for each doubling, against 15 for a full bracket. The result can differ from a full-bracket search by up to one bisection step where the pass rule is monotonic.
 
 With a slow GATE ramp the transmission gate weakens well before GATE's 50% point, and the D-to-Q delay grows by more than 10% long before the latch stops capturing. The rule therefore gives large setup times at the slowest GATE transitions (about 1 ns at 1.5 ns and tt). They are conservative, and signoff's ``arcs`` check finds the latch working at each setup it samples and disturbed 30% short of it.
 
 Runs and cost
 -------------
 
-One ngspice process serves one worker at one corner. It loads the corner's models once, holds every characterised cell on one bench, and runs transients through its interactive pipe: each run changes only the parameters of the input sources and loads that differ from the last run (``alterparam``), then resets and runs. A worker keeps its corner while that corner has jobs, then loads the corner with the most jobs left. ``char/char.tcl`` runs as many workers as ``nproc`` gives, each in its own folder (``build/char/CORNER/wN/``) with a ``.spiceinit`` that sets ``num_threads=1`` and a fixed ``rndseed``. Every limit is a count: 16 points per input waveform, 12 bisection steps. Any ngspice complaint, a missing measure that the job needs, a garbled measurement line or a job error stops the whole run, and no Liberty file is written.
+One ngspice process serves one worker at one corner. It loads the corner's models once, holds every characterised cell on one bench, and runs transients through its interactive pipe: each run changes only the parameters of the input sources and loads that differ from the last run (``alterparam``), then resets and runs. A worker keeps its corner while that corner has jobs, then loads the corner with the most jobs left. ``char/char.tcl`` runs as many workers as ``nproc`` gives, each in its own folder (``build/char/CORNER/wN/``) with a ``.spiceinit`` that sets ``num_threads=1`` and a fixed ``rndseed``. Every limit is a count: 16 points per input waveform, 12 bisection steps, six doublings of a narrow bracket. Any ngspice complaint, a missing measure that the job needs, a garbled measurement line or a job error stops the whole run, and no Liberty file is written.
 
 The slow corner's models print ``Warning: Eta0 = ... is negative`` at every device setup. That exact notice is accepted; any other warning fails the run.
 
-On 2 cores (``taskset -c 0,1``, a clean clone with an empty HOME, 2026-12-19, at commit 76077c1) the stage took 130 s for 1412 transient runs at two corners, and ``make check`` took 195 s in all.
-
-Results at tt
--------------
-
-From the ``make lib`` run of 2026-12-19 (``lib/dulvar_tt_025C_1v80.lib``), at an input transition of 0.01 ns and a load of 0.0005 pF.
+The runs below were made on 2026-12-20 on two cores (``taskset -c 0,1``, two workers), each corner alone with ``char/char.tcl --corner``, on the netlists of this landing. The full-bracket counts are from the same characteriser before the narrow brackets. Every corner also has 76 runs of delay, pin and leakage jobs, which the brackets do not change. The times vary by up to 40% between repeated runs on this machine. Two later runs of the same tt job list took 70 s and 66 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Figure
-     - Rise
-     - Fall
-   * - ``dulvar_inv_1``
-     - A to Y delay
-     - 18.4 ps
-     - 13.4 ps
-   * - ``dulvar_latch_1``
-     - D to Q delay
-     - 98.4 ps
-     - 179.9 ps
-   * - ``dulvar_latch_1``
-     - GATE to Q delay
-     - 87.5 ps
-     - 158.3 ps
-   * - ``dulvar_latch_1``
-     - setup of D to the falling GATE (D rise, D fall)
-     - 85.9 ps
-     - 163.1 ps
-   * - ``dulvar_latch_1``
-     - hold (D rise, D fall)
-     - -57.6 ps
-     - -121.1 ps
-   * - ``dulvar_latch_1``
-     - internal energy of a write through GATE (Q rise, Q fall)
-     - 15.2 fJ
-     - 19.4 fJ
+   * - Corner
+     - Runs
+     - Constraint and pulse runs
+     - Same, full brackets
+     - Time
+   * - ``tt_025C_1v80``
+     - 566
+     - 490
+     - 630
+     - 109 s
+   * - ``ss_100C_1v60``
+     - 594
+     - 518
+     - 630
+     - 114 s
+   * - ``ss_n40C_1v60``
+     - 622
+     - 546
+     - 630
+     - 112 s
 
-The latch's minimum GATE pulse is 146.5 ps at tt and 246.1 ps at ss. Pin capacitances at tt are 2.72 fF (inverter A), 1.82 fF (latch D) and 4.03 fF (latch GATE).
+``make lib`` ran all three corners in 325 s for 1782 runs on the same two cores. At tt, the full-bracket characteriser took 86 s for 706 runs against 70 s for the new one, run one after the other.
+
+The narrow brackets moved no entry at tt by more than 0.85 ps against the committed full-bracket Liberty of the last landing (``min_pulse_width`` at 1.5 ns), and none at ``ss_100C_1v60`` by more than 0.88 ps. At ``ss_n40C_1v60`` the setup of a falling D with GATE at 1.5 ns and D at 0.01 ns moved by 2.7 ps (977.5 ps with the full bracket, 974.8 ps from its neighbour). A sweep of that point in 0.5 ps steps (a one-off script on the same netlist, 2026-12-20) shows why. The D-to-Q delay falls by only 0.07 ps for each ps of setup margin as it crosses its limit of 412.0 ps (10% above the ample-margin delay of 374.6 ps), and one point at 976.5 ps lies 0.9 ps above its neighbours, so it fails between passing points. At slow GATE ramps the setup is therefore known to about 10 ps, not to the bisection's 1 ps.
+
+Results
+-------
+
+From the ``make lib`` run of 2026-12-20 (``lib/dulvar_CORNER.lib``), at an input transition of 0.01 ns and a load of 0.0005 pF. Setup and hold have both transitions at 0.01 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of ``dulvar_latch_1``
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ss_n40C_1v60
+   * - GATE to Q, Q rise
+     - 87.5 ps
+     - 146.4 ps
+     - 142.6 ps
+   * - GATE to Q, Q fall
+     - 158.3 ps
+     - 272.1 ps
+     - 324.0 ps
+   * - D to Q, rise
+     - 98.4 ps
+     - 164.1 ps
+     - 160.9 ps
+   * - D to Q, fall
+     - 179.9 ps
+     - 301.0 ps
+     - 374.5 ps
+   * - setup of D to the falling GATE, D rise
+     - 86.9 ps
+     - 149.4 ps
+     - 129.9 ps
+   * - setup, D fall
+     - 163.1 ps
+     - 264.6 ps
+     - 339.8 ps
+   * - hold, D rise
+     - -57.6 ps
+     - -95.7 ps
+     - -93.8 ps
+   * - hold, D fall
+     - -121.1 ps
+     - -205.1 ps
+     - -271.5 ps
+   * - minimum GATE pulse writing 1
+     - 77.1 ps
+     - 134.8 ps
+     - 114.3 ps
+   * - minimum GATE pulse writing 0
+     - 146.5 ps
+     - 246.1 ps
+     - 299.8 ps
+
+The Liberty's ``min_pulse_width`` is the greater of the two pulses. At GATE transitions of 0.5 ns and 1.5 ns the write of 1 is the longer at the slow corners (0.414 and 0.668 ns at 100 C, 0.483 and 0.905 ns at -40 C). The pulses by written value are from the characteriser's pulse jobs run alone for each value (a one-off script, 2026-12-20).
+
+Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) to 28% (setup of a falling D), and the write of 0 needs a 22% longer pulse. GATE to Q and D to Q with Q rising are 2% to 3% slower at 100 C, the setup of a rising D is 15% longer there, and the write of 1 is 15% shorter cold at the fastest GATE transition. The inverter shows the same split. Its rise, driven by the pfet, is slower cold (29.0 ps against 23.9 ps), and its fall is slower hot (19.6 ps against 16.3 ps). A hold of a falling D needs 66 ps more at 100 C. At tt the inverter's A to Y delay is 18.4 ps rising and 13.4 ps falling.
+
+Pin capacitances at tt are 2.72 fF (inverter A), 1.82 fF (latch D) and 4.03 fF (latch GATE).
 
 Latch write bench
 -----------------
 
-``benches/latch_write.sp`` writes a 1 and a 0 into ``dulvar_latch_1`` with one GATE pulse each, holds the latch opaque for 20 us with D at the other level after each write, and prints ``q_droop_v``, the largest distance of Q from the written rail during both holds. The pulse is the slow corner's minimum pulse width at its fastest GATE transition, 0.2460937 ns from ``lib/dulvar_ss_100C_1v60.lib``, with the same 0.01 ns transition. Test char-49 holds the deck's pulse equal to the committed Liberty. signoff's ``spec`` check runs the row ``latch_write`` (at most 0.15 V) at both corners, at 25 C and 100 C.
+``benches/latch_write.sp`` writes a 1 and a 0 into ``dulvar_latch_1`` with one GATE pulse each, holds the latch opaque for 20 us with D at the other level after each write, and prints ``q_droop_v``, the largest distance of Q from the written rail during both holds. The pulse is the greater of the two slow Liberty files' minimum pulse widths at their fastest GATE transition, 0.2998047 ns from ``lib/dulvar_ss_n40C_1v60.lib``, with the same 0.01 ns transition. ``char/write_pulse.tcl`` prints both lines of the deck from the committed Liberty, and test char-49 holds the deck to it. signoff's ``spec`` check runs the row ``latch_write`` (at most 0.15 V) at ``tt_025C_1v80`` and ``ss_100C_1v60``, each at -40 C, 25 C and 100 C. ``ss_n40C_1v60`` is the slow process at 1.60 V and -40 C, which the second corner's -40 C point already simulates.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner and temperature
-     - ``q_droop_v``, pulse 0.246 ns
-     - ``q_droop_v``, pulse 0.266 ns
+     - ``q_droop_v``
+     - ``q_droop_v`` with the fault
+   * - tt, -40 C
+     - 2.4 mV
+     - 1.801 V
    * - tt, 25 C
      - 2.1 mV
-     - 2.1 mV
+     - 1.801 V
    * - tt, 100 C
      - 2.2 mV
-     - 2.2 mV
+     - 1.800 V
+   * - ss, -40 C
+     - 1.9 mV
+     - 1.602 V
    * - ss, 25 C
-     - 1.611 V
      - 1.6 mV
+     - 1.602 V
    * - ss, 100 C
-     - 9.4 mV
-     - 1.8 mV
+     - 1.7 mV
+     - 1.601 V
 
-The figures are from ``signoff sim signoff/dulvar.toml latch_write --corner tt_025C_1v80,ss_100C_1v60 --at temp=25,100 --at write_pulse=0.2460937n,0.2656n`` on 2026-12-19. At ss and 1.60 V the devices are slower at 25 C than at 100 C, and the latch's minimum pulse there is 0.2656 ns (``char/char.tcl --limits char/corners/ss_025C_1v60.toml``, same day). At the slow corner's 0.246 ns the latch does not write a 0 at 25 C, so the row is unmet and listed in ``signoff/pending``, and design review finding R15 keeps the case.
+The correct latch's figures are from ``signoff run signoff/dulvar.toml`` on 2026-12-20, and those with the fault from ``signoff sim signoff/dulvar.toml latch_write --corner tt_025C_1v80,ss_100C_1v60 --at temp=-40,25,100`` on a copy with ``tests/faults/feedback_phase_swap.patch`` applied, the same day. signoff's ``faults`` check catches the patch in ``lvs`` and in ``spec:latch_write``.
 
-At both ss temperatures the write of 0 sets the minimum pulse: x is pulled up through the input inverter's pfet and the transmission gate's pfet in series, both 0.42 um. A write of 1 needs 0.135 ns at ss and 100 C and 0.125 ns at 25 C, and a write of 0 needs 0.246 ns and 0.266 ns (the characteriser's pulse jobs run alone for each value, same day). Widening that path (MPI 0.95 um, MPT 0.60 um, MNF 0.65 um, in a copy) shortens the write of 0 to 0.166 ns at 100 C and 0.177 ns at 25 C, so the cold pulse stays 7% longer. The shipped widths are left to the sizing loop.
-
-With the planted fault ``tests/faults/feedback_phase_swap.patch`` (the feedback tristate's clock phases swapped in the latch's layout script), ``q_droop_v`` is 1.80 V at tt and 1.60 V at ss, at both temperatures and at pulses of 0.246 ns and 0.5 ns (the same ``signoff sim`` on a patched copy). The fault's ``lvs`` entry is caught in ``signoff run``. Its ``spec:latch_write`` entry cannot be judged while the correct latch fails the row.
+The bench first wrote at the minimum pulse of ``ss_100C_1v60`` alone (0.246 ns). There the correct latch did not write a 0 at ss and 25 C or -40 C (``q_droop_v`` 1.611 V and 1.601 V), because the write of 0 needs 0.266 ns at 25 C (``char/char.tcl --limits char/corners/ss_025C_1v60.toml``) and 0.300 ns at -40 C. That is design review finding R15, which the cold corner closes.
 
 Figures checked a second way
 ----------------------------
@@ -168,9 +228,9 @@ One figure of each kind in ``lib/dulvar_tt_025C_1v80.lib`` was compared once wit
      - 62.9 ps, 0.69 R C
      - 1.06
    * - latch setup, D rising, GATE and D at 0.01 ns
-     - 85.9 ps
+     - 86.9 ps
      - fails at 86 ps, passes from 87 ps (sweep in 1 ps steps)
-     - 0.99
+     - 1.00
    * - inverter A capacitance
      - 2.72 fF
      - 2.39 fF, gate and wiring capacitance
@@ -204,12 +264,12 @@ The delay estimate is t = 0.69 R C, with R the mean of V/I of the driving device
 
 The first comparison of leakage found the Liberty 10% to 72% above the device sums in the latch, and 16 times in the inverter's !A state. The difference was ngspice's default gmin of 1e-12 S across every junction, 3.24 pW a reverse-biased junction at 1.8 V. The characteriser now takes its simulator options from the ``[spice]`` table of ``signoff/dulvar.toml`` (``gmin=1e-15``), so that the Liberty and signoff's re-simulation both hold device leakage only. The ratios above are from the Liberty written after that change. Its delays and transitions moved by at most 0.008 ps, its energies by at most 0.05 fJ, and four constraint entries at tt and two at ss by one bisection step (0.98 ps).
 
-Not compared a second way: the ss library, transition tables, the latch's delays and its GATE-to-Q arc, hold, fall setup, pulse width and the GATE pin's energy. signoff's ``arcs`` check re-simulates a sample of each of these at both corners. The second simulations use the same ngspice, models and netlists, so they check the characteriser's benches and measures, not the extraction or the models. At ss the inverter's leakage in state A is 2.706 nW in the Liberty and in a plain ngspice operating point, and 2.823 nW in signoff's own run, which the check accepts.
+Not compared a second way: the two slow libraries, transition tables, the latch's delays and its GATE-to-Q arc, hold, fall setup, pulse width and the GATE pin's energy. signoff's ``arcs`` check re-simulates a sample of each of these at every corner. The second simulations use the same ngspice, models and netlists, so they check the characteriser's benches and measures, not the extraction or the models. At ss the inverter's leakage in state A is 2.706 nW in the Liberty and in a plain ngspice operating point, and 2.823 nW in signoff's own run, which the check accepts.
 
 Tests
 -----
 
-``tests/char.test`` covers the measurement code: brackets that pass at both ends, fail at both ends or are reversed, a bracket 1 ps too wide for 12 steps, the capture and hold rules 0.01 ps or 0.1 mV past each limit, the greater pulse width in both orders, ngspice output with a garbled line, a required measure that finds nothing, an ngspice error and a foreign warning, a deck whose netlist is missing, setup and hold found on a model latch and its non-bracketing cases, leakage that has not settled, an output that crosses before its input, missing table entries, garbled corner, description and Liberty files, and the Verilog writer.
+``tests/char.test`` covers the measurement code: brackets that pass at both ends, fail at both ends or are reversed, a bracket 1 ps too wide for 12 steps, narrow brackets that miss on either side and are widened, six doublings that reach a threshold and one 1 ps beyond them that fails, a widened bracket that meets the full bracket, whole setup and pulse tables on model latches with their run counts, the capture and hold rules 0.01 ps or 0.1 mV past each limit, the greater pulse width in both orders, ngspice output with a garbled line, a required measure that finds nothing, an ngspice error and a foreign warning, a deck whose netlist is missing, setup and hold found on a model latch and its non-bracketing cases, leakage that has not settled, an output that crosses before its input, missing table entries, garbled corner, description and Liberty files, the Verilog writer, and the bench's pulse taken as the greater of two slow libraries in either order, with a missing, garbled or incomplete library failing.
 
 Verilog
 -------

@@ -17,7 +17,7 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - high
      - A WD flop-to-latch path reaches the storage latch at 0.37 ns, with Tc = 2 ns and the latch opening at about 1.15 ns. OpenSTA reports 0.78 ns of slack against the opening edge, while the lecture's flop bound ("Max-Delay: Flip-Flops") gives a 1.68 ns margin to the closing edge. The two differ by the maximum borrow and never agree within 2 ps. A borrowing latch-to-latch path shows slack 0 and the borrowed time. The WA path ends on the clock gate's GATE pin, a half-cycle check.
      - The hand calculation reports opening-edge slack, actual borrow, maximum borrow and the lecture's closing-edge margin, and compares that margin with slack + max borrow - actual borrow. Only the WD path is treated as flop to latch. The WA path is timed on its own.
-     - Tests with arrivals 1 ps either side of the opening edge and 1 ps past the maximum borrow. The block timing run, comparing both paths within 2 ps at both corners.
+     - Tests with arrivals 1 ps either side of the opening edge and 1 ps past the maximum borrow. The block timing run, comparing both paths within 2 ps at every corner.
      - Not in the project yet. Waits for the block timing part.
    * - R2
      - high
@@ -30,7 +30,7 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - Setup of ``dulvar_latch_1`` at the falling GATE edge. With ample margin Q follows D before the edge, so there is no clock-to-Q edge to measure and neither end of the bracket shows a Q edge. The bisection errors or converges on the capture cliff and gives an optimistic setup. Hold has the same gap.
      - Latch constraints have their own rule. A setup point passes when Q settles within 10% of swing, holds after GATE falls, and D-to-Q stays within 10% of its ample-margin value. A hold point passes when the late D edge moves Q by less than 10% of swing. A bracket that passes or fails at both ends is an error.
      - A brute-force sweep against the bisected latch setup at one point. A test where a non-bracketing start must fail.
-     - Covered. The characteriser applies the latch rule for setup, hold and GATE pulse width (``doc/characterisation.rst``). Tests char-2 to char-4 (brackets that pass at both ends, fail at both ends or are reversed), char-38 and char-39 (a model latch that never captures, and one that holds even 2 ns early) must fail. The brute-force sweep at one point is in ``doc/characterisation.rst``, and signoff's ``arcs`` check finds the latch working at each sampled setup, hold and pulse width and disturbed 30% short of it, at both corners.
+     - Covered. The characteriser applies the latch rule for setup, hold and GATE pulse width (``doc/characterisation.rst``). Tests char-2 to char-4 (brackets that pass at both ends, fail at both ends or are reversed), char-38 and char-39 (a model latch that never captures, and one that holds even 2 ns early) must fail. The brute-force sweep at one point is in ``doc/characterisation.rst``, and signoff's ``arcs`` check finds the latch working at each sampled setup, hold and pulse width and disturbed 30% short of it, at every corner.
    * - R4
      - high
      - ``dulvar_tbufn_1`` with A = 1 and TE_B rising. Z was driven high and nothing moves it once the driver turns off, so Z never crosses 50% and the disable arc cannot be measured. signoff fails a three-state output with no disable arc, and does not re-simulate disable tables.
@@ -60,33 +60,13 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - A schematic-level probe of a latch with swapped feedback phases held Q within 3 mV for 20 us at ss and 100 C for GATE pulses of 0.3 ns or more. It lost the state only in a window of about 0.06 ns near the minimum pulse. A margin on the pulse would let the planted fault through.
      - The locked ``latch_write`` row runs at 25 C and 100 C at each corner, and the bench writes at the slow corner's minimum pulse width. At tt and 100 C the swapped latch loses its state within 20 us at every pulse width, while the correct latch holds.
      - The ``feedback_phase_swap`` fault in ``signoff run``, which must fail ``lvs`` and ``spec:latch_write``.
-     - Partly covered. The patch ``tests/faults/feedback_phase_swap.patch`` is caught by ``lvs``. Its ``spec:latch_write`` entry cannot be judged while the correct latch fails that row at ss and 25 C (R15). With the swap, ``q_droop_v`` is 1.60 V to 1.80 V at both corners, both temperatures and both pulses tried (0.246 ns and 0.5 ns), against at most 2.3 mV for the correct latch at tt (``doc/characterisation.rst``).
+     - Covered. The patch ``tests/faults/feedback_phase_swap.patch`` is caught by both ``lvs`` and ``spec:latch_write`` in ``signoff run``. The row runs at -40 C, 25 C and 100 C at each corner since R15. With the swap, ``q_droop_v`` is 1.60 V to 1.80 V at all six points, against at most 2.5 mV for the correct latch (``doc/characterisation.rst``).
    * - R9
      - checked, no fault
      - An nfet between 0.36 and 0.42 um extracts as ``special_nfet_01v8`` while the CDL names ``nfet_01v8``, which was thought to fail LVS and simulation.
      - None needed. signoff's LVS compares ``special_nfet_01v8`` as ``nfet_01v8``, and both models have bins from 0.36 um. The plan states this under Row template.
      - The ``low`` width set, which takes every nfet to 0.36 um and passes ``lvs``.
      - Covered. No shipped nfet is narrower than 0.42 um.
-
-Findings after the review
--------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 9 30 27 18 12
-
-   * - Id
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
-     - Status
-   * - R15
-     - high
-     - The ``latch_write`` bench writes at the slow corner's minimum GATE pulse width, 0.246 ns at ss, 1.60 V and 100 C, and the row also runs at 25 C. At 1.60 V the ss devices are slower at 25 C than at 100 C (temperature inversion), and the latch's minimum pulse there is 0.266 ns. The correct latch does not write a 0 at ss and 25 C, and ``q_droop_v`` is 1.611 V.
-     - None yet. The bench keeps the pulse that the specification names, so the row stays unmet. Sizing does not remove the case: with MPI at 0.95 um, MPT at 0.60 um and MNF at 0.65 um the write of 0 needs 0.166 ns at 100 C and 0.177 ns at 25 C, still 7% longer when cold. A fix changes the plan, for example a slow corner at low temperature whose minimum pulse the bench then takes, and needs its own review.
-     - ``signoff run`` spec ``latch_write`` at ss and 25 C.
-     - Open, listed in ``signoff/pending``.
 
 The review also noted that a 9-site latch fits only with one local clock inverter and with hvt confined to one diffusion island, because the hvtp spacing to svt pfets costs a site at the 0.48 um pitch. This is a design constraint rather than a fault, and the plan records it. At its shipped widths the latch is 9 sites wide (4.32 um by 3.33 um, 14.39 um2, against 15.01 um2 for ``sky130_fd_sc_hd__dlxtp_1``). It has one local clock inverter, no hvt device and two internal met1 wires. The transmission gate and the tristate's clocked devices take opposite clock phases in the pfet and nfet strips, so gate_n joins their halves through a poly jog between the two GATE contacts and GATE joins the other two halves through li1. Both clock nets reach the clock inverter, beyond the xb and q contact columns, on met1. The output inverter (pfet 0.65 um, nfet 0.42 um) is smaller than the kit's (pfet 1.0 um hvt, nfet 0.65 um), and its drive is left to the sizing loop.
 
@@ -135,3 +115,55 @@ The generator rules were added to the plan after a width probe of the first cell
      - The ranges form a box that draws clean in every combination, or the ``.widths`` file states the joint limit.
      - The ``high`` set, the box's top corner, in CI.
      - Covered by the planned test. Every range is a box and no joint limit is used. The latch's shared band holds MPT, MPC and MPD to 0.60 um and MPF to 0.65 um. CI judges the box at its two extreme corners and around the shipped widths, not at its mixed corners.
+
+The cold slow corner and the sizing cost
+----------------------------------------
+
+Characterisation found R15, and the plan then gained the cold slow corner and a stated sizing cost. Their design review took place once, independently of that work, and its input was the requirements, the plan, the earlier findings and the landed characteriser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 27 18 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R15
+     - high
+     - The ``latch_write`` bench wrote at the minimum GATE pulse of ``ss_100C_1v60`` (0.246 ns), and the row also runs at 25 C. At 1.60 V the ss devices are slower cold than hot, and the write of 0 needs 0.266 ns at 25 C, so Q stayed at 1.611 V against the 0.15 V limit and the fault's ``spec:latch_write`` entry could not be judged. A wider write path (MPI 0.95 um, MPT 0.60 um, MNF 0.65 um) kept the cold pulse 7% longer, so sizing does not remove it.
+     - The library gains the corner ``ss_n40C_1v60``. The bench writes at the greater ``min_pulse_width`` of the two slow Liberty files at their fastest GATE slew, and the row runs at -40 C, 25 C and 100 C.
+     - ``spec:latch_write`` at every point and the ``feedback_phase_swap_write`` fault in ``signoff run``. Test char-49 holds the deck's pulse and ramp to the committed slow Liberty files, and char-61 to char-63 pick the greater of two libraries in both orders and fail on a missing, garbled or incomplete one.
+     - Covered. The bench writes at 0.2998 ns, the cold corner's minimum. ``q_droop_v`` is at most 2.5 mV at all six points for the correct latch, and 1.60 V to 1.80 V with the fault (``doc/characterisation.rst``).
+   * - R16
+     - high
+     - With a full 4 ns bracket at every constraint point, the plan's sixteen cells need about 4,230 runs a corner, 12,700 at three corners, which is 19.5 to 24 min on two cores against a 14 min line.
+     - A constraint search after the first point of its table starts from a bracket 64 ps either side of the neighbouring point's result, checked to bracket and doubled outward until it does. ``latch_write`` names its corners, because ``at`` makes ``ss_n40C_1v60`` repeat ``ss_100C_1v60``.
+     - Tests char-50 to char-60: narrow brackets that miss on either side and are widened, six doublings reached and one step past them, a widened bracket that meets the full one, a reversed bracket, the table order, and whole setup and pulse tables on model latches with their run counts. CI timed on two cores in each landing that adds cells or corners.
+     - Covered for the two cells of this landing. The latch's constraint and pulse tables take 490 to 546 runs a corner instead of 630 (``doc/characterisation.rst``). The count for sixteen cells is restated when they land.
+   * - R17
+     - high
+     - One more site costs 1/9 of the normalised width score, while a 0.01 um step moves a delay by at most about 2.3%, so every single move from the 9-site latch is rejected and the known better point (MPI 0.95, MPT 0.60, MNF 0.65 um) is out of reach.
+     - The descent runs at a fixed site count, once for each count from the start to one more (and one fewer where allowed), and the results are compared by the whole cost.
+     - A sizing test in which the only improving move needs one more site.
+     - Not in the project yet. Waits for the sizing loop.
+   * - R18
+     - medium
+     - A ramp source returns on its fall what it gave on its rise. Adding 4 fF to GATE raised the GATE source's net energy over a pulse from 1.70 to 1.78 fJ, while the charge it delivered rose from 4.46 to 11.66 fC, so the loop could grow devices on GATE for free.
+     - Write energy counts the supply's energy plus VDD times the charge that the GATE and D sources deliver while rising.
+     - A test that adds a capacitor on GATE in the energy bench, where the score must rise by VDD times its charge within 5%.
+     - Not in the project yet. Waits for the sizing loop.
+   * - R19
+     - medium
+     - Arcs invert with temperature differently. In the kit's tables dlxtp_1's setup is 51 ps longer at ss and -40 C, and dlclkp_1's clock-to-output 15 ps longer at ss and 100 C, so a hand calculation from the worst arc of two corners matches OpenSTA at neither corner.
+     - The block is timed and hand-checked at every corner, one at a time, and the worst is taken over path results. The worst of two slow corners serves only scalar figures (the bench's pulse, the sizing scores).
+     - The block timing run, within 2 ps at every corner.
+     - Not in the project yet. Waits for the block timing. The library's own arcs differ by corner in the same way (``doc/characterisation.rst``).
+   * - R20
+     - medium
+     - Calibration and comparison were planned at two corners while Dulvar states three. An exact copy of inv_1 compared with the worst of two slow corners would be reported 24% slower on rise, and the cold Liberty that sets the bench's pulse would never be held to the kit's ``ss_n40C_1v60`` tables.
+     - The kit cells are characterised at every Dulvar corner, each held to the kit's Liberty of the same name, and compared corner by corner.
+     - ``signoff run signoff/kitref.toml`` at three corners.
+     - Not in the project yet. Waits for the calibration on kit cells.

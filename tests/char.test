@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {corners spice measure bench cell jobs liberty liberty_read} {
+foreach part {corners spice measure bench cell jobs liberty liberty_read write_pulse} {
     source [file join $root char $part.tcl]
 }
 source [file join $root char verilog.tcl]
@@ -39,6 +39,69 @@ test char-5 "a bracket 4.096 ns wide reaches 1 ps in 12 steps" -body {
 test char-6 "a bracket 4.097 ns wide does not reach 1 ps in 12 steps and fails" -body {
     ::dulvar::char::bisect {threshold_at 1.0001e-9} 0.0 4.097e-9
 } -returnCodes error -match glob -result {bisection did not reach 1.0 ps in 12 steps*}
+
+# bisection from a neighbouring result
+
+proc counted {limit x} {
+    incr ::evaluations
+    lappend ::points $x
+    expr {$x >= $limit}
+}
+
+proc near_search {limit centre {failing -1.5e-9} {passing 2.5e-9}} {
+    set ::evaluations 0
+    set ::points {}
+    set found [::dulvar::char::bisect_near [list counted $limit] $centre $failing $passing]
+    list [expr {$found >= $limit && $found - $limit <= 1e-12}] $::evaluations
+}
+
+test char-50 "a search 64 ps either side of its neighbour lands within 1 ps in 9 runs" -body {
+    near_search 0.3737e-9 0.37e-9
+} -result {1 9}
+
+test char-51 "a narrow bracket that fails at both ends is widened upward twice" -body {
+    near_search 0.5e-9 0.3e-9
+} -result {1 11}
+
+test char-52 "a narrow bracket that passes at both ends is widened downward twice" -body {
+    near_search 0.1e-9 0.3e-9
+} -result {1 11}
+
+test char-53 "six doublings reach 4.096 ns; a threshold 1 ps beyond never brackets and fails" -body {
+    list [near_search 4.095e-9 0.0 -10e-9 10e-9] \
+        [catch {near_search 4.097e-9 0.0 -10e-9 10e-9} message] $message
+} -result {{1 19} 1 {bracket fails at both ends (2.048e-9, 4.096e-9) after 6 doublings around 0.0}}
+
+test char-54 "the same limit downward" -body {
+    list [near_search -4.095e-9 0.0 -10e-9 10e-9] \
+        [catch {near_search -4.097e-9 0.0 -10e-9 10e-9}]
+} -result {{1 19} 1}
+
+test char-55 "a widened bracket stops at the full bracket, and fails where it still passes there" -body {
+    list [near_search 0.001e-9 0.1e-9 0.0 4.0e-9] \
+        [catch {near_search 0.0 0.1e-9 0.0 4.0e-9} message] \
+        [string match {bracket passes at both ends (0.0, 3.6*e-11) and has reached the full bracket (0.0, 4.0e-9)} $message]
+} -result {{1 9} 1 1}
+
+test char-55a "a bracket widened toward either end of the full bracket never runs past it" -body {
+    near_search 0.001e-9 0.1e-9 0.0 4.0e-9
+    set low [tcl::mathfunc::min {*}$::points]
+    near_search 3.999e-9 3.9e-9 0.0 4.0e-9
+    list [expr {$low == 0.0}] [expr {[tcl::mathfunc::max {*}$::points] == 4.0e-9}]
+} -result {1 1}
+
+test char-56 "a reversed narrow bracket fails" -body {
+    ::dulvar::char::bisect_near {apply {{x} {expr {$x < 0.3e-9}}}} 0.3e-9 -1.5e-9 2.5e-9
+} -returnCodes error -match glob -result {bracket is reversed*}
+
+test char-57 "every point of a table follows a neighbour, each point once" -body {
+    set order [::dulvar::char::table_order 3 3]
+    set steps {}
+    foreach previous [lrange $order 0 end-1] next [lrange $order 1 end] {
+        lappend steps [expr {abs([lindex $previous 0] - [lindex $next 0]) + abs([lindex $previous 1] - [lindex $next 1])}]
+    }
+    list [llength [lsort -unique $order]] [lsort -unique $steps] [lindex $order 0]
+} -result {9 1 {0 0}}
 
 # pass rules
 
@@ -175,7 +238,7 @@ test char-23b "a cell without a LEF macro fails" -body {
 
 test char-24 "the corners of the limits file are read" -body {
     ::dulvar::char::corners [file join $root signoff dulvar.limits.toml]
-} -result {{name tt_025C_1v80 process tt vdd 1.80 temp 25} {name ss_100C_1v60 process ss vdd 1.60 temp 100}}
+} -result {{name tt_025C_1v80 process tt vdd 1.80 temp 25} {name ss_100C_1v60 process ss vdd 1.60 temp 100} {name ss_n40C_1v60 process ss vdd 1.60 temp -40}}
 
 test char-25 "a garbled vdd fails" -body {
     ::dulvar::char::corners [file join $cases garbled_corner.toml]
@@ -300,25 +363,73 @@ set latch [::dulvar::char::describe [file join $root cells dulvar_latch_1 dulvar
 
 test char-36 "setup by bisection on a model latch, both data edges" -body {
     lmap edge {rise fall} {
-        lassign [::dulvar::char::job_constraint {model_latch 0.34e-9 -0.2e-9} $::corner 1 $::latch setup $edge 0 0] key value
-        list $key [expr {$value >= 0.34e-9 - 1e-12 && $value <= 0.34e-9 + 1e-12}]
+        set value [::dulvar::char::constraint_point {model_latch 0.34e-9 -0.2e-9} $::corner 1 $::latch setup $edge 0 0]
+        expr {$value >= 0.34e-9 - 1e-12 && $value <= 0.34e-9 + 1e-12}
     }
-} -result {{{setup rise 0 0} 1} {{setup fall 0 0} 1}}
+} -result {1 1}
 
 test char-37 "hold by bisection on a model latch, both data edges" -body {
     lmap edge {rise fall} {
-        lassign [::dulvar::char::job_constraint {model_latch 0.34e-9 -0.2e-9} $::corner 1 $::latch hold $edge 1 2] key value
-        list $key [expr {abs($value - -0.2e-9) <= 1e-12}]
+        set value [::dulvar::char::constraint_point {model_latch 0.34e-9 -0.2e-9} $::corner 1 $::latch hold $edge 1 2]
+        expr {abs($value - -0.2e-9) <= 1e-12}
     }
-} -result {{{hold rise 1 2} 1} {{hold fall 1 2} 1}}
+} -result {1 1}
 
 test char-38 "setup of a model latch that never captures fails at ample margin" -body {
-    ::dulvar::char::job_constraint {model_latch 9e-9 -0.2e-9} $::corner 1 $::latch setup rise 0 0
+    ::dulvar::char::constraint_point {model_latch 9e-9 -0.2e-9} $::corner 1 $::latch setup rise 0 0
 } -returnCodes error -match glob -result {*no capture at ample setup margin*}
 
 test char-39 "hold of a model latch that holds even 2 ns early fails as a non-bracketing start" -body {
-    ::dulvar::char::job_constraint {model_latch 0.34e-9 -3e-9} $::corner 1 $::latch hold rise 0 0
+    ::dulvar::char::constraint_point {model_latch 0.34e-9 -3e-9} $::corner 1 $::latch hold rise 0 0
 } -returnCodes error -match glob -result {bracket passes at both ends*}
+
+proc counted_latch {args} {
+    incr ::evaluations
+    model_latch {*}$args
+}
+
+test char-58 "a whole setup table: every point within 1 ps, the first at 15 runs and each other at 10" -body {
+    set ::evaluations 0
+    set table [::dulvar::char::job_constraint {counted_latch 0.34e-9 -0.2e-9} $::corner 1 $::latch setup fall]
+    set close [lsort -unique [lmap {key value} $table {expr {abs($value - 0.34e-9) <= 1e-12}}]]
+    list [llength $table] $close $::evaluations
+} -result {18 1 95}
+
+test char-59 "a table point that cannot be bracketed names its point" -body {
+    ::dulvar::char::job_constraint {model_latch 0.34e-9 -3e-9} $::corner 1 $::latch hold rise
+} -returnCodes error -result {hold rise at slews 0.01e-9 0.01e-9: bracket passes at both ends (-2.0e-9, 2.0e-9)}
+
+# a model latch written by a high GATE pulse at least `limit` wide, 50% to 50%
+proc half_crossings {params prefix} {
+    set times {}
+    set previous [list 0.0 [dict get $params ${prefix}_v0]]
+    for {set k 1} {[dict exists $params ${prefix}_t$k]} {incr k} {
+        set point [list [dict get $params ${prefix}_t$k] [dict get $params ${prefix}_v$k]]
+        lassign $previous t0 v0
+        lassign $point t1 v1
+        if {($v0 - 0.9) * ($v1 - 0.9) < 0} {
+            lappend times [expr {$t0 + ($t1 - $t0) * (0.9 - $v0) / ($v1 - $v0)}]
+        }
+        set previous $point
+    }
+    return $times
+}
+
+proc model_pulse {limit params stop measures {limit_step ""}} {
+    incr ::evaluations
+    lassign [half_crossings $params c1_gate] closes rises falls
+    set new [dict get $params c1_d_v2]
+    if {$falls eq "" || $falls - $rises < $limit} {
+        return [dict create final [expr {1.8 - $new}]]
+    }
+    return [dict create final $new delay [expr {$rises + 100e-12}]]
+}
+
+test char-60 "pulse widths at every GATE slew, each from the one before" -body {
+    set ::evaluations 0
+    set widths [::dulvar::char::job_pulse {model_pulse 0.25e-9} $::corner 1 $::latch 0]
+    list [lmap {key value} $widths {list $key [expr {$value >= 0.25e-9 && $value - 0.25e-9 <= 1e-12}]}] $::evaluations
+} -result {{{{pulse 0 0} 1} {{pulse 0 1} 1} {{pulse 0 2} 1}} 35}
 
 proc leaky {early late params stop measures {limit ""}} {
     set values [dict create]
@@ -374,10 +485,14 @@ proc filled_results {description} {
                 }
             }
             constraint {
-                dict set results [lrange $task 1 end] 1e-10
+                foreach point [::dulvar::char::table_order 3 3] {
+                    dict set results [list {*}[lrange $task 1 end] {*}$point] 1e-10
+                }
             }
             pulse {
-                dict set results $task 1e-10
+                foreach related {0 1 2} {
+                    dict set results [list {*}$task $related] 1e-10
+                }
             }
             leakage {
                 foreach state [::dulvar::char::leakage_states $description] {
@@ -453,22 +568,36 @@ test char-48a "a cell missing from the Liberty fails the Verilog" -body {
 
 # the latch write bench
 
-test char-49 "the write bench pulses GATE for the slow corner's minimum pulse width" -body {
-    set library [::dulvar::liberty::read [file join $root lib dulvar_ss_100C_1v60.lib]]
-    set gate [::dulvar::liberty::group [::dulvar::liberty::group $library cell dulvar_latch_1] pin GATE]
-    foreach timing [::dulvar::liberty::groups $gate timing] {
-        if {[::dulvar::liberty::attribute $timing timing_type] eq "min_pulse_width"} {
-            set table [::dulvar::liberty::group $timing rise_constraint]
-        }
-    }
-    set width [lindex [::dulvar::liberty::values $table] 0 0]
-    set first_slew [lindex [::dulvar::liberty::index $table 1] 0]
+test char-49 "the write bench pulses GATE for the greater slow minimum pulse width, at its slew" -body {
+    set libraries [::dulvar::char::slow_libraries [file join $root signoff dulvar.limits.toml] [file join $root lib]]
+    lassign [::dulvar::char::greatest_pulse $libraries dulvar_latch_1 GATE] width slew
     set handle [open [file join $root benches latch_write.sp]]
     set deck [read $handle]
     close $handle
     regexp {\.param write_pulse = ([0-9.]+)n} $deck -> pulse
-    regexp {\.param ramp = '([0-9.]+)n / 0.6'} $deck -> slew
-    list [expr {$pulse == $width}] [expr {$slew == $first_slew}]
-} -result {1 1}
+    regexp {\.param ramp = '([0-9.]+)n / 0.6'} $deck -> ramp
+    list [lmap path $libraries {file tail $path}] [expr {$pulse == $width}] [expr {$ramp == $slew}]
+} -result {{dulvar_ss_100C_1v60.lib dulvar_ss_n40C_1v60.lib} 1 1}
+
+test char-61 "the write pulse is the greater of two slow libraries, in either order" -body {
+    set hot [file join $cases pulse_hot.lib]
+    set cold [file join $cases pulse_cold.lib]
+    list [::dulvar::char::greatest_pulse [list $hot $cold] dulvar_latch_1 GATE] \
+        [::dulvar::char::greatest_pulse [list $cold $hot] dulvar_latch_1 GATE]
+} -match glob -result {{0.2998047 0.01 */pulse_cold.lib} {0.2998047 0.01 */pulse_cold.lib}}
+
+test char-62 "a missing, garbled or incomplete slow library fails the write pulse" -body {
+    set hot [file join $cases pulse_hot.lib]
+    lmap other {missing.lib garbled.lib pulse_none.lib pulse_short.lib small.lib} {
+        list [catch {::dulvar::char::greatest_pulse [list $hot [file join $cases $other]] dulvar_latch_1 GATE} message] \
+            [string map [list $cases/ ""] $message]
+    }
+} -result {{1 {cannot read Liberty file 'missing.lib'}} {1 {garbled.lib:3: expected ';', found 'cell'}} {1 {pulse_none.lib: dulvar_latch_1 pin GATE has 0 min_pulse_width tables}} {1 {pulse_short.lib: dulvar_latch_1 pin GATE has 2 pulse widths for 3 slews}} {1 {library (small) has 0 cell groups named 'dulvar_latch_1'}}}
+
+test char-63 "the write pulse needs a library, and a limits file with a slow corner" -body {
+    list [catch {::dulvar::char::greatest_pulse {} dulvar_latch_1 GATE} message] $message \
+        [catch {::dulvar::char::slow_libraries [file join $cases typical_only.toml] lib} message] \
+        [file tail $message]
+} -result {1 {no Liberty file to take the pulse width from} 1 {typical_only.toml: no slow corner}}
 
 cleanupTests

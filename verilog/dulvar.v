@@ -30,7 +30,7 @@ module dulvar_latch_1 (
 
     specify
         $setuphold(negedge GATE, posedge D, 0.365, -0.221);
-        $setuphold(negedge GATE, negedge D, 0.397, -0.269);
+        $setuphold(negedge GATE, negedge D, 0.398, -0.268);
         $width(posedge GATE, 0.235);
         (D => Q) = (0.227, 0.339);
         (posedge GATE => (Q +: D)) = (0.217, 0.306);

@@ -1,0 +1,6 @@
+# a limits file with a typical corner only
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.80
+temp = 25
