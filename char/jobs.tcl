@@ -538,7 +538,6 @@ proc ::dulvar::char::job_pulse {sim corner index description value} {
 # every job of a cell at one corner, the longest first
 proc ::dulvar::char::jobs {description} {
     variable slews
-    variable constraint_slews
     variable capacitance_slew
     set long {}
     set short {}

@@ -109,7 +109,7 @@ The runs below were made on 2026-12-20 on two cores (``taskset -c 0,1``, two wor
      - 630
      - 112 s
 
-``make lib`` ran all three corners in 325 s for 1782 runs on the same two cores. At tt, the full-bracket characteriser took 86 s for 706 runs against 70 s for the new one, run one after the other.
+``make lib`` ran all three corners in 325 s for 1782 runs on the same two cores, and in 393 s within ``.ci/run`` on a clean clone with an empty HOME (commit cb633a1), where ``make check`` took 576 s in all. At tt, the full-bracket characteriser took 86 s for 706 runs against 70 s for the new one, run one after the other.
 
 The narrow brackets moved no entry at tt by more than 0.85 ps against the committed full-bracket Liberty of the last landing (``min_pulse_width`` at 1.5 ns), and none at ``ss_100C_1v60`` by more than 0.88 ps. At ``ss_n40C_1v60`` the setup of a falling D with GATE at 1.5 ns and D at 0.01 ns moved by 2.7 ps (977.5 ps with the full bracket, 974.8 ps from its neighbour). A sweep of that point in 0.5 ps steps (a one-off script on the same netlist, 2026-12-20) shows why. The D-to-Q delay falls by only 0.07 ps for each ps of setup margin as it crosses its limit of 412.0 ps (10% above the ample-margin delay of 374.6 ps), and one point at 976.5 ps lies 0.9 ps above its neighbours, so it fails between passing points. At slow GATE ramps the setup is therefore known to about 10 ps, not to the bisection's 1 ps.
 
