@@ -174,6 +174,21 @@ proc ::dulvar::liberty::group {group type {name ""}} {
     return [lindex $found 0]
 }
 
+# the one timing group of a pin with this related pin and type
+proc ::dulvar::liberty::timing {pin related type} {
+    set found {}
+    foreach timing [::dulvar::liberty::groups $pin timing] {
+        if {[::dulvar::liberty::attribute $timing related_pin] eq $related
+                && [::dulvar::liberty::attribute $timing timing_type] eq $type} {
+            lappend found $timing
+        }
+    }
+    if {[llength $found] != 1} {
+        error "pin [dict get $pin args]: [llength $found] $type timing groups from $related"
+    }
+    return [lindex $found 0]
+}
+
 # a table's values as rows of numbers
 proc ::dulvar::liberty::values {table} {
     set rows {}

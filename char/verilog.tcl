@@ -3,20 +3,6 @@ source [file join $here liberty_read.tcl]
 
 namespace eval ::dulvar::verilog {}
 
-proc ::dulvar::verilog::_timing {pin related type} {
-    set found {}
-    foreach timing [::dulvar::liberty::groups $pin timing] {
-        if {[::dulvar::liberty::attribute $timing related_pin] eq $related
-                && [::dulvar::liberty::attribute $timing timing_type] eq $type} {
-            lappend found $timing
-        }
-    }
-    if {[llength $found] != 1} {
-        error "pin [dict get $pin args]: [llength $found] $type timing groups from $related"
-    }
-    return [lindex $found 0]
-}
-
 proc ::dulvar::verilog::_entry {timing table} {
     set rows [::dulvar::liberty::values [::dulvar::liberty::group $timing $table]]
     set row [lindex $rows [expr {([llength $rows] - 1) / 2}]]
@@ -44,7 +30,7 @@ proc ::dulvar::verilog::specify {cell} {
                     lappend lines "        (posedge $related => ($name +: $data)) = ([_entry $timing cell_rise], [_entry $timing cell_fall]);"
                 }
                 setup_falling {
-                    set hold [_timing $pin $related hold_falling]
+                    set hold [::dulvar::liberty::timing $pin $related hold_falling]
                     foreach edge {rise fall} sense {posedge negedge} {
                         lappend lines "        \$setuphold(negedge $related, $sense $name,\
                             [_entry $timing ${edge}_constraint], [_entry $hold ${edge}_constraint]);"

@@ -10,16 +10,10 @@ namespace eval ::dulvar::char {}
 proc ::dulvar::char::fastest_pulse {path cell pin} {
     set library [::dulvar::liberty::read $path]
     set owner [::dulvar::liberty::group [::dulvar::liberty::group $library cell $cell] pin $pin]
-    set tables {}
-    foreach timing [::dulvar::liberty::groups $owner timing] {
-        if {[::dulvar::liberty::attribute $timing timing_type] eq "min_pulse_width"} {
-            lappend tables [::dulvar::liberty::group $timing rise_constraint]
-        }
+    if {[catch {::dulvar::liberty::timing $owner $pin min_pulse_width} timing]} {
+        error "$path: $cell $timing"
     }
-    if {[llength $tables] != 1} {
-        error "$path: $cell pin $pin has [llength $tables] min_pulse_width tables"
-    }
-    set table [lindex $tables 0]
+    set table [::dulvar::liberty::group $timing rise_constraint]
     set slews [::dulvar::liberty::index $table 1]
     set row [lindex [::dulvar::liberty::values $table] 0]
     if {[llength $row] != [llength $slews] || ![llength $slews]} {

@@ -168,7 +168,7 @@ From the ``make lib`` run of 2026-12-20 (``lib/dulvar_CORNER.lib``), at an input
 
 The Liberty's ``min_pulse_width`` is the greater of the two pulses. At GATE transitions of 0.5 ns and 1.5 ns the write of 1 is the longer at the slow corners (0.414 and 0.668 ns at 100 C, 0.483 and 0.905 ns at -40 C). The pulses by written value are from the characteriser's pulse jobs run alone for each value (a one-off script, 2026-12-20).
 
-Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) to 28% (setup of a falling D), and the write of 0 needs a 22% longer pulse. GATE to Q and D to Q with Q rising are 2% to 3% slower at 100 C, the setup of a rising D is 15% longer there, and the write of 1 is 15% shorter cold at the fastest GATE transition. The inverter shows the same split. Its rise, driven by the pfet, is slower cold (29.0 ps against 23.9 ps), and its fall is slower hot (19.6 ps against 16.3 ps). A hold of a falling D needs 66 ps more at 100 C. At tt the inverter's A to Y delay is 18.4 ps rising and 13.4 ps falling.
+Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) to 28% (setup of a falling D), and the write of 0 needs a 22% longer pulse. GATE to Q and D to Q with Q rising are 2% to 3% slower at 100 C, the setup of a rising D is 15% longer there, and the write of 1 is 15% shorter cold at the fastest GATE transition. The inverter shows the same split. Its rise, driven by the pfet, is slower cold (29.0 ps against 23.9 ps), and its fall is slower hot (19.6 ps against 16.3 ps). A hold of a falling D needs 66 ps more at 100 C. At tt the inverter's A to Y delay is 18.4 ps rising and 13.4 ps falling. The latch's internal energy of a write through GATE at tt is 15.2 fJ with Q rising and 19.4 fJ with Q falling.
 
 Pin capacitances at tt are 2.72 fF (inverter A), 1.82 fF (latch D) and 4.03 fF (latch GATE).
 

@@ -485,12 +485,13 @@ proc filled_results {description} {
                 }
             }
             constraint {
-                foreach point [::dulvar::char::table_order 3 3] {
+                set count [llength $::dulvar::char::constraint_slews]
+                foreach point [::dulvar::char::table_order $count $count] {
                     dict set results [list {*}[lrange $task 1 end] {*}$point] 1e-10
                 }
             }
             pulse {
-                foreach related {0 1 2} {
+                foreach related [::dulvar::char::_range [llength $::dulvar::char::constraint_slews]] {
                     dict set results [list {*}$task $related] 1e-10
                 }
             }
@@ -592,7 +593,7 @@ test char-62 "a missing, garbled or incomplete slow library fails the write puls
         list [catch {::dulvar::char::greatest_pulse [list $hot [file join $cases $other]] dulvar_latch_1 GATE} message] \
             [string map [list $cases/ ""] $message]
     }
-} -result {{1 {cannot read Liberty file 'missing.lib'}} {1 {garbled.lib:3: expected ';', found 'cell'}} {1 {pulse_none.lib: dulvar_latch_1 pin GATE has 0 min_pulse_width tables}} {1 {pulse_short.lib: dulvar_latch_1 pin GATE has 2 pulse widths for 3 slews}} {1 {library (small) has 0 cell groups named 'dulvar_latch_1'}}}
+} -result {{1 {cannot read Liberty file 'missing.lib'}} {1 {garbled.lib:3: expected ';', found 'cell'}} {1 {pulse_none.lib: dulvar_latch_1 pin GATE: 0 min_pulse_width timing groups from GATE}} {1 {pulse_short.lib: dulvar_latch_1 pin GATE has 2 pulse widths for 3 slews}} {1 {library (small) has 0 cell groups named 'dulvar_latch_1'}}}
 
 test char-63 "the write pulse needs a library, and a limits file with a slow corner" -body {
     list [catch {::dulvar::char::greatest_pulse {} dulvar_latch_1 GATE} message] $message \
