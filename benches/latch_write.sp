@@ -3,7 +3,7 @@ latch write and hold, dulvar_latch_1
 * GATE pulse: the greater minimum pulse width of the two slow corners at
 * their fastest GATE slew, 0.01 ns from 20% to 80% (min_pulse_width of
 * dulvar_latch_1 in dulvar_ss_n40C_1v60.lib, as char/write_pulse.tcl prints)
-.param write_pulse = 0.2998047n
+.param write_pulse = 0.3007813n
 .param ramp = '0.01n / 0.6'
 .param lead = 2n
 .param settle = 1n

@@ -124,14 +124,19 @@ proc ::dulvar::char::bench::deck {corner models options cells} {
     }
     lappend lines ".param vdd=[dict get $corner vdd]"
     set idle [dict create]
+    set included {}
     foreach cell $cells {
         dict with cell {
-            lappend lines "" ".include \"$netlist\""
+            lappend lines ""
+            if {$netlist ni $included} {
+                lappend lines ".include \"$netlist\""
+                lappend included $netlist
+            }
             set nodes {}
             foreach port [ports $netlist $name] {
                 switch -- $port {
-                    VPWR { lappend nodes "vpwr$index" }
-                    VGND { lappend nodes 0 }
+                    VPWR - VPB { lappend nodes "vpwr$index" }
+                    VGND - VNB { lappend nodes 0 }
                     default {
                         if {$port ni $inputs && $port ni $outputs} {
                             error "$name: port $port is neither a supply nor a described pin"

@@ -109,6 +109,9 @@ proc ::dulvar::char::_describe_arc {from to args} {
         error "arc $from to $to: a combinational arc needs -sense positive_unate or negative_unate"
     }
     if {[dict get $arc type] eq "rising_edge"} {
+        if {[dict get $arc sense] ni {"" non_unate}} {
+            error "arc $from to $to: an edge arc is non_unate, and its output edges follow the output's function"
+        }
         dict set arc sense non_unate
     }
     dict lappend description arcs $arc
@@ -152,6 +155,9 @@ proc ::dulvar::char::_describe_check {path} {
                 error "$path: latch $role pin [dict get $latch $role] is not a pin"
             }
         }
+        if {[catch {latch_output $description} message]} {
+            error "$path: $message"
+        }
     }
     foreach arc [dict get $description arcs] {
         foreach end {from to} direction {input output} {
@@ -160,8 +166,13 @@ proc ::dulvar::char::_describe_check {path} {
                 error "$path: arc end $pin is not an $direction pin"
             }
         }
-        if {[dict get $arc type] eq "rising_edge" && $latch eq ""} {
-            error "$path: an edge arc needs a latch"
+        if {[dict get $arc type] eq "rising_edge"} {
+            if {$latch eq ""} {
+                error "$path: an edge arc needs a latch"
+            }
+            if {[catch {edge_directions $description [dict get $arc to]} message]} {
+                error "$path: $message"
+            }
         }
     }
     foreach item [concat [dict get $description constraints] [dict get $description pulses]] {
@@ -202,4 +213,23 @@ proc ::dulvar::char::outputs {description} {
         if {[dict get $pin direction] eq "output"} { lappend names $name }
     }
     return $names
+}
+
+# the output that shows the stored value as it is
+proc ::dulvar::char::latch_output {description} {
+    dict for {name pin} [dict get $description pins] {
+        if {[dict get $pin direction] eq "output" && [string trim [dict get $pin function]] eq "IQ"} {
+            return $name
+        }
+    }
+    error "a latch needs an output whose function is IQ"
+}
+
+# output edges of an edge arc, whose data rises and then falls
+proc ::dulvar::char::edge_directions {description output} {
+    switch -- [string trim [dict get $description pins $output function]] {
+        IQ { return {rise fall} }
+        IQ_N { return {fall rise} }
+    }
+    error "edge arc to $output: its function must be IQ or IQ_N"
 }

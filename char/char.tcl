@@ -14,7 +14,7 @@ namespace eval ::dulvar::char {
 
 proc ::dulvar::char::usage {} {
     puts stderr "usage: char.tcl --limits FILE --config FILE --netlists DIR --lef FILE --run DIR --out DIR\
-                 ?--workers N? ?--corner NAME ...? CELL ..."
+                 ?--arcs DIR? ?--workers N? ?--finer N? ?--corner NAME ...? CELL ..."
     exit 2
 }
 
@@ -37,12 +37,10 @@ proc ::dulvar::char::areas {path} {
     return $areas
 }
 
-proc ::dulvar::char::_simulate {id idle params stop measures {limit ""}} {
+proc ::dulvar::char::_simulate {id idle params stop measures step} {
     variable runs
-    variable step
     incr runs
-    if {$limit eq ""} { set limit $step }
-    return [spice::run $id [dict merge $idle $params] $stop $limit $measures]
+    return [spice::run $id [dict merge $idle $params] $stop $step $measures]
 }
 
 # a worker keeps its corner's models loaded while that corner has jobs,
@@ -103,7 +101,9 @@ proc ::dulvar::char::main {argv} {
     variable done
     variable runs
 
-    set options [dict create --workers "" --corner {}]
+    variable step_divisor
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set options [dict create --workers "" --corner {} --finer 1 --arcs [file join $root cells]]
     set cells {}
     while {[llength $argv]} {
         set argv [lassign $argv word]
@@ -137,6 +137,10 @@ proc ::dulvar::char::main {argv} {
     if {![string is integer -strict $workers] || $workers < 1} {
         error "--workers must be a whole number from 1: '$workers'"
     }
+    set step_divisor [dict get $options --finer]
+    if {![string is integer -strict $step_divisor] || $step_divisor < 1} {
+        error "--finer must be a whole number from 1: '$step_divisor'"
+    }
 
     set corners [corners [dict get $options --limits]]
     if {[llength [dict get $options --corner]]} {
@@ -144,14 +148,13 @@ proc ::dulvar::char::main {argv} {
     }
     set areas [areas [dict get $options --lef]]
     set spice_options [spice_options [dict get $options --config]]
-    set root [file dirname [file dirname [file normalize [info script]]]]
 
     # descriptions, and the cells that are simulated
     set described {}
     set simulated {}
     set index 0
     foreach name $cells {
-        set description [describe [file join $root cells $name $name.arcs.tcl] $name]
+        set description [describe [file join [dict get $options --arcs] $name $name.arcs.tcl] $name]
         if {![dict exists $areas $name]} {
             error "no LEF macro for $name"
         }

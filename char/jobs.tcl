@@ -28,8 +28,50 @@ namespace eval ::dulvar::char {
     # ample margin: this far past the bracket's passing end
     variable ample_beyond 2e-9
 
-    # transient step limit
-    variable step 10e-12
+    # Transient step limit: a share of each input ramp that a run measures
+    # and of its output edge once known, never above step_most, or above
+    # search_step_most in setup, hold and pulse searches (whose result is
+    # resolved to one bisection step anyway). A row of loads starts from the
+    # output edge of the load before it, and a run whose output turns out
+    # faster than its step allowed is run again, at most step_tries times.
+    variable input_share 0.2
+    variable output_share 0.1
+    variable step_most 2.5e-12
+    variable search_step_most 10e-12
+    variable step_slack 0.25
+    variable step_tries 3
+    # a study of the step's effect divides every step by this
+    variable step_divisor 1
+}
+
+# step limit of a run: inputs and outputs are the whole ramps (s) of the
+# edges it measures, an unknown output edge given as ""
+proc ::dulvar::char::step_for {inputs outputs most} {
+    variable input_share
+    variable output_share
+    variable step_divisor
+    set shares {}
+    foreach ramps [list $inputs $outputs] share [list $input_share $output_share] {
+        foreach ramp $ramps {
+            if {$ramp eq ""} continue
+            if {!($ramp > 0)} {
+                error "an edge of $ramp s sets no step"
+            }
+            lappend shares [expr {$share * $ramp}]
+        }
+    }
+    if {![llength $shares]} {
+        error "no edge to set the step from"
+    }
+    return [expr {min($most, [tcl::mathfunc::min {*}$shares]) / $step_divisor}]
+}
+
+# the whole ramp of an output edge from its 20% and 80% crossings
+proc ::dulvar::char::_output_ramp {values low high} {
+    if {![dict exists $values $low] || ![dict exists $values $high]} {
+        return ""
+    }
+    return [bench::ramp [expr {abs([dict get $values $high] - [dict get $values $low])}]]
 }
 
 proc ::dulvar::char::loads_of {description} {
@@ -67,19 +109,28 @@ proc ::dulvar::char::_event_measures {tag index output direction from to vdd} {
     set node [bench::node $index $output]
     set supply [bench::supply $index]
     set measures [list \
-        [_cross ${tag}_mid $node [expr {0.5 * $vdd}] $direction $from 0] \
-        [_cross ${tag}_low $node [expr {0.2 * $vdd}] $direction $from 0] \
-        [_cross ${tag}_high $node [expr {0.8 * $vdd}] $direction $from 0] \
+        [_cross ${tag}_mid $node [expr {0.5 * $vdd}] $direction $from] \
+        [_cross ${tag}_low $node [expr {0.2 * $vdd}] $direction $from] \
+        [_cross ${tag}_high $node [expr {0.8 * $vdd}] $direction $from] \
         [list ${tag}_charge "meas tran ${tag}_charge integ i($supply) from=$from to=$to"] \
         [list ${tag}_leak "meas tran ${tag}_leak avg i($supply) from=[expr {$to - 0.1 * ($to - $from)}] to=$to"]]
     return $measures
 }
 
-# delay, transition and internal energy of one event
+# delay, transition and internal energy of one event. The delay may be
+# negative: a strong driver with a slow input crosses 50% before its input
+# does. The output must cross 20%, 50% and 80% inside the event's window.
 proc ::dulvar::char::_event_figures {values tag middle direction from to vdd load} {
-    set mid [dict get $values ${tag}_mid]
-    set low [dict get $values ${tag}_low]
-    set high [dict get $values ${tag}_high]
+    foreach level {low mid high} share {20% 50% 80%} {
+        if {![dict exists $values ${tag}_$level]} {
+            error "the output did not $direction through $share between [bench::_ns $from] and [bench::_ns $to] ns"
+        }
+        set $level [dict get $values ${tag}_$level]
+        if {[set $level] < $from || [set $level] >= $to} {
+            error "the output's $direction crossed $share at [bench::_ns [set $level]] ns,\
+                   outside its window from [bench::_ns $from] to [bench::_ns $to] ns"
+        }
+    }
     set delay [expr {$mid - $middle}]
     set transition [expr {abs($high - $low)}]
     set charge [expr {-[dict get $values ${tag}_charge]}]
@@ -101,7 +152,7 @@ proc ::dulvar::char::_params {index waves load_pin load} {
 
 proc ::dulvar::char::_latch_pins {description} {
     set latch [dict get $description latch]
-    return [list [dict get $latch enable] [dict get $latch data] [lindex [outputs $description] 0]]
+    return [list [dict get $latch enable] [dict get $latch data] [latch_output $description]]
 }
 
 # every input held at its given level, or at 0
@@ -113,10 +164,45 @@ proc ::dulvar::char::_start_waves {description levels} {
     return $waves
 }
 
+# Runs `measure step`, which returns {result ramp} where ramp is the
+# output edge that it saw, until the step suits that edge too.
+proc ::dulvar::char::_stepped {measure inputs estimate most} {
+    variable step_slack
+    variable step_tries
+    set step [step_for $inputs [list $estimate] $most]
+    for {set tries 1} {1} {incr tries} {
+        lassign [{*}$measure $step] result ramp
+        set wanted [step_for $inputs [list $ramp] $most]
+        if {$step <= (1 + $step_slack) * $wanted} {
+            return [list $result $ramp $step]
+        }
+        if {$tries == $step_tries} {
+            error "the output edge still needs a finer step after $step_tries runs\
+                   ([format %.3g [expr {$step * 1e12}]] ps, then [format %.3g [expr {$wanted * 1e12}]] ps)"
+        }
+        set step $wanted
+    }
+}
+
+# both events of a table point; returns their figures and the faster
+# output ramp
+proc ::dulvar::char::_table_run {sim params stop measures events vdd load step} {
+    set values [{*}$sim $params $stop $measures $step]
+    set figures {}
+    set ramps {}
+    foreach event $events {
+        lassign $event tag middle direction from to
+        lappend figures $direction [_event_figures $values $tag $middle $direction $from $to $vdd $load]
+        lappend ramps [_output_ramp $values ${tag}_low ${tag}_high]
+    }
+    return [list $figures [tcl::mathfunc::min {*}$ramps]]
+}
+
 # one row of an arc's tables: both output edges at every load of one slew
 proc ::dulvar::char::job_table {sim corner index description arc_number slew_index} {
     variable slews
     variable first
+    variable step_most
     set vdd [dict get $corner vdd]
     set drive [dict get $description drive]
     set arc [lindex [dict get $description arcs] $arc_number]
@@ -125,6 +211,7 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
     set slew [lindex $slews $slew_index]
     set half [expr {[bench::ramp $slew] / 2.0}]
     set results {}
+    set estimate ""
     set load_index 0
     foreach load [loads_of $description] {
         set gap [_gap $slew $load $drive]
@@ -159,20 +246,26 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
             set waves [_start_waves $description {}]
             dict set waves $enable $gate
             dict set waves $data $input
-            set directions {rise fall}
+            set directions [edge_directions $description $output]
         }
         set windows [list [expr {$first_edge - $half}] [expr {$first_edge - $half + $gap}] \
                          [expr {$second_edge - $half}] [expr {$second_edge - $half + $gap}]]
         set measures [concat \
             [_event_measures first $index $output [lindex $directions 0] {*}[lrange $windows 0 1] $vdd] \
             [_event_measures second $index $output [lindex $directions 1] {*}[lrange $windows 2 3] $vdd]]
-        set values [{*}$sim [_params $index $waves $output $load] [lindex $windows 3] $measures]
+        set events {}
         foreach tag {first second} middle [list $first_edge $second_edge] direction $directions \
                 window [list [lrange $windows 0 1] [lrange $windows 2 3]] {
-            lassign [_event_figures $values $tag $middle $direction {*}$window $vdd $load] delay transition energy
-            if {$delay <= 0} {
-                error "[dict get $description name] $from to $output: the output $direction crossed 50% before the input"
-            }
+            lappend events [list $tag $middle $direction {*}$window]
+        }
+        set table_run [list ::dulvar::char::_table_run $sim [_params $index $waves $output $load] \
+                           [lindex $windows 3] $measures $events $vdd $load]
+        if {[catch {_stepped $table_run [list [bench::ramp $slew]] $estimate $step_most} outcome]} {
+            error "[dict get $description name] $from to $output: $outcome"
+        }
+        lassign $outcome figures estimate
+        foreach {direction event} $figures {
+            lassign $event delay transition energy
             lappend results [list arc $arc_number cell_$direction $slew_index $load_index] $delay \
                 [list arc $arc_number ${direction}_transition $slew_index $load_index] $transition \
                 [list arc $arc_number ${direction}_power $slew_index $load_index] $energy
@@ -187,6 +280,7 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
 proc ::dulvar::char::job_pin {sim corner index description pin slew_index} {
     variable slews
     variable first
+    variable step_most
     variable capacitance_slew
     set vdd [dict get $corner vdd]
     set drive [dict get $description drive]
@@ -233,7 +327,8 @@ proc ::dulvar::char::job_pin {sim corner index description pin slew_index} {
             [list ${tag}_leak "meas tran ${tag}_leak avg i($supply) from=[expr {$to_time - 0.1 * $gap}] to=$to_time"]
     }
     set output [lindex [outputs $description] 0]
-    set values [{*}$sim [_params $index $waves $output $load] [lindex $windows 3] $measures]
+    set values [{*}$sim [_params $index $waves $output $load] [lindex $windows 3] $measures \
+                    [step_for [list [bench::ramp $slew]] {} $step_most]]
 
     set results {}
     set directions [expr {$to > 0 ? {rise fall} : {fall rise}}]
@@ -265,7 +360,7 @@ proc ::dulvar::char::leakage_states {description} {
             lappend states $levels
             continue
         }
-        set output [lindex [outputs $description] 0]
+        set output [latch_output $description]
         if {[dict get $levels [dict get $latch enable]]} {
             lappend states [dict merge $levels [dict create $output [dict get $levels [dict get $latch data]]]]
         } else {
@@ -346,7 +441,7 @@ proc ::dulvar::char::job_leakage {sim corner index description} {
 
 # one setup or hold point of data against the latch's closing edge;
 # edge is the data edge (rise or fall) and margin the time between them
-proc ::dulvar::char::constraint_run {sim corner index description kind edge related_slew slew margin} {
+proc ::dulvar::char::constraint_run {sim corner index description kind edge related_slew slew margin step} {
     variable first
     variable check_after
     set vdd [dict get $corner vdd]
@@ -373,30 +468,32 @@ proc ::dulvar::char::constraint_run {sim corner index description kind edge rela
     set begin [expr {min($close - $gate_half, $moves - $data_half)}]
     set measures [list [list final "meas tran final find v($node) at=$check"]]
     if {$kind eq "setup"} {
-        lappend measures [_cross delay $node [expr {0.5 * $vdd}] $edge [expr {$moves - $data_half}]]
+        foreach name {delay low high} share {0.5 0.2 0.8} {
+            lappend measures [_cross $name $node [expr {$share * $vdd}] $edge [expr {$moves - $data_half}]]
+        }
     } else {
         lappend measures [list highest "meas tran highest max v($node) from=$begin to=$check"] \
             [list lowest "meas tran lowest min v($node) from=$begin to=$check"]
     }
     set load [lindex [loads_of $description] 0]
-    set values [{*}$sim [_params $index $waves $output $load] [expr {$check + 0.1e-9}] $measures]
+    set values [{*}$sim [_params $index $waves $output $load] [expr {$check + 0.1e-9}] $measures $step]
     set final [dict get $values final]
     if {$kind eq "setup"} {
         set delay [expr {[dict exists $values delay] ? [dict get $values delay] - $moves : ""}]
-        return [list $final $delay]
+        return [list $final $delay [_output_ramp $values low high]]
     }
     set deviation [expr {$old > 0 ? $old - [dict get $values lowest] : [dict get $values highest]}]
     return [list $final $deviation]
 }
 
-proc ::dulvar::char::_setup_passes {sim corner index description edge related_slew slew ample margin} {
-    lassign [constraint_run $sim $corner $index $description setup $edge $related_slew $slew $margin] final delay
+proc ::dulvar::char::_setup_passes {sim corner index description edge related_slew slew ample step margin} {
+    lassign [constraint_run $sim $corner $index $description setup $edge $related_slew $slew $margin $step] final delay
     set vdd [dict get $corner vdd]
     return [captured $vdd [expr {$edge eq "rise" ? $vdd : 0.0}] $final $delay $ample]
 }
 
-proc ::dulvar::char::_hold_passes {sim corner index description edge related_slew slew margin} {
-    lassign [constraint_run $sim $corner $index $description hold $edge $related_slew $slew $margin] final deviation
+proc ::dulvar::char::_hold_passes {sim corner index description edge related_slew slew step margin} {
+    lassign [constraint_run $sim $corner $index $description hold $edge $related_slew $slew $margin $step] final deviation
     set vdd [dict get $corner vdd]
     return [held $vdd [expr {$edge eq "rise" ? 0.0 : $vdd}] $final $deviation]
 }
@@ -423,26 +520,46 @@ proc ::dulvar::char::_search {evaluate bracket near} {
     return [bisect_near $evaluate $near $failing $passing]
 }
 
-# setup or hold of one table point, searched from `near` where given
-proc ::dulvar::char::constraint_point {sim corner index description kind edge related_index slew_index {near ""}} {
+# The delay at ample margin, which the search compares with, and the
+# output edge that sets the search's step; a delay of "" is no capture.
+proc ::dulvar::char::_ample {run vdd rail what step} {
+    lassign [{*}$run $step] final ample ramp
+    if {$ample eq "" || ![captured $vdd $rail $final $ample $ample]} {
+        error "no capture $what"
+    }
+    if {$ramp eq ""} {
+        error "the output crossed 50% but not 20% and 80% $what"
+    }
+    return [list $ample $ramp]
+}
+
+# setup or hold of one table point, searched from `near` where given, with
+# the step set by the output edge `estimate` where known; returns the
+# point and the output edge it saw
+proc ::dulvar::char::constraint_point {sim corner index description kind edge related_index slew_index {near ""} {estimate ""}} {
     variable constraint_slews
     variable setup_bracket
     variable hold_bracket
     variable ample_beyond
+    variable search_step_most
     set related_slew [lindex $constraint_slews $related_index]
     set slew [lindex $constraint_slews $slew_index]
+    set ramps [list [bench::ramp $related_slew] [bench::ramp $slew]]
     if {$kind eq "setup"} {
-        set ample_margin [expr {[lindex $setup_bracket 1] + $ample_beyond}]
-        lassign [constraint_run $sim $corner $index $description setup $edge $related_slew $slew $ample_margin] final ample
         set vdd [dict get $corner vdd]
-        if {$ample eq "" || ![captured $vdd [expr {$edge eq "rise" ? $vdd : 0.0}] $final $ample $ample]} {
-            error "[dict get $description name]: no capture at ample setup margin ($edge, slews $related_slew $slew)"
-        }
-        return [_search [list ::dulvar::char::_setup_passes $sim $corner $index $description $edge \
-                             $related_slew $slew $ample] $setup_bracket $near]
+        set margin [expr {[lindex $setup_bracket 1] + $ample_beyond}]
+        set run [list ::dulvar::char::constraint_run $sim $corner $index $description setup $edge \
+                     $related_slew $slew $margin]
+        lassign [_stepped [list ::dulvar::char::_ample $run $vdd [expr {$edge eq "rise" ? $vdd : 0.0}] \
+                               "at ample setup margin ($edge, slews $related_slew $slew)"] \
+                     $ramps $estimate $search_step_most] ample estimate step
+        set value [_search [list ::dulvar::char::_setup_passes $sim $corner $index $description $edge \
+                                $related_slew $slew $ample $step] $setup_bracket $near]
+        return [list $value $estimate]
     }
-    return [_search [list ::dulvar::char::_hold_passes $sim $corner $index $description $edge \
-                         $related_slew $slew] $hold_bracket $near]
+    set value [_search [list ::dulvar::char::_hold_passes $sim $corner $index $description $edge \
+                            $related_slew $slew [step_for $ramps {} $search_step_most]] $hold_bracket $near]
+    return [list $value $estimate]
 }
 
 # a whole setup or hold table; each point after the first starts from the
@@ -452,20 +569,22 @@ proc ::dulvar::char::job_constraint {sim corner index description kind edge} {
     set count [llength $constraint_slews]
     set results {}
     set near ""
+    set estimate ""
     foreach point [table_order $count $count] {
         lassign $point related slew
-        if {[catch {constraint_point $sim $corner $index $description $kind $edge $related $slew $near} value]} {
-            error "$kind $edge at slews [lindex $constraint_slews $related] [lindex $constraint_slews $slew]: $value"
+        if {[catch {constraint_point $sim $corner $index $description $kind $edge $related $slew \
+                        $near $estimate} outcome]} {
+            error "$kind $edge at slews [lindex $constraint_slews $related] [lindex $constraint_slews $slew]: $outcome"
         }
-        lappend results [list $kind $edge $related $slew] $value
-        set near $value
+        lassign $outcome near estimate
+        lappend results [list $kind $edge $related $slew] $near
     }
     return $results
 }
 
 # a high pulse on the enable that writes `value`; returns the final Q and
 # the enable-to-Q delay
-proc ::dulvar::char::pulse_run {sim corner index description value related_slew width} {
+proc ::dulvar::char::pulse_run {sim corner index description value related_slew width step} {
     variable first
     variable slews
     variable check_after
@@ -490,33 +609,40 @@ proc ::dulvar::char::pulse_run {sim corner index description value related_slew 
     dict set waves $data $input
 
     set node [bench::node $index $output]
-    set measures [list [list final "meas tran final find v($node) at=$check"] \
-        [_cross delay $node [expr {0.5 * $vdd}] [expr {$value ? "rise" : "fall"}] [expr {$opens - $half}]]]
+    set measures [list [list final "meas tran final find v($node) at=$check"]]
+    foreach name {delay low high} share {0.5 0.2 0.8} {
+        lappend measures [_cross $name $node [expr {$share * $vdd}] [expr {$value ? "rise" : "fall"}] \
+                              [expr {$opens - $half}]]
+    }
     set load [lindex [loads_of $description] 0]
-    set values [{*}$sim [_params $index $waves $output $load] [expr {$check + 0.1e-9}] $measures]
+    set values [{*}$sim [_params $index $waves $output $load] [expr {$check + 0.1e-9}] $measures $step]
     set delay [expr {[dict exists $values delay] ? [dict get $values delay] - $opens : ""}]
-    return [list [dict get $values final] $delay]
+    return [list [dict get $values final] $delay [_output_ramp $values low high]]
 }
 
-proc ::dulvar::char::_pulse_passes {sim corner index description value related_slew ample width} {
-    lassign [pulse_run $sim $corner $index $description $value $related_slew $width] final delay
+proc ::dulvar::char::_pulse_passes {sim corner index description value related_slew ample step width} {
+    lassign [pulse_run $sim $corner $index $description $value $related_slew $width $step] final delay
     set vdd [dict get $corner vdd]
     return [captured $vdd [expr {$value ? $vdd : 0.0}] $final $delay $ample]
 }
 
-proc ::dulvar::char::pulse_point {sim corner index description value related_index {near ""}} {
+# The data edge comes while the latch is opaque, so only the enable's
+# ramp and the output edge set the step.
+proc ::dulvar::char::pulse_point {sim corner index description value related_index {near ""} {estimate ""}} {
     variable constraint_slews
     variable pulse_bracket
     variable ample_beyond
+    variable search_step_most
     set related_slew [lindex $constraint_slews $related_index]
-    set ample_width [expr {[lindex $pulse_bracket 1] + $ample_beyond}]
-    lassign [pulse_run $sim $corner $index $description $value $related_slew $ample_width] final ample
     set vdd [dict get $corner vdd]
-    if {$ample eq "" || ![captured $vdd [expr {$value ? $vdd : 0.0}] $final $ample $ample]} {
-        error "[dict get $description name]: no write with an ample pulse (value $value, slew $related_slew)"
-    }
-    return [_search [list ::dulvar::char::_pulse_passes $sim $corner $index $description $value \
-                         $related_slew $ample] $pulse_bracket $near]
+    set ample_width [expr {[lindex $pulse_bracket 1] + $ample_beyond}]
+    set run [list ::dulvar::char::pulse_run $sim $corner $index $description $value $related_slew $ample_width]
+    lassign [_stepped [list ::dulvar::char::_ample $run $vdd [expr {$value ? $vdd : 0.0}] \
+                           "with an ample pulse (value $value, slew $related_slew)"] \
+                 [list [bench::ramp $related_slew]] $estimate $search_step_most] ample estimate step
+    set width [_search [list ::dulvar::char::_pulse_passes $sim $corner $index $description $value \
+                            $related_slew $ample $step] $pulse_bracket $near]
+    return [list $width $estimate]
 }
 
 # the pulse widths that write `value` at every enable slew, each searched
@@ -525,12 +651,13 @@ proc ::dulvar::char::job_pulse {sim corner index description value} {
     variable constraint_slews
     set results {}
     set near ""
+    set estimate ""
     foreach related [_range [llength $constraint_slews]] {
-        if {[catch {pulse_point $sim $corner $index $description $value $related $near} width]} {
-            error "pulse writing $value at slew [lindex $constraint_slews $related]: $width"
+        if {[catch {pulse_point $sim $corner $index $description $value $related $near $estimate} outcome]} {
+            error "pulse writing $value at slew [lindex $constraint_slews $related]: $outcome"
         }
-        lappend results [list pulse $value $related] $width
-        set near $width
+        lassign $outcome near estimate
+        lappend results [list pulse $value $related] $near
     }
     return $results
 }

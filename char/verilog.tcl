@@ -27,7 +27,8 @@ proc ::dulvar::verilog::specify {cell} {
                 }
                 rising_edge {
                     set data [::dulvar::liberty::attribute [::dulvar::liberty::group $cell latch] data_in]
-                    lappend lines "        (posedge $related => ($name +: $data)) = ([_entry $timing cell_rise], [_entry $timing cell_fall]);"
+                    set polarity [expr {[string trim [::dulvar::liberty::attribute $pin function]] eq "IQ_N" ? "-" : "+"}]
+                    lappend lines "        (posedge $related => ($name $polarity: $data)) = ([_entry $timing cell_rise], [_entry $timing cell_fall]);"
                 }
                 setup_falling {
                     set hold [::dulvar::liberty::timing $pin $related hold_falling]

@@ -42,7 +42,11 @@ The Liberty files follow the kit: ns, pF, V, mA and nW, energy in pJ, delay from
    * - transitions of constraint tables (related by constrained) and pulse widths
      - 0.01, 0.5, 1.5 ns
 
-What each cell is characterised for is stated in ``cells/CELL/CELL.arcs.tcl``: its pins, each output's function, the arcs with their sense or edge, the latch's data and enable, its constraints and pulses, and for each input the state in which it is toggled alone. Tap and fill cells are described as physical and get a Liberty cell with area, ``dont_use`` and ``dont_touch``, and no pin.
+What each cell is characterised for is stated in ``cells/CELL/CELL.arcs.tcl``: its pins, each output's function, the arcs with their sense or edge, the latch's data and enable, its constraints and pulses, and for each input the state in which it is toggled alone. Tap and fill cells are described as physical and get a Liberty cell with area, ``dont_use`` and ``dont_touch``, and no pin. ``char/char.tcl --arcs DIR`` reads the descriptions from ``DIR/CELL/CELL.arcs.tcl`` instead, which is how cells that are not Dulvar's are characterised (the kit cells described in ``tests/cases/char/kit/``).
+
+On the bench VPWR and VGND are the cell's supply and ground, and the body ports VPB and VNB, which the kit's cells have, are tied to them. Any other port that is not a described pin stops the run. Cells that share one netlist file are all placed on the bench with one ``.include``.
+
+A latch must have an output whose function is ``IQ``. Setup, hold, pulse width and the stored states of leakage are taken on that output. An edge arc (``rising_edge``, written ``non_unate`` as in the kit) may end on ``IQ`` or ``IQ_N``, and its output edges follow that function: the data rises while the latch is opaque and the opening edge makes ``IQ`` rise and ``IQ_N`` fall, then the same with the data falling. The Verilog writer gives an ``IQ_N`` output the polarity ``-:`` in its edge path.
 
 Methods
 -------
@@ -54,7 +58,7 @@ Methods
    * - Figure
      - Method
    * - delay and transition
-     - one transient per table point with both output edges. A combinational arc holds the other inputs at its ``when``. The latch's GATE-to-Q arc sets D while the latch is opaque, then opens it.
+     - one transient per table point with both output edges. A combinational arc holds the other inputs at its ``when``. The latch's GATE-to-Q arc sets D while the latch is opaque, then opens it. The output must cross 20%, 50% and 80% inside its edge's window (from the start of the input ramp to the next edge), or the run stops. The delay is written as measured, and is negative where a strong driver with a slow input crosses 50% before its input does (the kit's ``inv_4`` at 1.5 ns and its least load).
    * - internal energy
      - supply energy over the edge's window (from the start of the input ramp to the next edge), less the settled supply power over the window, and less the load's C V\ :sup:`2` where the output rises. The sum of rise and fall is what the supply gives beyond leakage and the load.
    * - input internal energy
@@ -76,6 +80,59 @@ Each setup and hold table, and each row of pulse widths, is one job that visits 
 
 With a slow GATE ramp the transmission gate weakens well before GATE's 50% point, and the D-to-Q delay grows by more than 10% long before the latch stops capturing. The rule therefore gives large setup times at the slowest GATE transitions (about 1 ns at 1.5 ns and tt). They are conservative, and signoff's ``arcs`` check finds the latch working at each setup it samples and disturbed 30% short of it.
 
+Transient step
+--------------
+
+The largest time step of each transient follows the edges that it measures. It is 0.2 of the whole ramp of each input edge that sets the figure, 0.1 of the whole ramp of the output edge, and never more than 2.5 ps in delay, transition, energy and capacitance runs, or 10 ps in setup, hold and pulse searches. ngspice's own step control works below that limit. The output edge is known only after a run. A row of a delay table therefore starts from the input alone, and each later load of the row starts from the output edge of the load before it, which only grows with the load. A run whose step was more than 1.25 times the one that its output edge asks for is run again at that step, at most three runs in all. A search takes its output edge from its ample-margin run, which is run again in the same way, and each later point of its table or row starts from that edge. A data edge that comes while the latch is opaque (in the GATE-to-Q arc and the pulse searches) does not set the step, because nothing that is measured depends on it.
+
+Before this rule every run had a fixed limit of 10 ps. An output edge that lasts a few steps is then drawn through a handful of points, and ngspice interpolates the crossings along straight lines between them. The inverter's fall transition at 0.01 ns and 0.5 fF was 9.09 ps with 10 ps steps and 7.60 ps with 0.1 ps steps. A sweep of fixed limits (a one-off script on the extracted netlists at tt, 2026-12-20) showed that the error of a transition follows the step more closely than the length of the edge, because the edges of the latch's inner nodes, which are not measured, are as fast as its output's. With 2.5 ps steps no delay or transition of either cell at 0.04, 0.15 and 0.5 ns was more than 0.10 ps from its value with 0.25 ps steps, while with 5 ps steps the latch's GATE-to-Q rise transition at 0.04 ns and 0.5 fF was 0.38 ps off (1.2% of 30.4 ps). A search compares delays taken at the same step and resolves to one bisection step of 0.98 ps. A whole setup table at tt agreed point by point within that step with 10 ps and with 2.5 ps steps, and took 58% of the time.
+
+The rule is held by a second run of the characteriser with every step ten times finer (``char/char.tcl --finer 10``) on the same netlists, 2026-12-20. ``char/compare.tcl OLD.lib NEW.lib --within 1 0.2`` compares two Liberty files entry by entry and fails when any delay, transition, setup, hold or pulse entry moves by more than the larger of 1% and 0.2 ps. No entry did at any corner. The largest change of each kind:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ss_n40C_1v60
+   * - delay
+     - 0.10 ps (0.06%)
+     - 0.11 ps (0.04%)
+     - 0.11 ps (0.01%)
+   * - transition
+     - 0.10 ps (0.60%)
+     - 0.17 ps (1.14%)
+     - 0.11 ps (0.87%)
+   * - setup
+     - 1 ps (0.25%)
+     - 1 ps (0.17%)
+     - 1 ps (0.17%)
+   * - hold
+     - 1 ps (0.21%)
+     - 0
+     - 0
+   * - minimum pulse width
+     - 1 ps (0.31%)
+     - 0.98 ps (0.40%)
+     - 0
+   * - internal energy
+     - 0.041 fJ (0.51%)
+     - 0.030 fJ (0.20%)
+     - 0.048 fJ (0.34%)
+   * - pin capacitance
+     - 0.0011 fF
+     - 0.0011 fF
+     - 0.0014 fF
+   * - leakage
+     - 0
+     - 0
+     - 0
+
+The largest transition change is the inverter's fall at 0.04 ns and 0.5 fF (14.8 ps). Setup, hold and pulse entries move by one bisection step at most. Energies are reported and not bounded, and the largest share among them is 2.3% (the latch's GATE-to-Q energy with Q rising at 0.01 ns and 0.16 pF, cold). The finer run took 979 s on four workers.
+
+Against the Liberty of the last landing, which had a fixed 10 ps limit, the step rule moved the inverter's fall transition at 0.04 ns and 0.5 fF by 2.46 ps (16%, tt), other transitions by up to 1.5 ps and delays by up to 1.5 ps. Setup moved by up to 8 ps where GATE is slow (tt, GATE at 0.5 ns, D at 0.01 ns), because the D-to-Q delay there rises slowly past its limit and a small change of the delay moves the point where it crosses. Hold moved by up to 3 ps, energies by up to 0.31 fJ, and capacitances by up to 0.0064 fF. The cold corner's minimum pulse at 0.01 ns rose by one bisection step to 0.3008 ns, which the write bench now takes.
+
 Runs and cost
 -------------
 
@@ -83,7 +140,7 @@ One ngspice process serves one worker at one corner. It loads the corner's model
 
 The slow corner's models print ``Warning: Eta0 = ... is negative`` at every device setup. That exact notice is accepted; any other warning fails the run.
 
-The runs below were made on 2026-12-20 on two cores (``taskset -c 0,1``, two workers), each corner alone with ``char/char.tcl --corner``, on the netlists of this landing. The full-bracket counts are from the same characteriser before the narrow brackets. Every corner also has 76 runs of delay, pin and leakage jobs, which the brackets do not change. The times vary by up to 40% between repeated runs on this machine. Two later runs of the same tt job list took 70 s and 66 s.
+The runs below were made on 2026-12-20 on two cores (``taskset -c 0,1``, two workers), each corner alone with ``char/char.tcl --corner``, on the netlists of the cold-corner landing (commit cb633a1) and with its fixed 10 ps step. The full-bracket counts are from the same characteriser before the narrow brackets. Every corner also has 76 runs of delay, pin and leakage jobs, which the brackets do not change. The times vary by up to 40% between repeated runs on this machine. Two later runs of the same tt job list took 70 s and 66 s.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +173,7 @@ The narrow brackets moved no entry at tt by more than 0.85 ps against the commit
 Results
 -------
 
-From the ``make lib`` run of 2026-12-20 (``lib/dulvar_CORNER.lib``), at an input transition of 0.01 ns and a load of 0.0005 pF. Setup and hold have both transitions at 0.01 ns.
+From the ``make lib`` run of 2026-12-20 with the step rule of this landing (``lib/dulvar_CORNER.lib``), at an input transition of 0.01 ns and a load of 0.0005 pF. Setup and hold have both transitions at 0.01 ns.
 
 .. list-table::
    :header-rows: 1
@@ -126,37 +183,37 @@ From the ``make lib`` run of 2026-12-20 (``lib/dulvar_CORNER.lib``), at an input
      - ss_100C_1v60
      - ss_n40C_1v60
    * - GATE to Q, Q rise
-     - 87.5 ps
-     - 146.4 ps
-     - 142.6 ps
+     - 87.7 ps
+     - 146.9 ps
+     - 143.3 ps
    * - GATE to Q, Q fall
      - 158.3 ps
-     - 272.1 ps
-     - 324.0 ps
+     - 272.7 ps
+     - 325.1 ps
    * - D to Q, rise
-     - 98.4 ps
-     - 164.1 ps
-     - 160.9 ps
+     - 98.6 ps
+     - 164.7 ps
+     - 161.8 ps
    * - D to Q, fall
-     - 179.9 ps
-     - 301.0 ps
-     - 374.5 ps
+     - 180.9 ps
+     - 302.0 ps
+     - 376.0 ps
    * - setup of D to the falling GATE, D rise
      - 86.9 ps
-     - 149.4 ps
-     - 129.9 ps
+     - 150.4 ps
+     - 130.9 ps
    * - setup, D fall
      - 163.1 ps
-     - 264.6 ps
+     - 265.6 ps
      - 339.8 ps
    * - hold, D rise
      - -57.6 ps
      - -95.7 ps
-     - -93.8 ps
+     - -94.7 ps
    * - hold, D fall
-     - -121.1 ps
+     - -122.1 ps
      - -205.1 ps
-     - -271.5 ps
+     - -270.5 ps
    * - minimum GATE pulse writing 1
      - 77.1 ps
      - 134.8 ps
@@ -164,18 +221,18 @@ From the ``make lib`` run of 2026-12-20 (``lib/dulvar_CORNER.lib``), at an input
    * - minimum GATE pulse writing 0
      - 146.5 ps
      - 246.1 ps
-     - 299.8 ps
+     - 300.8 ps
 
 The Liberty's ``min_pulse_width`` is the greater of the two pulses. At GATE transitions of 0.5 ns and 1.5 ns the write of 1 is the longer at the slow corners (0.414 and 0.668 ns at 100 C, 0.483 and 0.905 ns at -40 C). The pulses by written value are from the characteriser's pulse jobs run alone for each value (a one-off script, 2026-12-20).
 
-Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) to 28% (setup of a falling D), and the write of 0 needs a 22% longer pulse. GATE to Q and D to Q with Q rising are 2% to 3% slower at 100 C, the setup of a rising D is 15% longer there, and the write of 1 is 15% shorter cold at the fastest GATE transition. The inverter shows the same split. Its rise, driven by the pfet, is slower cold (29.0 ps against 23.9 ps), and its fall is slower hot (19.6 ps against 16.3 ps). A hold of a falling D needs 66 ps more at 100 C. At tt the inverter's A to Y delay is 18.4 ps rising and 13.4 ps falling. The latch's internal energy of a write through GATE at tt is 15.2 fJ with Q rising and 19.4 fJ with Q falling.
+Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) to 28% (setup of a falling D), and the write of 0 needs a 22% longer pulse. GATE to Q and D to Q with Q rising are about 2% slower at 100 C, the setup of a rising D is 15% longer there, and the write of 1 is 15% shorter cold at the fastest GATE transition. The inverter shows the same split. Its rise, driven by the pfet, is slower cold (30.1 ps against 24.5 ps), and its fall is slower hot (19.9 ps against 16.9 ps). A hold of a falling D needs 65 ps more at 100 C. At tt the inverter's A to Y delay is 18.7 ps rising and 13.6 ps falling. The latch's internal energy of a write through GATE at tt is 14.9 fJ with Q rising and 19.1 fJ with Q falling.
 
-Pin capacitances at tt are 2.72 fF (inverter A), 1.82 fF (latch D) and 4.03 fF (latch GATE).
+Pin capacitances at tt are 2.72 fF (inverter A), 1.83 fF (latch D) and 4.03 fF (latch GATE).
 
 Latch write bench
 -----------------
 
-``benches/latch_write.sp`` writes a 1 and a 0 into ``dulvar_latch_1`` with one GATE pulse each, holds the latch opaque for 20 us with D at the other level after each write, and prints ``q_droop_v``, the largest distance of Q from the written rail during both holds. The pulse is the greater of the two slow Liberty files' minimum pulse widths at their fastest GATE transition, 0.2998047 ns from ``lib/dulvar_ss_n40C_1v60.lib``, with the same 0.01 ns transition. ``char/write_pulse.tcl`` prints both lines of the deck from the committed Liberty, and test char-49 holds the deck to it. signoff's ``spec`` check runs the row ``latch_write`` (at most 0.15 V) at ``tt_025C_1v80`` and ``ss_100C_1v60``, each at -40 C, 25 C and 100 C. ``ss_n40C_1v60`` is the slow process at 1.60 V and -40 C, which the second corner's -40 C point already simulates.
+``benches/latch_write.sp`` writes a 1 and a 0 into ``dulvar_latch_1`` with one GATE pulse each, holds the latch opaque for 20 us with D at the other level after each write, and prints ``q_droop_v``, the largest distance of Q from the written rail during both holds. The pulse is the greater of the two slow Liberty files' minimum pulse widths at their fastest GATE transition, 0.3007813 ns from ``lib/dulvar_ss_n40C_1v60.lib``, with the same 0.01 ns transition. ``char/write_pulse.tcl`` prints both lines of the deck from the committed Liberty, and test char-49 holds the deck to it. signoff's ``spec`` check runs the row ``latch_write`` (at most 0.15 V) at ``tt_025C_1v80`` and ``ss_100C_1v60``, each at -40 C, 25 C and 100 C. ``ss_n40C_1v60`` is the slow process at 1.60 V and -40 C, which the second corner's -40 C point already simulates.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +326,9 @@ Not compared a second way: the two slow libraries, transition tables, the latch'
 Tests
 -----
 
-``tests/char.test`` covers the measurement code: brackets that pass at both ends, fail at both ends or are reversed, a bracket 1 ps too wide for 12 steps, narrow brackets that miss on either side and are widened, six doublings that reach a threshold and one 1 ps beyond them that fails, a widened bracket that meets the full bracket, whole setup and pulse tables on model latches with their run counts, the capture and hold rules 0.01 ps or 0.1 mV past each limit, the greater pulse width in both orders, ngspice output with a garbled line, a required measure that finds nothing, an ngspice error and a foreign warning, a deck whose netlist is missing, setup and hold found on a model latch and its non-bracketing cases, leakage that has not settled, an output that crosses before its input, missing table entries, garbled corner, description and Liberty files, the Verilog writer, and the bench's pulse taken as the greater of two slow libraries in either order, with a missing, garbled or incomplete library failing.
+``tests/char.test`` covers the measurement code: brackets that pass at both ends, fail at both ends or are reversed, a bracket 1 ps too wide for 12 steps, narrow brackets that miss on either side and are widened, six doublings that reach a threshold and one 1 ps beyond them that fails, a widened bracket that meets the full bracket, whole setup and pulse tables on model latches with their run counts, the capture and hold rules 0.01 ps or 0.1 mV past each limit, the greater pulse width in both orders, ngspice output with a garbled line, a required measure that finds nothing, an ngspice error and a foreign warning, a deck whose netlist is missing, setup and hold found on a model latch and its non-bracketing cases, leakage that has not settled, missing table entries, garbled corner, description and Liberty files, the Verilog writer, and the bench's pulse taken as the greater of two slow libraries in either order, with a missing, garbled or incomplete library failing.
+
+Cases written for cells that Dulvar does not yet have cover a negative delay written as measured, an output that never crosses or crosses after its window, an edge arc to an inverted output on a model of the kit's ``dlxbp_1``, body ports on the bench, and a latch with no true output, an edge arc to a logic output and an edge arc given a sense, which fail. One case runs ngspice on the kit's own ``inv_4`` and ``dlxbp_1`` netlists and finds the inverter's fall at 1.5 ns and its least load negative and every ``Q_N`` delay positive. The step rule is tested at a step 1.25 times the output's share on either side, with a re-run that carries its edge to the next load, and with an output edge that keeps pace with the step and fails after three runs. Cases on exact limits, computed as the rules compute them, hold the capture rule's two limits and the hold rule's two limits, and a bracket that halves onto the resolution, which must stop with three runs. Further cases check that the latch's D is toggled only after GATE has closed, that each leakage state is written with its own condition and value, and that internal power keeps the arc's and the pin's condition. Seven planted faults in ``tests/faults/char_*.patch`` (the job_pin condition negated, leakage collected by the wrong key, an arc's condition dropped from its internal power, the hold rule's swing share divided, either capture limit made strict, and the bisection's early exit made strict) are applied by signoff's ``faults`` check to a copy, each with the one case that must catch it (``tclsh tests/all.tcl -file char.test -match CASE``; cases that a run does not ask for are not counted as skipped). ``char/compare.tcl`` is tested on a library against itself, an entry on each side of each limit, the largest change picked in either order, and libraries in other units or of another shape, which fail.
 
 Verilog
 -------

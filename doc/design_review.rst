@@ -136,7 +136,7 @@ Characterisation found R15, and the plan then gained the cold slow corner and a 
      - The ``latch_write`` bench wrote at the minimum GATE pulse of ``ss_100C_1v60`` (0.246 ns), and the row also runs at 25 C. At 1.60 V the ss devices are slower cold than hot, and the write of 0 needs 0.266 ns at 25 C, so Q stayed at 1.611 V against the 0.15 V limit and the fault's ``spec:latch_write`` entry could not be judged. A wider write path (MPI 0.95 um, MPT 0.60 um, MNF 0.65 um) kept the cold pulse 7% longer, so sizing does not remove it.
      - The library gains the corner ``ss_n40C_1v60``. The bench writes at the greater ``min_pulse_width`` of the two slow Liberty files at their fastest GATE slew, and the row runs at -40 C, 25 C and 100 C.
      - ``spec:latch_write`` at every point and the ``feedback_phase_swap_write`` fault in ``signoff run``. Test char-49 holds the deck's pulse and ramp to the committed slow Liberty files, and char-61 to char-63 pick the greater of two libraries in both orders and fail on a missing, garbled or incomplete one.
-     - Covered. The bench writes at 0.2998 ns, the cold corner's minimum. ``q_droop_v`` is at most 2.5 mV at all six points for the correct latch, and 1.60 V to 1.80 V with the fault (``doc/characterisation.rst``).
+     - Covered. The bench writes at 0.3008 ns, the cold corner's minimum. ``q_droop_v`` is at most 2.5 mV at all six points for the correct latch, and 1.60 V to 1.80 V with the fault (``doc/characterisation.rst``).
    * - R16
      - high
      - With a full 4 ns bracket at every constraint point, the plan's sixteen cells need about 4,230 runs a corner, 12,700 at three corners, which is 19.5 to 24 min on two cores against a 14 min line.

@@ -6,8 +6,19 @@ set scratch [file join $root build tests]
 file mkdir $scratch
 ::tcltest::configure -tmpdir $scratch {*}$argv
 
-set results [dict create passed 0 failed 0 skipped 0]
+set results [dict create passed 0 failed 0 skipped 0 unselected 0]
 set failures {}
+
+# a case left out by -match or -skip was not asked for, which is not a skip
+proc selected {name} {
+    foreach pattern [::tcltest::configure -skip] {
+        if {[string match $pattern $name]} { return 0 }
+    }
+    foreach pattern [::tcltest::configure -match] {
+        if {[string match $pattern $name]} { return 1 }
+    }
+    return 0
+}
 
 # counted per case, since cleanupTests resets the counts of each file
 rename ::tcltest::test ::tcltest::test_case
@@ -16,7 +27,9 @@ proc ::tcltest::test {name args} {
     set failed $numTests(Failed)
     set skipped $numTests(Skipped)
     uplevel 1 [list ::tcltest::test_case $name {*}$args]
-    if {$numTests(Failed) > $failed} {
+    if {![selected $name]} {
+        dict incr ::results unselected
+    } elseif {$numTests(Failed) > $failed} {
         dict incr ::results failed
         lappend ::failures $name
     } elseif {$numTests(Skipped) > $skipped} {
@@ -28,7 +41,11 @@ proc ::tcltest::test {name args} {
 
 # each file is sourced here, so that a file that stops with an error fails the run
 set broken {}
-foreach file [lsort [glob -directory $here *.test]] {
+set files {}
+foreach pattern [::tcltest::configure -file] {
+    lappend files {*}[glob -nocomplain -directory $here $pattern]
+}
+foreach file [lsort -unique $files] {
     puts [file tail $file]
     if {[catch {uplevel #0 [list source $file]} message]} {
         puts "error in [file tail $file]: $message"
@@ -67,6 +84,9 @@ if {[dict get $results passed] + [dict get $results failed] == 0} {
 if {[dict get $results skipped] > 0} {
     puts "skipped: [dict get $results skipped] (a skip is never a pass)"
     lappend unlisted skipped
+}
+if {[dict get $results unselected] > 0} {
+    puts "not asked for: [dict get $results unselected]"
 }
 puts "[dict get $results passed] passed, [dict get $results failed] failed"
 exit [expr {[llength $unlisted] > 0}]

@@ -5,7 +5,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {corners spice measure bench cell jobs liberty liberty_read write_pulse} {
     source [file join $root char $part.tcl]
 }
+source [file join $root char char.tcl]
 source [file join $root char verilog.tcl]
+source [file join $root char compare.tcl]
 set cases [file join $root tests cases char]
 
 # bisection
@@ -138,6 +140,38 @@ test char-12 "internal energy takes leakage off, and the load's C V^2 only on a 
     list [format %.4g [::dulvar::char::internal_energy 10e-15 1.8 1e-9 10e-9 1e-15 0]] \
         [format %.4g [::dulvar::char::internal_energy 10e-15 1.8 1e-9 10e-9 1e-15 1]]
 } -result {1.799e-14 1.475e-14}
+
+test char-68 "a hold whose Q ends 170 mV from its rail passes, 190 mV fails" -body {
+    list [::dulvar::char::held 1.8 0.0 0.17 0.0] [::dulvar::char::held 1.8 0.0 0.19 0.0] \
+        [::dulvar::char::held 1.8 1.8 1.63 0.0] [::dulvar::char::held 1.8 1.8 1.61 0.0]
+} -result {1 0 1 0}
+
+# limits computed as the pass rules compute them, so that a case sits on
+# the limit exactly; the step either side is one part in 10^9
+set share $::dulvar::char::swing_share
+set delay_limit [expr {(1 + $::dulvar::char::delay_share) * 100e-12}]
+
+test char-69 "a hold on its limits: Q moved by exactly 10% fails, ending exactly 10% off passes" -body {
+    set moved [expr {$::share * 1.8}]
+    list [::dulvar::char::held 1.8 0.0 0.0 $moved] [::dulvar::char::held 1.8 0.0 0.0 [expr {$moved * (1 - 1e-9)}]] \
+        [::dulvar::char::held 1.8 0.0 $moved 0.0] [::dulvar::char::held 1.8 0.0 [expr {$moved * (1 + 1e-9)}] 0.0]
+} -result {0 1 1 0}
+
+test char-70 "a capture on its limits: exactly 10% late passes, exactly 10% of swing off passes, a step past either fails" -body {
+    set off [expr {$::share * 1.8}]
+    list [::dulvar::char::captured 1.8 1.8 1.8 $::delay_limit 100e-12] \
+        [::dulvar::char::captured 1.8 1.8 1.8 [expr {$::delay_limit * (1 + 1e-9)}] 100e-12] \
+        [::dulvar::char::captured 1.8 0.0 $off 100e-12 100e-12] \
+        [::dulvar::char::captured 1.8 0.0 [expr {$off * (1 + 1e-9)}] 100e-12 100e-12]
+} -result {1 0 1 0}
+
+test char-71 "a bracket that halves onto the resolution stops there" -body {
+    set resolution [expr {$::dulvar::char::bisect_resolution * (1 + 1e-9)}]
+    set ::evaluations 0
+    set ::points {}
+    set found [::dulvar::char::bisect [list counted [expr {0.3 * $resolution}]] 0.0 [expr {2 * $resolution}]]
+    list [expr {$found == $resolution}] $::evaluations
+} -result {1 3}
 
 # ngspice output
 
@@ -349,7 +383,8 @@ proc model_latch {setup_limit hold_limit params stop measures {limit ""}} {
             return [dict create final $old]
         }
         set delay [expr {100e-12 + max(0.0, $setup_limit + 0.01e-9 - $margin)}]
-        return [dict create final $new delay [expr {$moves + $delay}]]
+        return [dict create final $new delay [expr {$moves + $delay}] \
+            low [expr {$moves + $delay - 10e-12}] high [expr {$moves + $delay + 10e-12}]]
     }
     set early [expr {$closes - $moves > -$hold_limit}]
     set deviation [expr {$early ? 1.8 : 0.0}]
@@ -363,14 +398,14 @@ set latch [::dulvar::char::describe [file join $root cells dulvar_latch_1 dulvar
 
 test char-36 "setup by bisection on a model latch, both data edges" -body {
     lmap edge {rise fall} {
-        set value [::dulvar::char::constraint_point {model_latch 0.34e-9 -0.2e-9} $::corner 1 $::latch setup $edge 0 0]
+        lassign [::dulvar::char::constraint_point {model_latch 0.34e-9 -0.2e-9} $::corner 1 $::latch setup $edge 0 0] value
         expr {$value >= 0.34e-9 - 1e-12 && $value <= 0.34e-9 + 1e-12}
     }
 } -result {1 1}
 
 test char-37 "hold by bisection on a model latch, both data edges" -body {
     lmap edge {rise fall} {
-        set value [::dulvar::char::constraint_point {model_latch 0.34e-9 -0.2e-9} $::corner 1 $::latch hold $edge 1 2]
+        lassign [::dulvar::char::constraint_point {model_latch 0.34e-9 -0.2e-9} $::corner 1 $::latch hold $edge 1 2] value
         expr {abs($value - -0.2e-9) <= 1e-12}
     }
 } -result {1 1}
@@ -422,7 +457,8 @@ proc model_pulse {limit params stop measures {limit_step ""}} {
     if {$falls eq "" || $falls - $rises < $limit} {
         return [dict create final [expr {1.8 - $new}]]
     }
-    return [dict create final $new delay [expr {$rises + 100e-12}]]
+    return [dict create final $new delay [expr {$rises + 100e-12}] \
+        low [expr {$rises + 90e-12}] high [expr {$rises + 110e-12}]]
 }
 
 test char-60 "pulse widths at every GATE slew, each from the one before" -body {
@@ -448,17 +484,187 @@ test char-40 "leakage whose last windows differ by 1.9% is taken, by 2.1% fails"
         [string match "*leakage has not settled*" $message]
 } -result {1.8e-10 1 1}
 
-proc early_output {params stop measures {limit ""}} {
+# an output that crosses 50% `offset` after its event's window opens, in
+# the direction given for the event, with a whole ramp given as an
+# expression of STEP; the steps of every run are kept
+proc model_output {offsets ramp directions params stop measures {step 10e-12}} {
+    lappend ::steps $step
+    set ramp [expr [string map [list STEP $step] $ramp]]
     set values [dict create]
     foreach measure $measures {
-        dict set values [lindex $measure 0] 0.1e-9
+        lassign $measure name command
+        if {![regexp {^(first|second)_(mid|low|high)$} $name -> tag level]} {
+            dict set values $name 0.0
+            continue
+        }
+        regexp {(rise|fall)=1 td=(\S+)} $command -> direction from
+        if {$direction ne [dict get $directions $tag] || ![dict exists $offsets $tag]} continue
+        set sign [expr {($level eq "high") == ($direction eq "rise") ? 1 : -1}]
+        set shift [expr {$level eq "mid" ? 0.0 : $sign * 0.3 * $ramp}]
+        dict set values $name [expr {$from + [dict get $offsets $tag] + $shift}]
     }
     return $values
 }
 
-test char-41 "an output that crosses 50% before its input fails" -body {
-    ::dulvar::char::job_table early_output $::corner 1 $::inverter 0 0
-} -returnCodes error -match glob -result {*crossed 50% before the input}
+proc ps {values} {
+    lmap value $values {format %.4g [expr {$value * 1e12}]}
+}
+
+proc table_entries {table quantity} {
+    set found {}
+    foreach {key value} $table {
+        if {[lindex $key 2] eq $quantity} { lappend found $value }
+    }
+    return [ps $found]
+}
+
+# the inverter's input ramp at 1.5 ns takes 2.5 ns, half of it 1.25 ns
+set inverted {first fall second rise}
+set slow_half 1.25e-9
+
+test char-41 "an output that crosses 50% before its input is written with its negative delay" -body {
+    set ::steps {}
+    set offsets [dict create first [expr {$::slow_half - 54e-12}] second [expr {$::slow_half + 30e-12}]]
+    set table [::dulvar::char::job_table [list model_output $offsets 20e-12 $::inverted] $::corner 1 $::inverter 0 4]
+    list [table_entries $table cell_fall] [table_entries $table cell_rise] [table_entries $table fall_transition]
+} -result {{-54 -54 -54 -54 -54} {30 30 30 30 30} {12 12 12 12 12}}
+
+test char-41a "an output that never crosses 50%, or crosses after its window, fails" -body {
+    set late [expr {[::dulvar::char::_gap 1.5e-9 0.0005e-12 1] + 1e-12}]
+    list [catch {::dulvar::char::job_table [list model_output {first 1e-9} 20e-12 $::inverted] $::corner 1 $::inverter 0 4} message] \
+        $message \
+        [catch {::dulvar::char::job_table [list model_output [list first 1e-9 second $late] 20e-12 $::inverted] \
+                    $::corner 1 $::inverter 0 4} message] \
+        [string match "dulvar_inv_1 A to Y: the output's rise crossed 50% at * ns, outside its window from * to * ns" $message]
+} -result {1 {dulvar_inv_1 A to Y: the output did not rise through 20% between 6.025 and 11.55 ns} 1 1}
+
+test char-64 "the step is the least share of an input or output edge, in either order, and never above its bound" -body {
+    list [ps [::dulvar::char::step_for {16.7e-12 40e-12} {} 10e-12]] [ps [::dulvar::char::step_for {40e-12 16.7e-12} {} 10e-12]] \
+        [ps [::dulvar::char::step_for {} {30e-12 20e-12} 10e-12]] [ps [::dulvar::char::step_for {} {20e-12 30e-12} 10e-12]] \
+        [ps [::dulvar::char::step_for {16.7e-12} {40e-12} 10e-12]] [ps [::dulvar::char::step_for {40e-12} {16.7e-12} 10e-12]] \
+        [ps [::dulvar::char::step_for {2.5e-9} {""} 2.5e-12]] [ps [::dulvar::char::step_for {2.5e-9} {24.9e-12} 2.5e-12]] \
+        [ps [::dulvar::char::step_for {2.5e-9} {25.1e-12} 2.5e-12]]
+} -result {3.34 3.34 2 2 3.34 1.67 2.5 2.49 2.5}
+
+test char-64a "a step from no edge, or from an edge of no length, fails" -body {
+    lmap {inputs outputs} {{} {} {} {""} {0.0} {1e-9} {1e-9} {-1e-12}} {
+        list [catch {::dulvar::char::step_for $inputs $outputs 10e-12} message] $message
+    }
+} -result {{1 {no edge to set the step from}} {1 {no edge to set the step from}} {1 {an edge of 0.0 s sets no step}} {1 {an edge of -1e-12 s sets no step}}}
+
+test char-65 "a point whose output is faster than its step allowed runs again, and the row goes on from it" -body {
+    set ::steps {}
+    set offsets [dict create first $::slow_half second $::slow_half]
+    ::dulvar::char::job_table [list model_output $offsets 16e-12 $::inverted] $::corner 1 $::inverter 0 4
+    ps $::steps
+} -result {2.5 1.6 1.6 1.6 1.6 1.6}
+
+test char-65a "a step a quarter above the output's share is kept, and one just past it is run again" -body {
+    set ::steps {}
+    set offsets [dict create first $::slow_half second $::slow_half]
+    ::dulvar::char::job_table [list model_output $offsets 20.1e-12 $::inverted] $::corner 1 $::inverter 0 4
+    set first [ps $::steps]
+    set ::steps {}
+    ::dulvar::char::job_table [list model_output $offsets 19.9e-12 $::inverted] $::corner 1 $::inverter 0 4
+    list $first [ps $::steps]
+} -result {{2.5 2.01 2.01 2.01 2.01} {2.5 1.99 1.99 1.99 1.99 1.99}}
+
+test char-65b "an output edge that keeps pace with the step fails after three runs" -body {
+    set ::steps {}
+    set offsets [dict create first $::slow_half second $::slow_half]
+    list [catch {::dulvar::char::job_table [list model_output $offsets "2 * STEP" $::inverted] $::corner 1 $::inverter 0 4} message] \
+        $message [ps $::steps]
+} -result {1 {dulvar_inv_1 A to Y: the output edge still needs a finer step after 3 runs (0.1 ps, then 0.02 ps)} {2.5 0.5 0.1}}
+
+set inverted_latch [::dulvar::char::describe [file join $cases kit sky130_fd_sc_hd__dlxbp_1 sky130_fd_sc_hd__dlxbp_1.arcs.tcl] sky130_fd_sc_hd__dlxbp_1]
+
+test char-66 "an edge arc to an inverted output measures its fall, then its rise" -body {
+    set ::steps {}
+    set offsets [dict create first 108.33e-12 second 158.33e-12]
+    set table [::dulvar::char::job_table [list model_output $offsets 20e-12 $::inverted] $::corner 1 $::inverted_latch 3 0]
+    list [table_entries $table cell_fall] [table_entries $table cell_rise]
+} -result {{100 100 100 100 100} {150 150 150 150 150}}
+
+test char-66a "an edge arc to a true output still measures its rise, then its fall" -body {
+    set offsets [dict create first 108.33e-12 second 158.33e-12]
+    set table [::dulvar::char::job_table [list model_output $offsets 20e-12 {first rise second fall}] \
+                   $::corner 1 $::inverted_latch 2 0]
+    list [table_entries $table cell_rise] [table_entries $table cell_fall]
+} -result {{100 100 100 100 100} {150 150 150 150 150}}
+
+test char-66b "a latch with no true output, an edge arc to a logic output and an edge arc given a sense fail" -body {
+    lmap name {no_true_output edge_to_logic edge_with_sense} {
+        catch {::dulvar::char::describe [file join $::cases $name.arcs.tcl] $name} message
+        string map [list $::cases/ ""] $message
+    }
+} -result {{no_true_output.arcs.tcl: a latch needs an output whose function is IQ} {edge_to_logic.arcs.tcl: edge arc to Y: its function must be IQ or IQ_N} {edge_with_sense.arcs.tcl: arc GATE to Q: an edge arc is non_unate, and its output edges follow the output's function}}
+
+test char-67 "body ports tie to their cell's rails on the bench" -body {
+    lassign [::dulvar::char::bench::deck $::corner models.lib "" \
+        [list [dict create index 3 name body_inv netlist [file join $::cases body_ports.spice] inputs A outputs Y]]] deck
+    lsearch -inline -all -regexp [split $deck \n] {^x3 }
+} -result {{x3 n3_a 0 0 vpwr3 vpwr3 n3_y body_inv}}
+
+test char-67a "a port that is neither a supply, a body port nor a pin still fails" -body {
+    ::dulvar::char::bench::deck $::corner models.lib "" \
+        [list [dict create index 3 name body_inv netlist [file join $::cases body_ports.spice] inputs {} outputs Y]]
+} -returnCodes error -result {body_inv: port A is neither a supply nor a described pin}
+
+# kit cells in ngspice: the kit's inv_4 with a slow input, and the edge
+# arc to the kit's dlxbp_1 inverted output, both with body ports
+
+test char-75 "the kit's inv_4 falls with a negative delay, and dlxbp_1's Q_N follows GATE inverted" -body {
+    set netlist [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set kit [file join $::cases kit]
+    set kit_cells {}
+    foreach index {1 2} name {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__dlxbp_1} {
+        set description [::dulvar::char::describe [file join $kit $name $name.arcs.tcl] $name]
+        dict set kit_descriptions $index $description
+        lappend kit_cells [dict create index $index name $name netlist $netlist \
+            inputs [::dulvar::char::inputs $description] outputs [::dulvar::char::outputs $description]]
+    }
+    set kit_corner [::dulvar::char::corner [::dulvar::char::corners [file join $::root signoff dulvar.limits.toml]] tt_025C_1v80]
+    lassign [::dulvar::char::bench::deck $kit_corner $models \
+        [::dulvar::char::spice_options [file join $::root signoff dulvar.toml]] $kit_cells] deck idle
+    set id [::dulvar::char::spice::start [makeDirectory kit_run] $deck]
+    ::dulvar::char::spice::assume $id $idle
+    set sim [list ::dulvar::char::_simulate $id $idle]
+    set inverter_row [::dulvar::char::job_table $sim $kit_corner 1 [dict get $kit_descriptions 1] 0 4]
+    set latch_row [::dulvar::char::job_table $sim $kit_corner 2 [dict get $kit_descriptions 2] 3 0]
+    ::dulvar::char::spice::stop $id
+    set fall [dict get $inverter_row {arc 0 cell_fall 4 0}]
+    set rise [dict get $inverter_row {arc 0 cell_rise 4 0}]
+    set positive [lsort -unique [lmap {key value} $latch_row {
+        if {![string match cell_* [lindex $key 2]]} continue
+        expr {$value > 0 && $value < 2e-9}
+    }]]
+    list [expr {$fall < 0}] [expr {$rise > 0}] $positive
+} -result {1 1 1}
+
+# input power runs
+
+proc model_pin {params stop measures step} {
+    set ::pin_params $params
+    set values [dict create]
+    foreach measure $measures {
+        set name [lindex $measure 0]
+        dict set values $name [expr {[string match *_input $name] ? -1.8e-15 : 0.0}]
+    }
+    return $values
+}
+
+test char-72 "D toggles after GATE has closed the latch, and GATE toggles with D low" -body {
+    set data [::dulvar::char::job_pin model_pin $::corner 1 $::latch D 2]
+    set gate_edges [half_crossings $::pin_params c1_gate]
+    set data_edges [half_crossings $::pin_params c1_d]
+    set first [list [dict get $::pin_params c1_gate_v0] [llength $gate_edges] [llength $data_edges] \
+        [expr {[lindex $gate_edges 0] < [lindex $data_edges 0]}]]
+    ::dulvar::char::job_pin model_pin $::corner 1 $::latch GATE 2
+    list $first [dict get $::pin_params c1_gate_v0] [llength [half_crossings $::pin_params c1_gate]] \
+        [dict get $::pin_params c1_d_v0] [llength [half_crossings $::pin_params c1_d]] \
+        [format %.3g [dict get $data {pin D rise_capacitance}]]
+} -result {{1.8 1 2 1} 1.8 2 0.0 0 1e-15}
 
 # Liberty
 
@@ -541,12 +747,138 @@ test char-45 "a garbled, unterminated or unbalanced Liberty file and a missing o
     }
 } -result {1 1 1 1}
 
+proc written_cell {results} {
+    set path [file join [makeDirectory liberty_latch] latch.lib]
+    ::dulvar::char::liberty::write $path $::corner [list [list $::latch 14.3856 $results]]
+    return [::dulvar::liberty::group [::dulvar::liberty::read $path] cell dulvar_latch_1]
+}
+
+test char-73 "each leakage state is written with its own condition and value, and the cell's leakage is their mean" -body {
+    set filled [filled_results $::latch]
+    set number 0
+    foreach state [::dulvar::char::leakage_states $::latch] {
+        dict set filled [list leakage [::dulvar::char::when_text $state]] [expr {[incr number] * 1e-9}]
+    }
+    set cell [written_cell $filled]
+    list [::dulvar::liberty::attribute $cell cell_leakage_power] \
+        [lmap group [::dulvar::liberty::groups $cell leakage_power] {
+            list [::dulvar::liberty::attribute $group when] [::dulvar::liberty::attribute $group value]
+        }]
+} -result {3.5 {{!D&!GATE&Q 1} {!D&!GATE&!Q 2} {!D&GATE&!Q 3} {D&!GATE&Q 4} {D&!GATE&!Q 5} {D&GATE&Q 6}}}
+
+test char-74 "internal power keeps each arc's and each pin's condition" -body {
+    set cell [written_cell [filled_results $::latch]]
+    set output [lmap group [::dulvar::liberty::groups [::dulvar::liberty::group $cell pin Q] internal_power] {
+        list [::dulvar::liberty::attribute $group related_pin] \
+            [expr {[::dulvar::liberty::has $group when] ? [::dulvar::liberty::attribute $group when] : "none"}]
+    }]
+    set inputs [lmap pin {D GATE} {
+        set group [::dulvar::liberty::group [::dulvar::liberty::group $cell pin $pin] internal_power]
+        expr {[::dulvar::liberty::has $group when] ? [::dulvar::liberty::attribute $group when] : "none"}
+    }]
+    list $output $inputs
+} -result {{{D GATE} {GATE none}} {!GATE none}}
+
+# Liberty comparison
+
+proc inverter_library {name changes} {
+    set results [filled_results $::inverter]
+    foreach {key value} $changes {
+        dict set results $key $value
+    }
+    set path [file join [makeDirectory compare] $name.lib]
+    ::dulvar::char::liberty::write $path $::corner [list [list $::inverter 3.1968 $results]]
+    return $path
+}
+
+proc compared {old new} {
+    ::dulvar::compare::changes [::dulvar::compare::figures $old] [::dulvar::compare::figures $new]
+}
+
+test char-76 "a library compared with itself has no change and nothing outside the limits" -body {
+    set path [inverter_library same {}]
+    set changes [compared $path $path]
+    set moved 0
+    dict for {kind entries} $changes {
+        foreach entry $entries {
+            incr moved [expr {[::dulvar::compare::absolute $entry] != 0 || [::dulvar::compare::past $entry 1 0.2]}]
+        }
+    }
+    list [lsort [dict keys $changes]] $moved
+} -result {{capacitance {combinational cell_fall} {combinational cell_rise} {combinational fall_transition} {combinational rise_transition} {internal fall_power} {internal rise_power} leakage} 0}
+
+test char-77 "the largest change is found in either order, and a tie keeps the first" -body {
+    set small {a time 1.0 1.1}
+    set large {b time 1.0 0.7}
+    set same {c time 2.0 2.3}
+    list [lindex [::dulvar::compare::_largest [list $small $large] ::dulvar::compare::absolute] 0] \
+        [lindex [::dulvar::compare::_largest [list $large $small] ::dulvar::compare::absolute] 0] \
+        [lindex [::dulvar::compare::_largest [list $large $same] ::dulvar::compare::absolute] 0] \
+        [lindex [::dulvar::compare::_largest [list $same $small] ::dulvar::compare::relative] 0] \
+        [lindex [::dulvar::compare::_largest [list $small $same] ::dulvar::compare::relative] 0]
+} -result {b b b c c}
+
+test char-78 "a time entry past 1% or past 0.2 ps is outside, one just within is not, and energy never is" -body {
+    list [::dulvar::compare::past {a time 0.1 0.101001} 1 0.2] [::dulvar::compare::past {a time 0.1 0.100999} 1 0.2] \
+        [::dulvar::compare::past {a time 0.01 0.010201} 1 0.2] [::dulvar::compare::past {a time 0.01 0.010199} 1 0.2] \
+        [::dulvar::compare::past {a time 0.01 0.009799} 1 0.2] [::dulvar::compare::past {a energy 0.01 0.02} 1 0.2]
+} -result {1 0 1 0 1 0}
+
+test char-79 "the comparison names the moved entry of a table by row and column" -body {
+    set old [inverter_library old {}]
+    set new [inverter_library new {{arc 0 cell_rise 2 3} 1.0101e-10}]
+    set entries [dict get [compared $old $new] {combinational cell_rise}]
+    set largest [::dulvar::compare::_largest $entries ::dulvar::compare::absolute]
+    list [::dulvar::compare::_show $largest] [::dulvar::compare::past $largest 1 0.2]
+} -result {{+1.01 ps (+1.01%) at dulvar_inv_1 Y from A combinational cell_rise [2,3]} 1}
+
+test char-80 "the command line fails on an entry outside the limits and passes within them" -body {
+    set old [inverter_library old {}]
+    set outside [inverter_library outside {{arc 0 cell_fall 4 4} 1.02e-10}]
+    set within [inverter_library within {{arc 0 cell_fall 4 4} 1.005e-10}]
+    set command [list tclsh [file join $::root char compare.tcl] $old]
+    list [catch {exec {*}$command $outside --within 1 0.2} message] [lindex [split $message \n] end-1] \
+        [catch {exec {*}$command $within --within 1 0.2}] \
+        [catch {exec {*}$command $within --within one 0.2}]
+} -result {1 {1 time entries moved more than 1% or 0.2 ps} 0 1}
+
+test char-81 "a missing, garbled or foreign-unit library and libraries that differ in shape fail" -body {
+    set old [inverter_library old {}]
+    set handle [open $old]
+    set text [read $handle]
+    close $handle
+    set folder [makeDirectory compare_bad]
+    set at [string first "leakage_power ()" $text]
+    set group "leakage_power () \{ when : \"A&!A\"; value : 1; \}\n        "
+    set broken [dict create \
+        picoseconds [string map {{time_unit : "1ns"} {time_unit : "1ps"}} $text] \
+        index [string map {{index_1 ("0.0100000} {index_1 ("0.0200000}} $text] \
+        short [regsub {, 0\.1000000"\);} $text {");}] \
+        extra [string cat [string range $text 0 $at-1] $group [string range $text $at end]] \
+        twice [string map [list "leakage_power () \{" "${group}leakage_power () \{"] $text]]
+    set outcomes {}
+    dict for {name body} $broken {
+        set path [file join $folder $name.lib]
+        set handle [open $path w]
+        puts $handle $body
+        close $handle
+        catch {compared $old $path} message
+        lappend outcomes [string map [list $folder/ ""] $message]
+    }
+    lappend outcomes [catch {compared $old [file join $::cases missing.lib]}] \
+        [catch {compared $old [file join $::cases garbled.lib]}] [catch {compared $old [file join $::cases small.lib]}]
+} -match glob -result {{picoseconds.lib: time_unit is 1ps, not 1ns} {dulvar_inv_1 Y from A combinational cell_rise: the tables' indices differ} {dulvar_inv_1 * 25 entries against 24} {only the second library has dulvar_inv_1 leakage when A&!A} {two figures at dulvar_inv_1 leakage when A&!A} 1 1 1}
+
 # Verilog
 
 test char-46 "specify delays are the tables' middle entries" -body {
     set cell [::dulvar::liberty::group [::dulvar::liberty::read [file join $cases small.lib]] cell dulvar_inv_1]
     ::dulvar::verilog::specify $cell
 } -result {{        (A => Y) = (0.500, 1.500);}}
+
+test char-46a "an edge arc to an inverted output takes the data's opposite polarity" -body {
+    ::dulvar::verilog::specify [::dulvar::liberty::group [::dulvar::liberty::read [file join $cases inverted.lib]] cell two_output_latch]
+} -result {{        (posedge GATE => (Q +: D)) = (0.300, 0.400);} {        (posedge GATE => (Q_N -: D)) = (0.500, 0.600);}}
 
 test char-47 "a body without endmodule fails" -body {
     ::dulvar::verilog::write [file join $cases small.lib] [file join [makeDirectory verilog] out.v] \

@@ -9,7 +9,7 @@ module dulvar_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.122, 0.089);
+        (A => Y) = (0.122, 0.090);
     endspecify
 endmodule
 

@@ -49,7 +49,7 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 | `tech/` | row template (`template.tcl`), site LEF, routing tracks |
 | `layout/` | CDL reader, width-group reader and Magic generators (namespace `dulvar::layout`) |
 | `cells/CELL/` | schematic (`CELL.cdl`), layout script (`CELL.tcl`), width groups and ranges (`CELL.widths`), functional Verilog (`CELL.v`), what to characterise (`CELL.arcs.tcl`) |
-| `char/` | characteriser, Liberty reader and writer, Verilog writer, the write bench's pulse from the slow Liberty files (`write_pulse.tcl`) |
+| `char/` | characteriser, Liberty reader and writer, Verilog writer, the write bench's pulse from the slow Liberty files (`write_pulse.tcl`), the table-by-table comparison of two Liberty files (`compare.tcl`) |
 | `benches/` | the specification's benches, run by `signoff` |
 | `scripts/` | Magic batch driver, LEF merger, width-set writer and pin-access check |
 | `block/` | the routed block: sampler RTL, OpenROAD flow, master check, routing-log reader, GDS writer |
