@@ -259,7 +259,7 @@ Latch write bench
      - 1.7 mV
      - 1.601 V
 
-The correct latch's figures are from ``signoff run signoff/dulvar.toml`` on 2026-12-20, and those with the fault from ``signoff sim signoff/dulvar.toml latch_write --corner tt_025C_1v80,ss_100C_1v60 --at temp=-40,25,100`` on a copy with ``tests/faults/feedback_phase_swap.patch`` applied, the same day. signoff's ``faults`` check catches the patch in ``lvs`` and in ``spec:latch_write``.
+The figures are from ``signoff sim signoff/dulvar.toml latch_write --corner tt_025C_1v80,ss_100C_1v60 --at temp=-40,25,100`` at the 0.3008 ns pulse on 2026-12-20, for the correct latch and on a copy with ``tests/faults/feedback_phase_swap.patch`` applied. signoff's ``faults`` check catches the patch in ``lvs`` and in ``spec:latch_write``.
 
 The bench first wrote at the minimum pulse of ``ss_100C_1v60`` alone (0.246 ns). There the correct latch did not write a 0 at ss and 25 C or -40 C (``q_droop_v`` 1.611 V and 1.601 V), because the write of 0 needs 0.266 ns at 25 C (``char/char.tcl --limits char/corners/ss_025C_1v60.toml``) and 0.300 ns at -40 C. That is design review finding R15, which the cold corner closes.
 

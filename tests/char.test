@@ -850,14 +850,14 @@ test char-81 "a missing, garbled or foreign-unit library and libraries that diff
     set folder [makeDirectory compare_bad]
     set at [string first "leakage_power ()" $text]
     set group "leakage_power () \{ when : \"A&!A\"; value : 1; \}\n        "
-    set broken [dict create \
+    set damaged [dict create \
         picoseconds [string map {{time_unit : "1ns"} {time_unit : "1ps"}} $text] \
         index [string map {{index_1 ("0.0100000} {index_1 ("0.0200000}} $text] \
         short [regsub {, 0\.1000000"\);} $text {");}] \
         extra [string cat [string range $text 0 $at-1] $group [string range $text $at end]] \
         twice [string map [list "leakage_power () \{" "${group}leakage_power () \{"] $text]]
     set outcomes {}
-    dict for {name body} $broken {
+    dict for {name body} $damaged {
         set path [file join $folder $name.lib]
         set handle [open $path w]
         puts $handle $body

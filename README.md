@@ -55,5 +55,5 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 | `block/` | the routed block: sampler RTL, OpenROAD flow, master check, routing-log reader, GDS writer |
 | `lef/dulvar.lef`, `lib/dulvar_CORNER.lib`, `verilog/dulvar.v` | generated abstract, Liberty and Verilog, held equal to a fresh build by sign-off |
 | `signoff/` | sign-off configuration and the pending list |
-| `tests/` | tcltest cases; inputs written here are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, patches that plant a deliberate test bug in `tests/faults/` |
+| `tests/` | tcltest cases, run by `all.tcl` (which takes tcltest's `-file` and `-match`; a case skipped by a constraint, or a run in which no case ran, fails); inputs written here are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, patches that plant a deliberate test bug in `tests/faults/` |
 | `doc/` | row template, routed block, characterisation and design review |
