@@ -168,6 +168,8 @@ The runs below were made on 2026-12-20 on two cores (``taskset -c 0,1``, two wor
 
 ``make lib`` ran all three corners in 325 s for 1782 runs on the same two cores, and in 393 s within ``.ci/run`` on a clean clone with an empty HOME (commit cb633a1), where ``make check`` took 576 s in all. At tt, the full-bracket characteriser took 86 s for 706 runs against 70 s for the new one, run one after the other.
 
+With the step rule of the characteriser-repair landing, ``make lib`` took 524 s for 1785 runs within ``.ci/run`` on a clean clone with an empty HOME on two cores (commit 3a9a277), where ``make check`` took 714 s in all. The finer steps cost about 1.4 times the time of the fixed 10 ps step for three more runs.
+
 The narrow brackets moved no entry at tt by more than 0.85 ps against the committed full-bracket Liberty of the last landing (``min_pulse_width`` at 1.5 ns), and none at ``ss_100C_1v60`` by more than 0.88 ps. At ``ss_n40C_1v60`` the setup of a falling D with GATE at 1.5 ns and D at 0.01 ns moved by 2.7 ps (977.5 ps with the full bracket, 974.8 ps from its neighbour). A sweep of that point in 0.5 ps steps (a one-off script on the same netlist, 2026-12-20) shows why. The D-to-Q delay falls by only 0.07 ps for each ps of setup margin as it crosses its limit of 412.0 ps (10% above the ample-margin delay of 374.6 ps), and one point at 976.5 ps lies 0.9 ps above its neighbours, so it fails between passing points. At slow GATE ramps the setup is therefore known to about 10 ps, not to the bisection's 1 ps.
 
 Results
@@ -262,6 +264,11 @@ Latch write bench
 The figures are from ``signoff sim signoff/dulvar.toml latch_write --corner tt_025C_1v80,ss_100C_1v60 --at temp=-40,25,100`` at the 0.3008 ns pulse on 2026-12-20, for the correct latch and on a copy with ``tests/faults/feedback_phase_swap.patch`` applied. signoff's ``faults`` check catches the patch in ``lvs`` and in ``spec:latch_write``.
 
 The bench first wrote at the minimum pulse of ``ss_100C_1v60`` alone (0.246 ns). There the correct latch did not write a 0 at ss and 25 C or -40 C (``q_droop_v`` 1.611 V and 1.601 V), because the write of 0 needs 0.266 ns at 25 C (``char/char.tcl --limits char/corners/ss_025C_1v60.toml``) and 0.300 ns at -40 C. That is design review finding R15, which the cold corner closes.
+
+Kit cells
+---------
+
+The characteriser was run on four kit cells that it had not been written for, ``sky130_fd_sc_hd__inv_4``, ``__nand2_1``, ``__buf_2`` and ``__dlxbp_1``, as extracted by ``signoff extract signoff/dulvar.toml CELL --to build/kit``, with the descriptions in ``tests/cases/char/kit/`` (``char/char.tcl --arcs tests/cases/char/kit --corner tt_025C_1v80 --corner ss_100C_1v60``, 2026-12-20, 1445 runs). signoff's ``liberty``, ``logic`` and ``arcs`` checks judged the result through a one-off configuration of kind models (not in the repository). ``liberty`` passed 32 of 32 items, ``logic`` 10 of 10 and ``arcs`` 249 of 251, including every arc to ``dlxbp_1``'s ``Q_N``. The two misses are the same point of ``inv_4``'s rise at both corners, between the table's points at 1 ns and 98 fF, where the table is 7.2% (tt) and 5.9% (ss) below ngspice. signoff's note reads such a miss as an index that needs more points, and the load index, scaled by the drive, has only 36 and 160 fF on either side of that point. The inverter's fall at 1.5 ns and its least load (2 fF) is -39.2 ps at tt.
 
 Figures checked a second way
 ----------------------------
