@@ -108,6 +108,10 @@ proc ::dulvar::char::main {argv} {
     while {[llength $argv]} {
         set argv [lassign $argv word]
         if {[string match --* $word]} {
+            if {$word ni {--limits --config --netlists --lef --run --out --arcs --workers --finer --corner}} {
+                puts stderr "char.tcl: unknown option $word"
+                usage
+            }
             if {![llength $argv]} { usage }
             set argv [lassign $argv value]
             if {$word eq "--corner"} {

@@ -268,6 +268,16 @@ test char-23b "a cell without a LEF macro fails" -body {
         --run $out --out $out dulvar_latch_1} message] [string match "*no LEF macro for dulvar_latch_1*" $message]
 } -result {1 1}
 
+test char-23c "an unknown option and a finer step that is not a whole number from 1 fail" -body {
+    set out [makeDirectory char_options]
+    set common [list --limits [file join $::root signoff dulvar.limits.toml] --config [file join $::root signoff dulvar.toml] \
+        --netlists /nonexistent --lef [file join $::root lef dulvar.lef] --run $out --out $out]
+    list [catch {exec tclsh [file join $::root char char.tcl] {*}$common --finr 10 dulvar_inv_1} message] \
+        [string match "*unknown option --finr*" $message] \
+        [catch {exec tclsh [file join $::root char char.tcl] {*}$common --finer 0 dulvar_inv_1} message] \
+        [string match "*--finer must be a whole number from 1: '0'*" $message]
+} -result {1 1 1 1}
+
 # corners
 
 test char-24 "the corners of the limits file are read" -body {
