@@ -168,7 +168,7 @@ The runs below were made on 2026-12-20 on two cores (``taskset -c 0,1``, two wor
 
 ``make lib`` ran all three corners in 325 s for 1782 runs on the same two cores, and in 393 s within ``.ci/run`` on a clean clone with an empty HOME (commit cb633a1), where ``make check`` took 576 s in all. At tt, the full-bracket characteriser took 86 s for 706 runs against 70 s for the new one, run one after the other.
 
-With the step rule of the characteriser-repair landing, ``make lib`` took 524 s for 1785 runs within ``.ci/run`` on a clean clone with an empty HOME on two cores (commit 3a9a277), where ``make check`` took 714 s in all. The finer steps cost about 1.4 times the time of the fixed 10 ps step for three more runs.
+With the step rule of the characteriser-repair landing, ``make lib`` took 524 s for 1785 runs within ``.ci/run`` on a clean clone with an empty HOME on two cores (commit 3a9a277), where ``make check`` took 714 s in all. A later ``.ci/run`` of commit 5fed011, whose characteriser differs only in how it reads its options, took 867 s and 1063 s for the same 1785 runs, so times on this machine can differ by 65% between runs. Against the 393 s of the cold-corner landing, the finer steps took 1.3 to 2.2 times as long, for three more runs.
 
 The narrow brackets moved no entry at tt by more than 0.85 ps against the committed full-bracket Liberty of the last landing (``min_pulse_width`` at 1.5 ns), and none at ``ss_100C_1v60`` by more than 0.88 ps. At ``ss_n40C_1v60`` the setup of a falling D with GATE at 1.5 ns and D at 0.01 ns moved by 2.7 ps (977.5 ps with the full bracket, 974.8 ps from its neighbour). A sweep of that point in 0.5 ps steps (a one-off script on the same netlist, 2026-12-20) shows why. The D-to-Q delay falls by only 0.07 ps for each ps of setup margin as it crosses its limit of 412.0 ps (10% above the ample-margin delay of 374.6 ps), and one point at 976.5 ps lies 0.9 ps above its neighbours, so it fails between passing points. At slow GATE ramps the setup is therefore known to about 10 ps, not to the bisection's 1 ps.
 
