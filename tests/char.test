@@ -254,7 +254,6 @@ test char-23 "the characteriser stops with an error on a missing netlist" -body 
 } -result {1 1}
 
 test char-23a "cell areas are read from the LEF, and a missing LEF fails" -body {
-    source [file join $::root char char.tcl]
     set areas [::dulvar::char::areas [file join $::root lef dulvar.lef]]
     list [dict get $areas dulvar_inv_1] [format %.4f [dict get $areas dulvar_latch_1]] \
         [catch {::dulvar::char::areas /nonexistent/dulvar.lef}]
@@ -497,7 +496,7 @@ test char-40 "leakage whose last windows differ by 1.9% is taken, by 2.1% fails"
 # an output that crosses 50% `offset` after its event's window opens, in
 # the direction given for the event, with a whole ramp given as an
 # expression of STEP; the steps of every run are kept
-proc model_output {offsets ramp directions params stop measures {step 10e-12}} {
+proc model_output {offsets ramp directions params stop measures step} {
     lappend ::steps $step
     set ramp [expr [string map [list STEP $step] $ramp]]
     set values [dict create]
