@@ -1,4 +1,4 @@
-CELLS := dulvar_inv_1 dulvar_tap_1 dulvar_fill_1 dulvar_latch_1
+CELLS := dulvar_inv_1 dulvar_tap_1 dulvar_fill_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
 PINLESS := dulvar_tap_1 dulvar_fill_1
 SETS := low high down up odd even
 BUILD := build

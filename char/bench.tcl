@@ -113,8 +113,39 @@ proc ::dulvar::char::bench::prefix {index pin} {
     return [string tolower "c${index}_$pin"]
 }
 
+# A three-state output has a hold: a conductance toward a level, each
+# driven like an input under these names, and a source that carries its
+# current. The conductance is 0 S unless a run asks for it, so that the
+# hold is then no part of the circuit.
+proc ::dulvar::char::bench::hold {pin} {
+    return ${pin}_hold
+}
+
+proc ::dulvar::char::bench::hold_conductance {pin} {
+    return ${pin}_hold_g
+}
+
+proc ::dulvar::char::bench::hold_sense {index pin} {
+    return [source $index ${pin}_sense]
+}
+
+proc ::dulvar::char::bench::_pwl_source {index pin idleName linesName} {
+    upvar 1 $idleName idle $linesName lines
+    variable points
+    set prefix [prefix $index $pin]
+    set pwl [list 0 "{${prefix}_v0}"]
+    set params [wave_params $prefix [start 0.0]]
+    for {set k 1} {$k < $points} {incr k} {
+        lappend pwl "{${prefix}_t$k}" "{${prefix}_v$k}"
+    }
+    set idle [dict merge $idle $params]
+    lappend lines ".param [join [lmap {key value} $params {string cat $key = $value}]]"
+    lappend lines "[source $index $pin] [node $index $pin] 0 pwl([join $pwl])"
+}
+
 # one deck for a corner, with every cell on it; cells is a list of
-# {index name netlist inputs outputs}, and each idle input sits at 0
+# {index name netlist inputs outputs ?holds?}, holds naming the outputs that
+# get a hold, and each idle input sits at 0
 proc ::dulvar::char::bench::deck {corner models options cells} {
     set lines [list "* dulvar characterisation bench, [dict get $corner name]"]
     lappend lines ".lib \"$models\" [dict get $corner process]"
@@ -126,6 +157,7 @@ proc ::dulvar::char::bench::deck {corner models options cells} {
     set idle [dict create]
     set included {}
     foreach cell $cells {
+        unset -nocomplain holds
         dict with cell {
             lappend lines ""
             if {$netlist ni $included} {
@@ -147,15 +179,7 @@ proc ::dulvar::char::bench::deck {corner models options cells} {
             }
             lappend lines "[supply $index] vpwr$index 0 {vdd}"
             foreach pin $inputs {
-                set prefix [prefix $index $pin]
-                set pwl [list 0 "{${prefix}_v0}"]
-                set params [wave_params $prefix [start 0.0]]
-                for {set k 1} {$k < [set [namespace current]::points]} {incr k} {
-                    lappend pwl "{${prefix}_t$k}" "{${prefix}_v$k}"
-                }
-                set idle [dict merge $idle $params]
-                lappend lines ".param [join [lmap {key value} $params {string cat $key = $value}]]"
-                lappend lines "[source $index $pin] [node $index $pin] 0 pwl([join $pwl])"
+                _pwl_source $index $pin idle lines
             }
             lappend lines "x$index [join $nodes] $name"
             foreach pin $outputs {
@@ -163,6 +187,18 @@ proc ::dulvar::char::bench::deck {corner models options cells} {
                 dict set idle ${prefix}_load 1e-15
                 lappend lines ".param ${prefix}_load=1e-15"
                 lappend lines "c${index}_[string tolower $pin] [node $index $pin] 0 {${prefix}_load}"
+            }
+            foreach pin [expr {[info exists holds] ? $holds : {}}] {
+                if {$pin ni $outputs} {
+                    error "$name: held pin $pin is not an output"
+                }
+                set level [node $index [hold $pin]]
+                set conductance [node $index [hold_conductance $pin]]
+                set held [node $index ${pin}_held]
+                _pwl_source $index [hold $pin] idle lines
+                _pwl_source $index [hold_conductance $pin] idle lines
+                lappend lines "[hold_sense $index $pin] [node $index $pin] $held 0"
+                lappend lines "b${index}_[string tolower [hold $pin]] $held 0 i=v($conductance)*(v($held)-v($level))"
             }
         }
     }

@@ -167,7 +167,8 @@ proc ::dulvar::char::main {argv} {
             incr index
             set netlist [file normalize [file join [dict get $options --netlists] $name.spice]]
             lappend simulated [dict create index $index name $name netlist $netlist \
-                inputs [inputs $description] outputs [outputs $description] description $description]
+                inputs [inputs $description] outputs [outputs $description] \
+                holds [three_state_outputs $description] description $description]
         }
     }
 

@@ -42,6 +42,18 @@ namespace eval ::dulvar::char {
     variable step_tries 3
     # a study of the step's effect divides every step by this
     variable step_divisor 1
+
+    # A disabled three-state output keeps its charge, so a disable run holds
+    # it through this resistor (for drive 1, divided by the drive) toward the
+    # rail opposite its driven level, at the least load, and the delay runs
+    # until it has moved disable_share of the swing from that level. An
+    # enable run pulls the floating output to the other rail through
+    # pull_resistance and lets it go before the enable edge. A three-state
+    # output's capacitance is taken through sense_resistance.
+    variable hold_resistance 30e3
+    variable disable_share 0.1
+    variable pull_resistance 1e3
+    variable sense_resistance 1.0
 }
 
 # step limit of a run: inputs and outputs are the whole ramps (s) of the
@@ -155,6 +167,20 @@ proc ::dulvar::char::_latch_pins {description} {
     return [list [dict get $latch enable] [dict get $latch data] [latch_output $description]]
 }
 
+# the enable pin of a three-state output with its driving and floating
+# levels, and the data levels that make the output rise and fall
+proc ::dulvar::char::_three_state_levels {description output vdd} {
+    lassign [three_state $description $output] enable off data high
+    set floating [expr {$off ? $vdd : 0.0}]
+    set rise_data [expr {$high ? $vdd : 0.0}]
+    return [list $enable [expr {$vdd - $floating}] $floating $rise_data [expr {$vdd - $rise_data}]]
+}
+
+proc ::dulvar::char::_gate_pins {description} {
+    set gate [dict get $description clock_gate]
+    return [list [dict get $gate clock] [dict get $gate enable] [dict get $gate output]]
+}
+
 # every input held at its given level, or at 0
 proc ::dulvar::char::_start_waves {description levels} {
     set waves [dict create]
@@ -196,6 +222,14 @@ proc ::dulvar::char::_table_run {sim params stop measures events vdd load step} 
         lappend ramps [_output_ramp $values ${tag}_low ${tag}_high]
     }
     return [list $figures [tcl::mathfunc::min {*}$ramps]]
+}
+
+# the delay, transition and energy of one output edge at one table point
+proc ::dulvar::char::_point_results {arc_number direction slew_index load_index event} {
+    lassign $event delay transition energy
+    return [list [list arc $arc_number cell_$direction $slew_index $load_index] $delay \
+                [list arc $arc_number ${direction}_transition $slew_index $load_index] $transition \
+                [list arc $arc_number ${direction}_power $slew_index $load_index] $energy]
 }
 
 # one row of an arc's tables: both output edges at every load of one slew
@@ -265,12 +299,178 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
         }
         lassign $outcome figures estimate
         foreach {direction event} $figures {
-            lassign $event delay transition energy
-            lappend results [list arc $arc_number cell_$direction $slew_index $load_index] $delay \
-                [list arc $arc_number ${direction}_transition $slew_index $load_index] $transition \
-                [list arc $arc_number ${direction}_power $slew_index $load_index] $energy
+            lappend results {*}[_point_results $arc_number $direction $slew_index $load_index $event]
         }
         incr load_index
+    }
+    return $results
+}
+
+# One row of an enable arc's tables, one run for each output edge. Each
+# run starts with the output floating and its data at the new value, pulls
+# the output to the other rail, lets it go, and then enables it, so that the
+# cell's inner nodes start as they settle with the driver off.
+proc ::dulvar::char::job_enable {sim corner index description arc_number slew_index} {
+    variable slews
+    variable first
+    variable step_most
+    variable pull_resistance
+    set vdd [dict get $corner vdd]
+    set drive [dict get $description drive]
+    set arc [lindex [dict get $description arcs] $arc_number]
+    set from [dict get $arc from]
+    set output [dict get $arc to]
+    set slew [lindex $slews $slew_index]
+    set half [expr {[bench::ramp $slew] / 2.0}]
+    set fast_slew [lindex $slews 0]
+    lassign [_three_state_levels $description $output $vdd] enable on off rise_data fall_data
+    set data [lindex [three_state $description $output] 2]
+    set pull [expr {$drive / $pull_resistance}]
+    set results {}
+    set estimates [dict create rise "" fall ""]
+    set load_index 0
+    foreach load [loads_of $description] {
+        set gap [_gap $slew $load $drive]
+        foreach direction {rise fall} level [list $rise_data $fall_data] {
+            set start [expr {$direction eq "rise" ? 0.0 : $vdd}]
+            set waves [_start_waves $description [dict create $enable $off $data $level]]
+            set hold [bench::start $start]
+            set conductance [bench::start 0.0]
+            bench::edge conductance $first $fast_slew $pull
+            set release [expr {2 * $first + 10 * $pull_resistance / $drive * $load}]
+            bench::edge conductance $release $fast_slew 0.0
+            set edge [expr {$release + $first + $half}]
+            set wave [dict get $waves $enable]
+            bench::edge wave $edge $slew $on
+            dict set waves $enable $wave
+            dict set waves [bench::hold $output] $hold
+            dict set waves [bench::hold_conductance $output] $conductance
+
+            set window [list [expr {$edge - $half}] [expr {$edge - $half + $gap}]]
+            set measures [_event_measures first $index $output $direction {*}$window $vdd]
+            set run [list ::dulvar::char::_table_run $sim [_params $index $waves $output $load] \
+                         [lindex $window 1] $measures [list [list first $edge $direction {*}$window]] $vdd $load]
+            if {[catch {_stepped $run [list [bench::ramp $slew]] [dict get $estimates $direction] $step_most} outcome]} {
+                error "[dict get $description name] $from to $output, $output ${direction}s: $outcome"
+            }
+            lassign $outcome figures estimate
+            dict set estimates $direction $estimate
+            lappend results {*}[_point_results $arc_number $direction $slew_index $load_index [lindex $figures 1]]
+        }
+        incr load_index
+    }
+    return $results
+}
+
+# Disable delays at one enable slew and the least load. The output is
+# driven high with its hold at 0 V, then floated; then driven low with its
+# hold at VDD, then floated. Each delay runs from the enable's 50% point
+# until the output has moved disable_share of the swing from the level it
+# was driven to against the hold resistor.
+proc ::dulvar::char::job_disable {sim corner index description arc_number slew_index} {
+    variable slews
+    variable first
+    variable step_most
+    variable hold_resistance
+    variable disable_share
+    set vdd [dict get $corner vdd]
+    set drive [dict get $description drive]
+    set arc [lindex [dict get $description arcs] $arc_number]
+    set output [dict get $arc to]
+    set slew [lindex $slews $slew_index]
+    set half [expr {[bench::ramp $slew] / 2.0}]
+    set fast [expr {[bench::ramp [lindex $slews 0]] / 2.0}]
+    set load [lindex [loads_of $description] 0]
+    set gap [_gap $slew $load $drive]
+    lassign [_three_state_levels $description $output $vdd] enable on off rise_data fall_data
+
+    set gate [bench::start $on]
+    set input [bench::start $rise_data]
+    set hold [bench::start 0.0]
+    set first_edge [expr {$first + $half}]
+    bench::edge gate $first_edge $slew $off
+    set time [expr {$first_edge - $half + $gap + $fast}]
+    bench::edge hold $time [lindex $slews 0] $vdd
+    set time [expr {$time + 2 * $fast + $first}]
+    bench::edge input $time [lindex $slews 0] $fall_data
+    set time [expr {$time + 2 * $fast + $first}]
+    bench::edge gate $time [lindex $slews 0] $on
+    set second_edge [expr {$time + $fast + $gap + $half}]
+    bench::edge gate $second_edge $slew $off
+    set waves [_start_waves $description {}]
+    dict set waves $enable $gate
+    dict set waves [lindex [three_state $description $output] 2] $input
+    dict set waves [bench::hold $output] $hold
+    dict set waves [bench::hold_conductance $output] [bench::start [expr {$drive / $hold_resistance}]]
+
+    set node [bench::node $index $output]
+    set events [list first $first_edge fall -1 second $second_edge rise 1]
+    set measures {}
+    foreach {tag edge direction sign} $events {
+        set start [expr {$edge - $half}]
+        lappend measures [list ${tag}_level "meas tran ${tag}_level find v($node) at=$start"] \
+            [list ${tag}_moved "let ${tag}_to = ${tag}_level + $sign * $disable_share * $vdd\n[string trim [lindex [_cross ${tag}_moved $node "\$&${tag}_to" $direction $start] 1]]" 1]
+    }
+    set params [_params $index $waves $output $load]
+    set stop [expr {$second_edge - $half + $gap}]
+    set values [{*}$sim $params $stop $measures [step_for [list [bench::ramp $slew]] {} $step_most]]
+
+    set results {}
+    foreach {tag edge direction sign} $events quantity {cell_fall cell_rise} {
+        set start [expr {$edge - $half}]
+        set level [dict get $values ${tag}_level]
+        if {($sign < 0) != ($level > 0.5 * $vdd)} {
+            error "[dict get $description name] $output: the hold resistor holds $output at [format %.3f $level] V\
+                   against its driver before the disable edge at [bench::_ns $edge] ns"
+        }
+        set end [expr {$start + $gap}]
+        if {![dict exists $values ${tag}_moved] || [dict get $values ${tag}_moved] >= $end} {
+            error "[dict get $description name] $output: $output did not move [expr {round($disable_share * 100)}]% of\
+                   the swing from its driven level of [format %.3f $level] V between [bench::_ns $start] and\
+                   [bench::_ns $end] ns, so nothing held it toward the other rail"
+        }
+        set moved [dict get $values ${tag}_moved]
+        lappend results [list arc $arc_number $quantity $slew_index] [expr {$moved - $edge}]
+    }
+    return $results
+}
+
+# the capacitance of a three-state output with its driver off: the charge
+# that a ramp on the output draws through the hold, less the load's
+proc ::dulvar::char::job_output {sim corner index description pin} {
+    variable slews
+    variable first
+    variable step_most
+    variable capacitance_slew
+    variable sense_resistance
+    set vdd [dict get $corner vdd]
+    set slew [lindex $slews $capacitance_slew]
+    set half [expr {[bench::ramp $slew] / 2.0}]
+    set load [lindex [loads_of $description] 0]
+    set gap [_gap $slew $load [dict get $description drive]]
+    lassign [_three_state_levels $description $pin $vdd] enable on off
+
+    set waves [_start_waves $description [dict create $enable $off]]
+    set hold [bench::start 0.0]
+    set first_edge [expr {$first + $half}]
+    set second_edge [expr {$first_edge + $gap}]
+    bench::edge hold $first_edge $slew $vdd
+    bench::edge hold $second_edge $slew 0.0
+    dict set waves [bench::hold $pin] $hold
+    dict set waves [bench::hold_conductance $pin] [bench::start [expr {1.0 / $sense_resistance}]]
+    set windows [list [expr {$first_edge - $half}] [expr {$first_edge - $half + $gap}] \
+                     [expr {$second_edge - $half}] [expr {$second_edge - $half + $gap}]]
+    set source [bench::hold_sense $index $pin]
+    set measures {}
+    foreach tag {first second} {from_time to_time} $windows {
+        lappend measures [list ${tag}_input "meas tran ${tag}_input integ i($source) from=$from_time to=$to_time"]
+    }
+    set params [_params $index $waves $pin $load]
+    set values [{*}$sim $params [lindex $windows 3] $measures [step_for [list [bench::ramp $slew]] {} $step_most]]
+    set results {}
+    foreach tag {first second} direction {rise fall} {
+        set capacitance [expr {abs([dict get $values ${tag}_input]) / $vdd - $load}]
+        lappend results [list pin $pin ${direction}_capacitance] $capacitance
     }
     return $results
 }
@@ -345,7 +545,9 @@ proc ::dulvar::char::job_pin {sim corner index description pin slew_index} {
     return $results
 }
 
-# every input vector and, in a latch, every stored state it can hold
+# every input vector and, in a latch or clock gate, every stored state it
+# can hold; a clock gate's output shows its stored state while the clock is
+# high, and is low while it is open
 proc ::dulvar::char::leakage_states {description} {
     set pins [inputs $description]
     set latch [dict get $description latch]
@@ -355,6 +557,16 @@ proc ::dulvar::char::leakage_states {description} {
         set levels [dict create]
         foreach pin $pins position [lreverse [_range $count]] {
             dict set levels $pin [expr {($vector >> $position) & 1}]
+        }
+        set gate [dict get $description clock_gate]
+        if {$gate ne ""} {
+            set output [dict get $gate output]
+            if {[dict get $levels [dict get $gate clock]]} {
+                lappend states [dict merge $levels [dict create $output 1]] [dict merge $levels [dict create $output 0]]
+            } else {
+                lappend states [dict merge $levels [dict create $output 0]]
+            }
+            continue
         }
         if {$latch eq ""} {
             lappend states $levels
@@ -396,7 +608,22 @@ proc ::dulvar::char::job_leakage {sim corner index description} {
     set results {}
     foreach state [leakage_states $description] {
         set levels [dict map {pin level} $state {expr {$level * $vdd}}]
-        if {$latch eq ""} {
+        if {[dict get $description clock_gate] ne ""} {
+            # the gate's latch takes the stored value while the clock is
+            # low, then closes and the enable moves to its level
+            lassign [_gate_pins $description] clock enable output
+            set stored [expr {[dict get $levels $clock] > 0 ? [dict get $levels $output] : [dict get $levels $enable]}]
+            set waves [_start_waves $description [dict create $clock 0.0 $enable $stored]]
+            set time $first
+            foreach pin [list $clock $enable] {
+                set wave [dict get $waves $pin]
+                if {[bench::level $wave] != [dict get $levels $pin]} {
+                    bench::edge wave $time $slew [dict get $levels $pin]
+                    set time [expr {$time + $first}]
+                }
+                dict set waves $pin $wave
+            }
+        } elseif {$latch eq ""} {
             set waves [_start_waves $description $levels]
         } else {
             lassign [_latch_pins $description] enable data output
@@ -498,6 +725,62 @@ proc ::dulvar::char::_hold_passes {sim corner index description edge related_sle
     return [held $vdd [expr {$edge eq "rise" ? 0.0 : $vdd}] $final $deviation]
 }
 
+# One setup or hold point of a clock gate's enable against the rising
+# clock. The clock's edge must pulse the output where the enable's value at
+# the edge is 1 and leave it low where it is 0: a setup point is judged by
+# the enable's new value, a hold point by its old one. Returns the output
+# at the check, its clock-to-output delay or "", its edge, and its highest
+# level from the clock edge on.
+proc ::dulvar::char::gate_run {sim corner index description kind edge related_slew slew margin step} {
+    variable first
+    variable check_after
+    set vdd [dict get $corner vdd]
+    lassign [_gate_pins $description] clock enable output
+    set clock_half [expr {[bench::ramp $related_slew] / 2.0}]
+    set data_half [expr {[bench::ramp $slew] / 2.0}]
+    set new [expr {$edge eq "rise" ? $vdd : 0.0}]
+    set old [expr {$vdd - $new}]
+
+    set offset [expr {$kind eq "setup" ? -$margin : $margin}]
+    set rise [expr {$first + max($clock_half, $data_half - $offset)}]
+    set moves [expr {$rise + $offset}]
+    set check [expr {max($rise + $clock_half, $moves + $data_half) + $check_after}]
+    set wave [bench::start 0.0]
+    bench::edge wave $rise $related_slew $vdd
+    set input [bench::start $old]
+    bench::edge input $moves $slew $new
+    set waves [_start_waves $description {}]
+    dict set waves $clock $wave
+    dict set waves $enable $input
+
+    set node [bench::node $index $output]
+    set begin [expr {$rise - $clock_half}]
+    set measures [list [list final "meas tran final find v($node) at=$check"] \
+                      [list highest "meas tran highest max v($node) from=$begin to=$check"]]
+    foreach name {delay low high} share {0.5 0.2 0.8} {
+        lappend measures [_cross $name $node [expr {$share * $vdd}] rise $begin]
+    }
+    set load [lindex [loads_of $description] 0]
+    set values [{*}$sim [_params $index $waves $output $load] [expr {$check + 0.1e-9}] $measures $step]
+    set delay [expr {[dict exists $values delay] ? [dict get $values delay] - $rise : ""}]
+    return [list [dict get $values final] $delay [_output_ramp $values low high] [dict get $values highest]]
+}
+
+# the enable's value that the clock edge must pass on
+proc ::dulvar::char::gate_value {kind edge} {
+    return [expr {($kind eq "setup") == ($edge eq "rise")}]
+}
+
+proc ::dulvar::char::_gate_passes {sim corner index description kind edge related_slew slew ample step margin} {
+    lassign [gate_run $sim $corner $index $description $kind $edge $related_slew $slew $margin $step] \
+        final delay ramp highest
+    set vdd [dict get $corner vdd]
+    if {[gate_value $kind $edge]} {
+        return [captured $vdd $vdd $final $delay $ample]
+    }
+    return [held $vdd 0.0 $final $highest]
+}
+
 # points of a table in an order where each follows a neighbour
 proc ::dulvar::char::table_order {rows columns} {
     set order {}
@@ -545,6 +828,23 @@ proc ::dulvar::char::constraint_point {sim corner index description kind edge re
     set related_slew [lindex $constraint_slews $related_index]
     set slew [lindex $constraint_slews $slew_index]
     set ramps [list [bench::ramp $related_slew] [bench::ramp $slew]]
+    if {[dict get $description clock_gate] ne ""} {
+        set vdd [dict get $corner vdd]
+        set bracket [expr {$kind eq "setup" ? $setup_bracket : $hold_bracket}]
+        set ample ""
+        set step [step_for $ramps {} $search_step_most]
+        if {[gate_value $kind $edge]} {
+            set margin [expr {[lindex $bracket 1] + $ample_beyond}]
+            set run [list ::dulvar::char::gate_run $sim $corner $index $description $kind $edge \
+                         $related_slew $slew $margin]
+            lassign [_stepped [list ::dulvar::char::_ample $run $vdd $vdd \
+                                   "at ample $kind margin ($edge, slews $related_slew $slew)"] \
+                         $ramps $estimate $search_step_most] ample estimate step
+        }
+        set value [_search [list ::dulvar::char::_gate_passes $sim $corner $index $description $kind $edge \
+                                $related_slew $slew $ample $step] $bracket $near]
+        return [list $value $estimate]
+    }
     if {$kind eq "setup"} {
         set vdd [dict get $corner vdd]
         set margin [expr {[lindex $setup_bracket 1] + $ample_beyond}]
@@ -682,9 +982,14 @@ proc ::dulvar::char::jobs {description} {
         }
     }
     for {set arc 0} {$arc < [llength [dict get $description arcs]]} {incr arc} {
+        set kind [dict get {combinational table rising_edge table three_state_enable enable three_state_disable disable} \
+                      [dict get [lindex [dict get $description arcs] $arc] type]]
         for {set slew 0} {$slew < [llength $slews]} {incr slew} {
-            lappend short [list table $arc $slew]
+            lappend short [list $kind $arc $slew]
         }
+    }
+    foreach pin [three_state_outputs $description] {
+        lappend short [list output $pin]
     }
     foreach pin [inputs $description] {
         if {[dict exists $description pins $pin power]} {

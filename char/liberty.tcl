@@ -81,6 +81,10 @@ proc ::dulvar::char::liberty::header {corner} {
     set slew_index [_list $slews 1e9]
     set constraint_index [_list $constraint_slews 1e9]
     lappend lines \
+        "    lu_table_template (\"disable_template\") \{" \
+        "        variable_1 : input_net_transition;" \
+        "        index_1 (\"$slew_index\");" \
+        "    \}" \
         "    lu_table_template (\"delay_template\") \{" \
         "        variable_1 : input_net_transition;" \
         "        variable_2 : total_output_net_capacitance;" \
@@ -122,6 +126,15 @@ proc ::dulvar::char::liberty::_pg_pins {} {
         "        \}"]
 }
 
+proc ::dulvar::char::liberty::_capacitances {results pin} {
+    set rise [_value $results [list pin $pin rise_capacitance]]
+    set fall [_value $results [list pin $pin fall_capacitance]]
+    return [list \
+        "            capacitance : [format %.7f [expr {($rise + $fall) / 2.0 * 1e12}]];" \
+        "            rise_capacitance : [format %.7f [expr {$rise * 1e12}]];" \
+        "            fall_capacitance : [format %.7f [expr {$fall * 1e12}]];"]
+}
+
 # one cell: description from its .arcs.tcl, area in um2, flat results
 proc ::dulvar::char::liberty::cell {description area results} {
     variable ::dulvar::char::slews
@@ -157,6 +170,17 @@ proc ::dulvar::char::liberty::cell {description area results} {
             "            data_in : \"[dict get $latch data]\";" \
             "        \}"
     }
+    set gate [dict get $description clock_gate]
+    set gate_roles {}
+    if {$gate ne ""} {
+        lappend lines "        clock_gating_integrated_cell : \"latch_posedge\";" \
+            "        latch (\"IQ\", \"IQ_N\") \{" \
+            "            enable : \"!([dict get $gate clock])\";" \
+            "            data_in : \"[dict get $gate enable]\";" \
+            "        \}"
+        set gate_roles [dict create [dict get $gate clock] clock_gate_clock_pin \
+            [dict get $gate enable] clock_gate_enable_pin [dict get $gate output] clock_gate_out_pin]
+    }
     lappend lines {*}[_pg_pins]
 
     set loads [::dulvar::char::loads_of $description]
@@ -170,13 +194,11 @@ proc ::dulvar::char::liberty::cell {description area results} {
         lappend lines "        pin (\"$pin\") \{"
         lappend lines "            direction : [dict get $details direction];"
         lappend lines "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
+        if {[dict exists $gate_roles $pin]} {
+            lappend lines "            [dict get $gate_roles $pin] : true;"
+        }
         if {[dict get $details direction] eq "input"} {
-            set rise [_value $results [list pin $pin rise_capacitance]]
-            set fall [_value $results [list pin $pin fall_capacitance]]
-            lappend lines \
-                "            capacitance : [format %.7f [expr {($rise + $fall) / 2.0 * 1e12}]];" \
-                "            rise_capacitance : [format %.7f [expr {$rise * 1e12}]];" \
-                "            fall_capacitance : [format %.7f [expr {$fall * 1e12}]];" \
+            lappend lines {*}[_capacitances $results $pin] \
                 "            max_transition : [format %.4f [expr {[lindex $slews end] * 1e9}]];"
             if {[dict get $details clock]} {
                 lappend lines "            clock : true;"
@@ -225,13 +247,38 @@ proc ::dulvar::char::liberty::cell {description area results} {
         } else {
             lappend lines "            function : \"[dict get $details function]\";" \
                 "            max_capacitance : [format %.7f [expr {[lindex $loads end] * 1e12}]];"
+            if {[dict get $details three_state] ne ""} {
+                lappend lines "            three_state : \"[dict get $details three_state]\";" \
+                    {*}[_capacitances $results $pin]
+            }
             set number 0
             foreach arc [dict get $description arcs] {
                 if {[dict get $arc to] ne $pin} { incr number; continue }
+                set sense [dict get $arc sense]
+                if {[string match three_state_* [dict get $arc type]]} {
+                    set sense [::dulvar::char::three_state_sense $description $arc]
+                }
                 lappend lines "            timing () \{" \
                     "                related_pin : \"[dict get $arc from]\";" \
-                    "                timing_sense : [dict get $arc sense];" \
+                    "                timing_sense : $sense;" \
                     "                timing_type : [dict get $arc type];"
+                if {[dict get $arc type] eq "three_state_disable"} {
+                    foreach quantity {cell_rise cell_fall} {
+                        set values {}
+                        for {set row 0} {$row < $rows} {incr row} {
+                            lappend values [_value $results [list arc $number $quantity $row]]
+                        }
+                        lappend lines {*}[_table 16 $quantity disable_template [list [list $slews 1e9]] [list $values] 1e9]
+                    }
+                    # a floating output has no edge, so its transition is
+                    # written as zero, as the kit writes it
+                    foreach quantity {rise_transition fall_transition} {
+                        lappend lines {*}[_table 16 $quantity scalar {} {{0}} 1]
+                    }
+                    lappend lines "            \}"
+                    incr number
+                    continue
+                }
                 foreach quantity {cell_rise rise_transition cell_fall fall_transition} {
                     set table [_rows $results [list arc $number $quantity] $rows $columns]
                     lappend lines {*}[_table 16 $quantity delay_template $delay_indices $table 1e9]

@@ -30,14 +30,24 @@ proc ::dulvar::verilog::specify {cell} {
                     set polarity [expr {[string trim [::dulvar::liberty::attribute $pin function]] eq "IQ_N" ? "-" : "+"}]
                     lappend lines "        (posedge $related => ($name $polarity: $data)) = ([_entry $timing cell_rise], [_entry $timing cell_fall]);"
                 }
-                setup_falling {
-                    set hold [::dulvar::liberty::timing $pin $related hold_falling]
+                three_state_enable {
+                    # rise, fall, then 0 to z, z to 1, 1 to z and z to 0
+                    set disable [::dulvar::liberty::timing $pin $related three_state_disable]
+                    set rise [_entry $timing cell_rise]
+                    set fall [_entry $timing cell_fall]
+                    lappend lines "        ($related => $name) = ($rise, $fall, [_entry $disable cell_rise],\
+                        $rise, [_entry $disable cell_fall], $fall);"
+                }
+                three_state_disable {}
+                setup_falling - setup_rising {
+                    set clock [expr {$type eq "setup_falling" ? "negedge" : "posedge"}]
+                    set hold [::dulvar::liberty::timing $pin $related [string map {setup hold} $type]]
                     foreach edge {rise fall} sense {posedge negedge} {
-                        lappend lines "        \$setuphold(negedge $related, $sense $name,\
+                        lappend lines "        \$setuphold($clock $related, $sense $name,\
                             [_entry $timing ${edge}_constraint], [_entry $hold ${edge}_constraint]);"
                     }
                 }
-                hold_falling {}
+                hold_falling - hold_rising {}
                 min_pulse_width {
                     lappend lines "        \$width(posedge $name, [_entry $timing rise_constraint]);"
                 }

@@ -25,6 +25,28 @@ Cell sampler
      - ``dulvar_inv_1``
      - Q of ``sample_latch``
      - port Q
+   * - ``sample_inv_sel``
+     - ``dulvar_inv_1``
+     - port SEL
+     - TE_B of ``sample_tbufn_q``
+   * - ``sample_tbufn_d``
+     - ``dulvar_tbufn_1``
+     - A from ``sample_inv_d``, TE_B from port SEL
+     - the bus, D of ``sample_latch_bus``
+   * - ``sample_tbufn_q``
+     - ``dulvar_tbufn_1``
+     - A from ``sample_latch``, TE_B from ``sample_inv_sel``
+     - the bus, D of ``sample_latch_bus``
+   * - ``sample_icg``
+     - ``dulvar_icg_1``
+     - CLK from port CLK, GATE from port EN
+     - GATE of ``sample_latch_bus``
+   * - ``sample_latch_bus``
+     - ``dulvar_latch_1``
+     - D from the bus, GATE from ``sample_icg``
+     - port R
+
+The two read drivers share one bus. SEL enables ``sample_tbufn_d`` while it is 0 and ``sample_tbufn_q`` while it is 1, so the two are never enabled together.
 
 Every instance carries ``(* keep *)`` and is set ``dont_touch`` before placement. A cell added to the library joins the sampler in the same change, with a real load on its output and no floating input.
 
@@ -69,7 +91,7 @@ Pin access
 
 Two checks hold every cell's pins reachable. ``make pin-access`` runs ``scripts/pin_access.py`` on each cell's GDS and counts the on-grid access points of every signal pin, as the row template defines them (Row template, "Pins and access points"). A signal pin with fewer than two fails. The detailed router prints each pin that it cannot reach (DRT-0073). ``block/route_log.tcl`` counts these per cell master in ``build/block/pin_access.rpt``, and ``make block`` fails on any that is on a Dulvar cell, on a log that is missing or stops before detailed routing ends, and on a pin-access line that it cannot read. The router stops at the first pin with no access point, so a failing report names one pin.
 
-The own count was compared once with OpenROAD's pin access (OpenROAD 26Q2, ``openroad -python -exit block/openroad_access.py CELL``, run on 2026-12-19 on the cells of this landing). The script places one instance of the cell, runs ``pin_access`` and sorts the points that the router keeps into those on our grid and those off it.
+The own count was compared once with OpenROAD's pin access (OpenROAD 26Q2, ``openroad -python -exit block/openroad_access.py CELL``, run on 2026-12-19 on the inverter and the latch; the read driver and the clock gate were not compared). The script places one instance of the cell, runs ``pin_access`` and sorts the points that the router keeps into those on our grid and those off it.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +126,7 @@ The on-grid points are the same points in both. OpenROAD also rejects track 3 of
 Result
 ------
 
-From ``make block`` and ``signoff run signoff/dulvar.toml`` on 2026-12-19, on the sources of this landing:
+From ``make block`` and ``signoff run signoff/dulvar.toml`` on 2026-12-20, on the sources of the landing that adds the read driver and the clock gate:
 
 .. list-table::
    :header-rows: 1
@@ -112,14 +134,14 @@ From ``make block`` and ``signoff run signoff/dulvar.toml`` on 2026-12-19, on th
    * - Item
      - Value
    * - Rows
-     - 2 of 15 sites; core 7.20 by 6.66 um, die 13.92 by 13.32 um
+     - 4 of 26 sites; core 12.48 by 13.32 um, die 19.20 by 19.98 um
    * - Instances
-     - 3 of the sampler, 4 end taps, 13 fill cells
+     - 8 of the sampler, 8 end taps, 49 fill cells
    * - Utilisation
-     - 50% of the sites beside the end taps; 43% of the core
+     - 49% of the sites beside the end taps; 45% of the core
    * - Wiring
-     - 27 um (6 um met1, 21 um met2), 14 vias, no violation after detailed routing
+     - 147 um (34 um met1, 72 um met2, 40 um met3), 50 vias, no violation after detailed routing
    * - Pin access
-     - no failure on 7 cell pins
+     - no failure on 21 cell pins
    * - signoff ``routed``
-     - each of the four cells used as now drawn; DRC clean in Magic and KLayout; LVS with 18 devices matched
+     - each of the six cells used as now drawn; DRC clean in Magic and KLayout; LVS with 68 devices matched

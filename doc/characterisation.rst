@@ -46,6 +46,8 @@ What each cell is characterised for is stated in ``cells/CELL/CELL.arcs.tcl``: i
 
 On the bench VPWR and VGND are the cell's supply and ground, and the body ports VPB and VNB, which the kit's cells have, are tied to them. Any other port that is not a described pin stops the run. Cells that share one netlist file are all placed on the bench with one ``.include``.
 
+A three-state output is described with ``-three_state`` and the one input, or its inverse, that floats it (``-three_state TE_B`` on the read driver), and its function must be one other input or its inverse. It takes a ``three_state_enable`` and a ``three_state_disable`` arc from that input, whose senses follow from the condition, as in the kit: with ``TE_B`` the enable is ``negative_unate`` and the disable ``positive_unate``. A clock gate is described with ``clock_gate -clock CLK -enable GATE -output GCLK``. Its latch is transparent while the clock is low, the output's function is ``CLK&IQ``, and its constraint is taken on the enable against the rising clock (``constraint GATE CLK -edge rising``). It is written as ``clock_gating_integrated_cell : "latch_posedge"`` with a ``latch`` group enabled by ``!(CLK)`` and the pin roles ``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and ``clock_gate_out_pin``.
+
 A latch must have an output whose function is ``IQ``. Setup, hold, pulse width and the stored states of leakage are taken on that output. An edge arc (``rising_edge``, written ``non_unate`` as in the kit) may end on ``IQ`` or ``IQ_N``, and its output edges follow that function: the data rises while the latch is opaque and the opening edge makes ``IQ`` rise and ``IQ_N`` fall, then the same with the data falling. The Verilog writer gives an ``IQ_N`` output the polarity ``-:`` in its edge path.
 
 Methods
@@ -73,6 +75,16 @@ Methods
      - bisection on the time from GATE's 50% point to the late D edge. A point passes when Q moves by less than 10% of swing and ends at the stored rail.
    * - minimum pulse width
      - bisection on a high GATE pulse, measured between its 50% points, that writes a value set long before. The rule is the setup rule with the GATE-to-Q delay. The table takes the greater of writing 1 and writing 0. A pulse shorter than its ramps is a triangle with the same 50% points.
+   * - three-state enable
+     - one run for each output edge. The run starts from the operating point with the driver off and the data at its new value, pulls the output to the other rail through 1 kohm (divided by the drive), lets it go, and enables it at the table's transition and load. Delay, transition and internal energy are taken as for any arc. The cell's inner nodes (the stack's middle nodes) start as they settle with the driver off, which is also where signoff's ``arcs`` check starts them.
+   * - three-state disable
+     - the output is held through a resistor of 30 kohm (divided by the drive) toward the rail opposite the one it is driven to, at the least load. The delay runs from the enable's 50% point until the output has moved 10% of the swing from the level at which it sat, driven against the resistor, when the enable's ramp began. The table has one row over the enable's transition, as no load is driven, and its transitions are zero, as in the kit. ``cell_fall`` is the output leaving 1 and ``cell_rise`` the output leaving 0. A run whose output does not move within its window, or whose resistor holds it beyond 50% of the swing against its driver, stops with an error.
+   * - capacitance of a three-state output
+     - the output's driver is turned off and the output is ramped through 1 ohm at 0.15 ns. The charge over VDD, less the load, is the capacitance.
+   * - setup and hold of a clock gate
+     - bisection on the time between the enable's 50% point and the rising clock's 50% point. The rising clock must pulse the output where the enable's value at the edge is 1 (the new value in setup, the old one in hold), and leave it low where it is 0. A pulse passes when the output is within 10% of swing of VDD 2 ns after both ramps end, with the clock still high, and its clock-to-output delay is at most 10% above the delay with ample margin. An output that must stay low passes while it stays below 10% of swing from the clock edge to that check.
+
+A three-state output's hold is a conductance from the output toward a level, each a waveform of the run, in series with a 0 V source that carries its current. Where a run does not ask for it the conductance is 0 S, so that the hold is no part of the circuit.
 
 A bisection first checks its bracket, which must pass at one end and fail at the other. A bracket that passes or fails at both ends, or is reversed, stops the run with an error. The full brackets are 4 ns wide (setup from -1.5 to 2.5 ns, hold from -2 to 2 ns, pulse from 0 to 4 ns), and 12 halvings reach 1 ps. The passing end is reported.
 
@@ -231,6 +243,68 @@ Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) 
 
 Pin capacitances at tt are 2.72 fF (inverter A), 1.83 fF (latch D) and 4.03 fF (latch GATE).
 
+The read driver and the clock gate, from the ``make lib`` run of 2026-12-20 that added them, at the same transition and load (disable delays at their least load):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ss_n40C_1v60
+   * - ``dulvar_tbufn_1`` A to Z, Z rise
+     - 92.0 ps
+     - 134.9 ps
+     - 151.2 ps
+   * - A to Z, Z fall
+     - 110.7 ps
+     - 170.2 ps
+     - 182.7 ps
+   * - TE_B to Z enable, Z rise
+     - 26.5 ps
+     - 35.7 ps
+     - 46.5 ps
+   * - enable, Z fall
+     - 67.6 ps
+     - 104.8 ps
+     - 119.1 ps
+   * - TE_B to Z disable, Z leaving 0
+     - 36.9 ps
+     - 44.7 ps
+     - 39.9 ps
+   * - disable, Z leaving 1
+     - 13.0 ps
+     - 15.6 ps
+     - 12.7 ps
+   * - ``dulvar_icg_1`` CLK to GCLK, rise
+     - 80.2 ps
+     - 134.1 ps
+     - 125.6 ps
+   * - CLK to GCLK, fall
+     - 102.2 ps
+     - 152.2 ps
+     - 180.8 ps
+   * - setup of GATE to the rising CLK, GATE rise
+     - 181.6 ps
+     - 283.2 ps
+     - 299.8 ps
+   * - setup, GATE fall
+     - 188.5 ps
+     - 282.2 ps
+     - 345.7 ps
+   * - hold, GATE rise
+     - -58.6 ps
+     - -107.4 ps
+     - -87.9 ps
+   * - hold, GATE fall
+     - -141.6 ps
+     - -216.8 ps
+     - -280.3 ps
+
+Pin capacitances at tt are 1.85 fF (driver A), 2.77 fF (TE_B), 1.35 fF (Z with the driver off), 5.21 fF (clock gate CLK) and 1.69 fF (GATE).
+
+The disable delay of Z leaving 1 falls steeply with a slow TE_B: -716.5 ps at 1.5 ns and tt. The pull-up stack weakens as soon as TE_B starts to rise, and against 30 kohm Z has moved 10% of the swing once the stack has lost about a third of its current, well before TE_B reaches 50%. Z leaving 0 is driven by the nfet stack through the enable inverter and does not show this (35.9 ps at 1.5 ns). The enable delay depends on the charge left on the stack's middle nodes. Taken from their settled state, as here and in signoff's check, Z rises in 36.9 ps at 0.04 ns and 0.5 fF at tt. The same edge after the driver has just driven Z low took 44.4 ps in the characteriser's first bench, which moved the data while Z floated. The Liberty does not cover that slower case.
+
 Latch write bench
 -----------------
 
@@ -269,6 +343,8 @@ Kit cells
 ---------
 
 The characteriser was run on four kit cells that it had not been written for, ``sky130_fd_sc_hd__inv_4``, ``__nand2_1``, ``__buf_2`` and ``__dlxbp_1``, as extracted by ``signoff extract signoff/dulvar.toml CELL --to build/kit``, with the descriptions in ``tests/cases/char/kit/`` (``char/char.tcl --arcs tests/cases/char/kit --corner tt_025C_1v80 --corner ss_100C_1v60``, 2026-12-20, 1445 runs). signoff's ``liberty``, ``logic`` and ``arcs`` checks judged the result through a one-off configuration of kind models (not in the repository). ``liberty`` passed 32 of 32 items, ``logic`` 10 of 10 and ``arcs`` 249 of 251, including every arc to ``dlxbp_1``'s ``Q_N``. The two misses are the same point of ``inv_4``'s rise at both corners, between the table's points at 1 ns and 98 fF, where the table is 7.2% (tt) and 5.9% (ss) below ngspice. signoff's note reads such a miss as an index that needs more points, and the load index, scaled by the drive, has only 36 and 160 fF on either side of that point. The inverter's fall at 1.5 ns and its least load (2 fF) is -39.2 ps at tt.
+
+The three-state and clock-gate methods were run the same way on the kit's ``sky130_fd_sc_hd__ebufn_1`` and ``__dlclkp_1`` (``tests/cases/char/kit/``, tt and ``ss_100C_1v60``, 1082 runs, 2026-12-20, with the enable bench of this landing). signoff's ``liberty`` passed 20 of 20 items, ``logic`` 4 of 4 and ``arcs`` 87 of 87, through a one-off configuration of kind models (not in the repository). At tt, 0.01 ns and the least load the characteriser gives ``dlclkp_1`` a CLK-to-GCLK rise of 93.2 ps against 89.8 ps in the kit's Liberty. Its setup is longer than the kit's by about 45 ps (146 ps against 101 ps with GATE rising, 171 ps against 127 ps falling), and its holds are within 20 ps of the kit's. The kit's Liberty does not say by which rule its setup was found.
 
 Figures checked a second way
 ----------------------------
@@ -328,6 +404,35 @@ The delay estimate is t = 0.69 R C, with R the mean of V/I of the driving device
 
 The first comparison of leakage found the Liberty 10% to 72% above the device sums in the latch, and 16 times in the inverter's !A state. The difference was ngspice's default gmin of 1e-12 S across every junction, 3.24 pW a reverse-biased junction at 1.8 V. The characteriser now takes its simulator options from the ``[spice]`` table of ``signoff/dulvar.toml`` (``gmin=1e-15``), so that the Liberty and signoff's re-simulation both hold device leakage only. The ratios above are from the Liberty written after that change. Its delays and transitions moved by at most 0.008 ps, its energies by at most 0.05 fJ, and four constraint entries at tt and two at ss by one bisection step (0.98 ps).
 
+The read driver and the clock gate were checked the same way on 2026-12-20, with one-off Tcl scripts on the characteriser's own bench procedures and the extracted netlists at tt (not in the repository):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 30 20
+
+   * - Figure
+     - Liberty
+     - Second way
+     - Ratio
+   * - ``dulvar_tbufn_1`` disable, Z leaving 0, TE_B at 0.01 ns
+     - 36.9 ps
+     - 35.1 ps, the driver's current falling to 10% of its on value
+     - 1.05
+   * - disable, Z leaving 1, TE_B at 0.01 ns
+     - 13.0 ps
+     - 6.0 ps, the same
+     - 2.17
+   * - Z capacitance with the driver off
+     - 1.353 fF
+     - 1.357 fF, wiring and drain capacitance of Z
+     - 1.00
+   * - ``dulvar_icg_1`` setup, GATE rising, CLK and GATE at 0.01 ns
+     - 181.6 ps
+     - fails at 180 ps, passes from 181 ps (sweep in 1 ps steps)
+     - 1.00
+
+The driver's current is taken in a second run of the disable bench in which Z is held at the level it was driven to (0.167 V and 1.386 V) through 1 ohm, so that the current through the hold is the driver's current alone (54.4 uA and 46.2 uA when on). A sense source in series with the enable device's drain is no measure of it, because the drain junction carries Z's own current as Z moves. Z leaving 0 agrees. Z leaving 1 moves 10% of the swing 7 ps after the pull-up stack's current has fallen to 10%, a factor of 2.2 on delays of a few picoseconds, and at slower TE_B transitions the two part further (-43.2 ps against 3.2 ps at 0.15 ns, -716.5 ps against -17.5 ps at 1.5 ns) for the reason given under Results. The capacitance sum takes the extracted wiring capacitance of Z (0.383 fF) and, from ngspice operating points of the two enable devices every 0.1 V of Z with the driver off, the mean drain junction capacitance (0.434 fF pfet, 0.311 fF nfet) and gate-drain overlap capacitance (0.069 fF pfet, 0.160 fF nfet). The sweep of the clock gate's setup applies the characteriser's own pass rule at each margin, with the ample-margin delay of 79.1 ps.
+
 Not compared a second way: the two slow libraries, transition tables, the latch's delays and its GATE-to-Q arc, hold, fall setup, pulse width and the GATE pin's energy. signoff's ``arcs`` check re-simulates a sample of each of these at every corner. The second simulations use the same ngspice, models and netlists, so they check the characteriser's benches and measures, not the extraction or the models. At ss the inverter's leakage in state A is 2.706 nW in the Liberty and in a plain ngspice operating point, and 2.823 nW in signoff's own run, which the check accepts.
 
 Tests
@@ -335,9 +440,11 @@ Tests
 
 ``tests/char.test`` covers the measurement code: brackets that pass at both ends, fail at both ends or are reversed, a bracket 1 ps too wide for 12 steps, narrow brackets that miss on either side and are widened, six doublings that reach a threshold and one 1 ps beyond them that fails, a widened bracket that meets the full bracket, whole setup and pulse tables on model latches with their run counts, the capture and hold rules 0.01 ps or 0.1 mV past each limit, the greater pulse width in both orders, ngspice output with a garbled line, a required measure that finds nothing, an ngspice error and a foreign warning, a deck whose netlist is missing, setup and hold found on a model latch and its non-bracketing cases, leakage that has not settled, missing table entries, garbled corner, description and Liberty files, the Verilog writer, and the bench's pulse taken as the greater of two slow libraries in either order, with a missing, garbled or incomplete library failing.
 
-Cases written for cells that Dulvar does not yet have cover a negative delay written as measured, an output that never crosses or crosses after its window, an edge arc to an inverted output on a model of the kit's ``dlxbp_1``, body ports on the bench, and a latch with no true output, an edge arc to a logic output and an edge arc given a sense, which fail. One case runs ngspice on the kit's own ``inv_4`` and ``dlxbp_1`` netlists and finds the inverter's fall at 1.5 ns and its least load negative and every ``Q_N`` delay positive. The step rule is tested at a step 1.25 times the output's share on either side, with a re-run that carries its edge to the next load, and with an output edge that keeps pace with the step and fails after three runs. Cases on exact limits, computed as the rules compute them, hold the capture rule's two limits and the hold rule's two limits, and a bracket that halves onto the resolution, which must stop with three runs. Further cases check that the latch's D is toggled only after GATE has closed, that each leakage state is written with its own condition and value, and that internal power keeps the arc's and the pin's condition. Seven planted faults in ``tests/faults/char_*.patch`` (the job_pin condition negated, leakage collected by the wrong key, an arc's condition dropped from its internal power, the hold rule's swing share divided, either capture limit made strict, and the bisection's early exit made strict) are applied by signoff's ``faults`` check to a copy, each with the one case that must catch it (``tclsh tests/all.tcl -file char.test -match CASE``; cases that a run does not ask for are not counted as skipped). ``char/compare.tcl`` is tested on a library against itself, an entry on each side of each limit, the largest change picked in either order, and libraries in other units or of another shape, which fail.
+Cases written for cells that Dulvar does not yet have cover a negative delay written as measured, an output that never crosses or crosses after its window, an edge arc to an inverted output on a model of the kit's ``dlxbp_1``, body ports on the bench, and a latch with no true output, an edge arc to a logic output and an edge arc given a sense, which fail. One case runs ngspice on the kit's own ``inv_4`` and ``dlxbp_1`` netlists and finds the inverter's fall at 1.5 ns and its least load negative and every ``Q_N`` delay positive. The step rule is tested at a step 1.25 times the output's share on either side, with a re-run that carries its edge to the next load, and with an output edge that keeps pace with the step and fails after three runs. Cases on exact limits, computed as the rules compute them, hold the capture rule's two limits and the hold rule's two limits, and a bracket that halves onto the resolution, which must stop with three runs. Further cases check that the latch's D is toggled only after GATE has closed, that each leakage state is written with its own condition and value, and that internal power keeps the arc's and the pin's condition. Seven planted faults in ``tests/faults/char_*.patch`` (the job_pin condition negated, leakage collected by the wrong key, an arc's condition dropped from its internal power, the hold rule's swing share divided, either capture limit made strict, and the bisection's early exit made strict) are applied by signoff's ``faults`` check to a copy, each with the one case that must catch it (``tclsh tests/all.tcl -file char.test -match CASE``; cases that a run does not ask for are not counted as skipped). Three-state outputs and clock gates have their own cases: the enable and data levels and senses for an enable that floats the output while high and one that floats it while low (char-82), seven descriptions that must fail (char-83) and five for clock gates (char-91), an enable row that moves the data only while the output floats (char-85, char-85a), disable delays taken by edge through the stated resistor, halved for a drive-2 cell (char-86, char-86a), a disable run that never moves, is held beyond 50% against its driver or moves only after its window (char-87), the output's capacitance with its driver off (char-88), the bench's hold resistors (char-89), the clock gate's stored leakage states (char-92, char-93), setup and hold of a model clock gate for both enable edges and its non-bracketing cases (char-94 to char-95b), and the Liberty and Verilog of both kinds of cell (char-96 to char-98). Test char-90 runs ngspice on the kit's ``ebufn_1`` and requires a disable bench without the resistor to fail.
+
+``char/compare.tcl`` is tested on a library against itself, an entry on each side of each limit, the largest change picked in either order, and libraries in other units or of another shape, which fail.
 
 Verilog
 -------
 
-``verilog/dulvar.v`` has each cell's functional body from ``cells/CELL/CELL.v`` with a ``specify`` block from the typical Liberty. Each delay, setup, hold and width is its table's middle entry (0.15 ns and 0.009 pF for delays, 0.5 ns for constraints). Setup and hold are given together in ``$setuphold``, which takes the latch's negative hold times.
+``verilog/dulvar.v`` has each cell's functional body from ``cells/CELL/CELL.v`` with a ``specify`` block from the typical Liberty. Each delay, setup, hold and width is its table's middle entry (0.15 ns and 0.009 pF for delays, 0.5 ns for constraints). Setup and hold are given together in ``$setuphold``, which takes the latch's negative hold times. A three-state path takes six delays in Verilog's order (0 to 1, 1 to 0, 0 to z, z to 1, 1 to z, z to 0), the enable delays for the edges that leave z and the disable delays, from their one-row tables, for those that reach it.

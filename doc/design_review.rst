@@ -36,7 +36,7 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - ``dulvar_tbufn_1`` with A = 1 and TE_B rising. Z was driven high and nothing moves it once the driver turns off, so Z never crosses 50% and the disable arc cannot be measured. signoff fails a three-state output with no disable arc, and does not re-simulate disable tables.
      - Z is held through a stated resistor toward the opposite rail. Disable runs from TE_B at 50% until Z has moved 10% of swing.
      - A test where a disable bench without the resistor must fail. One disable point compared with the time at which the driver current falls to 10% of its on value.
-     - Not in the project yet. Waits for the tristate driver and the characteriser.
+     - Covered. The characteriser holds a three-state output through 30 kohm (divided by the drive) toward the rail opposite its driven level, at the least load, and measures the disable delay from the enable's 50% point until the output has moved 10% of the swing (``doc/characterisation.rst``). Test char-90 runs ngspice on the kit's ``ebufn_1``: the disable delays lie between 0 and 0.2 ns with the resistor, and the same bench without the resistor stops with "Z did not move 10% of the swing ... so nothing held it toward the other rail". Test char-87 covers a model output that never moves, one held beyond 50% of the swing against its driver and one that moves only after its window. One disable point of ``dulvar_tbufn_1`` is compared with the time at which the driver's current falls to 10% of its on value in ``doc/characterisation.rst``.
    * - R5
      - medium
      - Kit calibration on about eleven kit cells at two corners costs 11 to 14 min on two cores, against a 6 min line shared with Verilog and datasheets. The kitref sign-off run had no line. CI exceeded 60 min.

@@ -16,7 +16,7 @@ proc report_of {path} {
 
 test block-1 "the library's cells are read from the sign-off configuration" -body {
     ::dulvar::block::library_cells [file join $root signoff dulvar.toml]
-} -result {dulvar_inv_1 dulvar_tap_1 dulvar_fill_1 dulvar_latch_1}
+} -result {dulvar_inv_1 dulvar_tap_1 dulvar_fill_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1}
 
 test block-2 "a list over several lines, with comments, in the library section only" -body {
     ::dulvar::block::library_cells [file join $cases cells_split.toml]
@@ -90,7 +90,7 @@ close $handle
 
 test block-9 "the masters of the sampler are read from its instances" -body {
     lsort $sampled
-} -result {dulvar_inv_1 dulvar_latch_1}
+} -result {dulvar_icg_1 dulvar_inv_1 dulvar_latch_1 dulvar_tbufn_1}
 
 set here [pwd]
 cd $root
@@ -107,7 +107,7 @@ test block-$number "the master check passes on the whole sampler" -body {
     set folder [file join [::tcltest::temporaryDirectory] block whole]
     file mkdir $folder
     masters_said $folder
-} -result {0 {{masters: 4 row cells placed: dulvar_fill_1, dulvar_inv_1, dulvar_latch_1, dulvar_tap_1}}}
+} -result {0 {{masters: 6 row cells placed: dulvar_fill_1, dulvar_icg_1, dulvar_inv_1, dulvar_latch_1, dulvar_tap_1, dulvar_tbufn_1}}}
 cd $here
 
 # pin-access failures in the routing log

@@ -77,6 +77,6 @@ test cdl-14 "every cell's schematic reads" -body {
         lappend names [dict get [::dulvar::cdl::read $path] name]
     }
     set names
-} -result {dulvar_fill_1 dulvar_inv_1 dulvar_latch_1 dulvar_tap_1}
+} -result {dulvar_fill_1 dulvar_icg_1 dulvar_inv_1 dulvar_latch_1 dulvar_tap_1 dulvar_tbufn_1}
 
 cleanupTests

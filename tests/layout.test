@@ -399,20 +399,20 @@ proc draw {cell} {
 }
 namespace eval ::dulvar::cell {}
 
-test layout-44 "every cell draws at its shipped widths, the latch in nine sites" -body {
-    lmap cell {dulvar_inv_1 dulvar_tap_1 dulvar_fill_1 dulvar_latch_1} {draw $cell}
-} -result {2 1 1 9}
+test layout-44 "every cell draws at its shipped widths, the latch in nine sites, the driver in six and the clock gate in eleven" -body {
+    lmap cell {dulvar_inv_1 dulvar_tap_1 dulvar_fill_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1} {draw $cell}
+} -result {2 1 1 9 6 11}
 
 test layout-45 "outputs and inputs take their directions from the devices" -body {
     set directions {}
-    foreach {cell nets} {dulvar_latch_1 {D GATE Q} dulvar_inv_1 {A Y}} {
+    foreach {cell nets} {dulvar_latch_1 {D GATE Q} dulvar_inv_1 {A Y} dulvar_tbufn_1 {A TE_B Z} dulvar_icg_1 {CLK GATE GCLK}} {
         set ::dulvar::layout::schematic [::dulvar::cdl::read [file join $root cells $cell $cell.cdl]]
         foreach net $nets {
             lappend directions $net [::dulvar::layout::direction $net]
         }
     }
     set directions
-} -result {D input GATE input Q output A input Y output}
+} -result {D input GATE input Q output A input Y output A input TE_B input Z output CLK input GATE input GCLK output}
 
 proc merge {args} {
     return [exec tclsh [file join $::root scripts merge_lef.tcl] {*}$args 2>@1]

@@ -141,16 +141,22 @@ test pin_access-20 "a template without a value the check needs fails" -body {
 fail:*}}
 
 test pin_access-21 "the shipped cells pass with the generator's counts" -body {
-    access --gds-dir [file join $root build gds] dulvar_inv_1 dulvar_latch_1 \
+    access --gds-dir [file join $root build gds] dulvar_inv_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1 \
         --no-pins dulvar_tap_1 --no-pins dulvar_fill_1
 } -result {0 {dulvar_inv_1 A 4
 dulvar_inv_1 Y 4
 dulvar_latch_1 D 4
 dulvar_latch_1 GATE 2
 dulvar_latch_1 Q 3
+dulvar_tbufn_1 A 3
+dulvar_tbufn_1 TE_B 4
+dulvar_tbufn_1 Z 4
+dulvar_icg_1 CLK 2
+dulvar_icg_1 GATE 2
+dulvar_icg_1 GCLK 4
 dulvar_tap_1 no signal pins
 dulvar_fill_1 no signal pins
-pass: 5 signal pins in 4 cells, each with two access points or more}}
+pass: 11 signal pins in 6 cells, each with two access points or more}}
 
 removeDirectory pin_access
 cleanupTests

@@ -36,3 +36,36 @@ module dulvar_latch_1 (
         (posedge GATE => (Q +: D)) = (0.217, 0.306);
     endspecify
 endmodule
+
+module dulvar_tbufn_1 (
+    input  A,
+    input  TE_B,
+    output Z
+);
+    assign Z = TE_B ? 1'bz : A;
+
+    specify
+        (A => Z) = (0.236, 0.221);
+        (TE_B => Z) = (0.170, 0.176, 0.057, 0.170, -0.043, 0.176);
+    endspecify
+endmodule
+
+module dulvar_icg_1 (
+    input  CLK,
+    input  GATE,
+    output GCLK
+);
+    reg enable;
+
+    always @(*)
+        if (!CLK)
+            enable = GATE;
+
+    assign GCLK = CLK & enable;
+
+    specify
+        $setuphold(posedge CLK, posedge GATE, 0.213, -0.119);
+        $setuphold(posedge CLK, negedge GATE, 0.474, -0.457);
+        (CLK => GCLK) = (0.173, 0.203);
+    endspecify
+endmodule

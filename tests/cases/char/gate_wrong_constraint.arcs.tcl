@@ -1,0 +1,6 @@
+clock_gate -clock CLK -enable GATE -output GCLK
+pin CLK input -clock
+pin GATE input
+pin GCLK output -function CLK&IQ
+arc CLK GCLK -sense positive_unate -when GATE
+constraint CLK GATE -edge rising

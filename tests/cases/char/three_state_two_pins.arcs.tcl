@@ -1,0 +1,6 @@
+pin A input -state {TE_B 1}
+pin TE_B input
+pin Z output -function A -three_state {TE_B&A}
+arc A Z -sense positive_unate -when !TE_B
+arc TE_B Z -type three_state_enable
+arc TE_B Z -type three_state_disable

@@ -8,10 +8,12 @@ Dulvar is a standard-cell library for SKY130 (sky130A) built for dense latch-bas
 |---|---|---|---|
 | `dulvar_inv_1` | Y = !A | 2 | 0.96 by 3.33 |
 | `dulvar_latch_1` | Q follows D while GATE = 1, holds while GATE = 0 | 9 | 4.32 by 3.33 |
+| `dulvar_tbufn_1` | Z = A while TE_B = 0, high impedance while TE_B = 1 | 6 | 2.88 by 3.33 |
+| `dulvar_icg_1` | GCLK = CLK and the GATE value latched while CLK = 0 | 11 | 5.28 by 3.33 |
 | `dulvar_tap_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 0.48 by 3.33 |
 | `dulvar_fill_1` | rails, wells and implants only | 1 | 0.48 by 3.33 |
 
-The latch is the buffered-output static latch with tristate feedback (CMOS VLSI Design, Sequential Circuits, "Static Latch Design"). Every other cell is tapless and relies on `dulvar_tap_1` in the row. Sites are given at the shipped widths. A cell draws clean for every width in the stated ranges of its `.widths` file and takes as many sites as those widths need.
+The latch is the buffered-output static latch with tristate feedback (CMOS VLSI Design, Sequential Circuits, "Static Latch Design"). The read driver is an input inverter into a clocked stack whose enable devices sit at Z. The clock gate is a clocked-inverter latch, transparent while CLK = 0, followed by a nand and an output inverter (CMOS VLSI Design, Sequential Circuits, "Design of FF/Latch with Enable", clock gating). Every other cell is tapless and relies on `dulvar_tap_1` in the row. Sites are given at the shipped widths. A cell draws clean for every width in the stated ranges of its `.widths` file and takes as many sites as those widths need.
 
 ## Commands
 
