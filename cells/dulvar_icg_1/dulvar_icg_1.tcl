@@ -39,20 +39,20 @@ columns [list \
     {gate output MPO MNO} \
     {contact gclk net net}]
 
-set x0  [x clk_n]
-set x1  [x clock]
-set x3  [x gate]
-set x5  [x input]
-set x6  [x x]
-set x7  [x feedback]
-set x9  [x data]
-set x11 [x latch]
-set x12 [x m]
-set xd0 [x gclk_n]
-set xa  [x nand_m]
-set xd2 [x gclk_n_high]
-set xb  [x nand_clock]
-set xg  [x gclk]
+set x_clk_n  [x clk_n]
+set x_clock  [x clock]
+set x_gate  [x gate]
+set x_input  [x input]
+set x_x  [x x]
+set x_feedback  [x feedback]
+set x_data  [x data]
+set x_latch [x latch]
+set x_m [x m]
+set x_gclk_n [x gclk_n]
+set x_nand_m  [x nand_m]
+set x_gclk_n_high [x gclk_n_high]
+set x_nand_clock  [x nand_clock]
+set x_gclk  [x gclk]
 
 # least centre distance in y of two tall poly pads dx apart, none where
 # they keep the poly spacing in x
@@ -134,89 +134,89 @@ set y_ceiling [expr {$rails_high - $space - $c}]
 # clk_n joins the input gate's n half to the feedback gate's p half through
 # a poly jog, and CLK joins the other two through li1 that crosses x between
 # its two branches.
-set y_n [expr {max([contact_low $x5], $y_route)}]
-set x7c [expr {max($x5 + $beside, min($x7, $x9 - 2 * $short - [t poly_spacing]))}]
-set y_lo [expr {max([contact_low $x7c], $y_route + $clear)}]
-set jog_low [expr {$y_lo + $tall + [t poly_spacing]}]
+set y_clk_n [expr {max([contact_low $x_input], $y_route)}]
+set x_feedback_contact [expr {max($x_input + $beside, min($x_feedback, $x_data - 2 * $short - [t poly_spacing]))}]
+set y_feedback [expr {max([contact_low $x_feedback_contact], $y_route + $clear)}]
+set jog_low [expr {$y_feedback + $tall + [t poly_spacing]}]
 set jog_high [expr {$jog_low + [t poly_width]}]
-set y_hi [expr {$jog_high + [t poly_spacing] + $tall}]
-fits "the input gate's CLK contact" $y_hi [contact_high $x5]
-set y_x_high [expr {$y_hi + $clear}]
+set y_input [expr {$jog_high + [t poly_spacing] + $tall}]
+fits "the input gate's CLK contact" $y_input [contact_high $x_input]
+set y_x_high [expr {$y_input + $clear}]
 fits "the upper x branch" $y_x_high $y_ceiling
 
-rect poly [expr {$x5 - $half}] [expr {[n_top input] + [t poly_endcap]}] [expr {$x5 + $half}] $jog_high clk_n
-poly clk_n $x5 [expr {$jog_low + $half}] $x7 [expr {$jog_low + $half}]
-rect poly [expr {$x7 - $half}] $jog_low [expr {$x7 + $half}] [expr {[p_bottom feedback] - [t poly_endcap]}] clk_n
-rect poly [expr {$x7 - $half}] [expr {[n_top feedback] + [t poly_endcap]}] [expr {$x7 + $half}] $y_lo CLK
-rect poly [expr {$x5 - $half}] $y_hi [expr {$x5 + $half}] [expr {[p_bottom input] - [t poly_endcap]}] CLK
-poly_contact clk_n $x5 $y_n
-poly_contact CLK $x7c $y_lo tall wide
-poly_contact CLK $x5 $y_hi tall wide
+rect poly [expr {$x_input - $half}] [expr {[n_top input] + [t poly_endcap]}] [expr {$x_input + $half}] $jog_high clk_n
+poly clk_n $x_input [expr {$jog_low + $half}] $x_feedback [expr {$jog_low + $half}]
+rect poly [expr {$x_feedback - $half}] $jog_low [expr {$x_feedback + $half}] [expr {[p_bottom feedback] - [t poly_endcap]}] clk_n
+rect poly [expr {$x_feedback - $half}] [expr {[n_top feedback] + [t poly_endcap]}] [expr {$x_feedback + $half}] $y_feedback CLK
+rect poly [expr {$x_input - $half}] $y_input [expr {$x_input + $half}] [expr {[p_bottom input] - [t poly_endcap]}] CLK
+poly_contact clk_n $x_input $y_clk_n
+poly_contact CLK $x_feedback_contact $y_feedback tall wide
+poly_contact CLK $x_input $y_input tall wide
 
 # clk_n runs low from its contact to the input gate
-li clk_n $x0 [lindex [contact_li clk_n n] 1] $x0 [lindex [contact_li clk_n p] 0]
-li clk_n $x0 $y_route $x5 $y_route $x5 $y_n
+li clk_n $x_clk_n [lindex [contact_li clk_n n] 1] $x_clk_n [lindex [contact_li clk_n p] 0]
+li clk_n $x_clk_n $y_route $x_input $y_route $x_input $y_clk_n
 
 # The GATE pin takes the two met1 tracks over the clk_n run on the track
 # beside the clock gate's contact, which stands above them.
-set x1c [expr {$x0 + $clear}]
-set gate_track [track_x [expr {round(($x1c - [t met2_offset]) / [t met2_pitch])}]]
+set x_clock_contact [expr {$x_clk_n + $clear}]
+set gate_track [track_x [expr {round(($x_clock_contact - [t met2_offset]) / [t met2_pitch])}]]
 set first [track_above [expr {$y_route + $c + $space + $c}]]
 set gate_bottom [track_y $first]
 set gate_top [track_y [expr {$first + 1}]]
-set y_g1 [expr {max($y_hi, $gate_top + $c + $space + $tall)}]
-fits "the clock gate's CLK contact" $y_g1 [contact_high $x1c]
-poly_contact CLK $x1c $y_g1
-li CLK $x1c $y_g1 $x1c $y_hi $x7 $y_hi $x7 $y_lo
+set y_clock_contact [expr {max($y_input, $gate_top + $c + $space + $tall)}]
+fits "the clock gate's CLK contact" $y_clock_contact [contact_high $x_clock_contact]
+poly_contact CLK $x_clock_contact $y_clock_contact
+li CLK $x_clock_contact $y_clock_contact $x_clock_contact $y_input $x_feedback $y_input $x_feedback $y_feedback
 
 # The CLK pin hangs on a block of li1 between the x branches, which also
 # fills the slot that the pin would leave beside the feedback gate's contact.
-set clock_track [track_x [expr {round(($x6 - [t met2_offset]) / [t met2_pitch])}]]
-set clock_floor [expr {$y_n + $pad + $space}]
-rect locali [expr {$clock_track - $c}] $clock_floor [expr {$x7 + $c}] [expr {$y_hi + $c}] CLK
-rect locali [expr {min($x7c - $pad, $x7 - $c)}] [expr {$y_lo - $c}] [expr {max($x7c + $pad, $x7 + $c)}] $clock_floor CLK
+set clock_track [track_x [expr {round(($x_x - [t met2_offset]) / [t met2_pitch])}]]
+set clock_floor [expr {$y_clk_n + $pad + $space}]
+rect locali [expr {$clock_track - $c}] $clock_floor [expr {$x_feedback + $c}] [expr {$y_input + $c}] CLK
+rect locali [expr {min($x_feedback_contact - $pad, $x_feedback - $c)}] [expr {$y_feedback - $c}] [expr {max($x_feedback_contact + $pad, $x_feedback + $c)}] $clock_floor CLK
 
-set x3c [expr {max($x1 + $beside, min($x3, $x5 - 2 * $short - [t poly_spacing]))}]
-set g_low [expr {max([contact_low $x3c], $y_n + [apart [expr {$x5 - $x3c}]], $y_route + $clear, $gate_bottom)}]
-set g_high [expr {min([contact_high $x3c], $y_hi - [apart [expr {$x5 - $x3c}]],
-                      $y_g1 - [apart [expr {$x3c - $x1c}]], $y_hi - $clear, $gate_top)}]
-set y_g [middle "the GATE contact" $g_low $g_high]
-poly_contact GATE $x3c $y_g tall wide
+set x_gate_contact [expr {max($x_clock + $beside, min($x_gate, $x_input - 2 * $short - [t poly_spacing]))}]
+set g_low [expr {max([contact_low $x_gate_contact], $y_clk_n + [apart [expr {$x_input - $x_gate_contact}]], $y_route + $clear, $gate_bottom)}]
+set g_high [expr {min([contact_high $x_gate_contact], $y_input - [apart [expr {$x_input - $x_gate_contact}]],
+                      $y_clock_contact - [apart [expr {$x_gate_contact - $x_clock_contact}]], $y_input - $clear, $gate_top)}]
+set y_gate [middle "the GATE contact" $g_low $g_high]
+poly_contact GATE $x_gate_contact $y_gate tall wide
 li GATE $gate_track $gate_bottom $gate_track $gate_top
-li GATE $gate_track $y_g $x3c $y_g
+li GATE $gate_track $y_gate $x_gate_contact $y_gate
 
 # Each x contact reaches the latch gate on its own, below and above the
 # CLK li1, and the latch gate's poly joins the two. The lower branch rises
 # before the latch rail contact, away from the m contact's li1.
 set beside_low [expr {max([lindex [contact_li vdd_latch n] 1], [lindex [contact_li m n] 1]) + $space + $pad}]
 set beside_high [expr {min([lindex [contact_li vdd_latch p] 0], [lindex [contact_li m p] 0]) - $space - $pad}]
-set y_low [expr {max([contact_low $x11], $y_route, $beside_low)}]
-set y_high [expr {min([contact_high $x11], $beside_high)}]
-set drop [expr {$x11 - $clear}]
-li x $x6 [contact_y x n] $x6 $y_route $drop $y_route $drop $y_low $x11 $y_low
-li x $x6 [contact_y x p] $x6 $y_x_high $drop $y_x_high $drop $y_high $x11 $y_high
-poly_contact x $x11 $y_low
-poly_contact x $x11 $y_high
+set y_low [expr {max([contact_low $x_latch], $y_route, $beside_low)}]
+set y_high [expr {min([contact_high $x_latch], $beside_high)}]
+set drop [expr {$x_latch - $clear}]
+li x $x_x [contact_y x n] $x_x $y_route $drop $y_route $drop $y_low $x_latch $y_low
+li x $x_x [contact_y x p] $x_x $y_x_high $drop $y_x_high $drop $y_high $x_latch $y_high
+poly_contact x $x_latch $y_low
+poly_contact x $x_latch $y_high
 
 # m steps right of the latch gate's contacts, then runs left to the data
 # gate between the x branches and right to the nand through a poly bar. The
 # bar's contact keeps a poly spacing from the latch gate's contacts, so it
 # takes no room in y.
-set xm [expr {$x11 + 2 * $short + [t poly_spacing]}]
-set m_low [expr {max($y_low + [apart [expr {$x11 - $x9}]], $y_lo + [apart [expr {$x9 - $x7c}]],
+set x_bar [expr {$x_latch + 2 * $short + [t poly_spacing]}]
+set m_low [expr {max($y_low + [apart [expr {$x_latch - $x_data}]], $y_feedback + [apart [expr {$x_data - $x_feedback_contact}]],
                      $y_route + $c + $space + $tall, $y_low + $pad + $space + $c,
-                     [contact_low $x9], [contact_low $xm])}]
-set m_high [expr {min($y_high - [apart [expr {$x11 - $x9}]], $y_high - $pad - $space - $c,
-                      $y_x_high - $c - $space - $tall, [contact_high $x9], [contact_high $xm])}]
+                     [contact_low $x_data], [contact_low $x_bar])}]
+set m_high [expr {min($y_high - [apart [expr {$x_latch - $x_data}]], $y_high - $pad - $space - $c,
+                      $y_x_high - $c - $space - $tall, [contact_high $x_data], [contact_high $x_bar])}]
 set y_m [middle "the data gate's m contact" $m_low $m_high]
-set step [expr {$x11 + $clear}]
+set step [expr {$x_latch + $clear}]
 set bottom [expr {[lindex [contact_li m n] 1] - $c}]
 set top [expr {[lindex [contact_li m p] 0] + $c}]
-li m $x12 $bottom $step $bottom $step $top $x12 $top
-li m $step $y_m $x9 $y_m
-poly_contact m $x9 $y_m
-poly_contact m $xm $y_m
-poly m $xm $y_m $xa $y_m
+li m $x_m $bottom $step $bottom $step $top $x_m $top
+li m $step $y_m $x_data $y_m
+poly_contact m $x_data $y_m
+poly_contact m $x_bar $y_m
+poly m $x_bar $y_m $x_nand_m $y_m
 
 # gclk_n runs below and above the nand's CLK contact to the output gate's
 # contact, which keeps a poly spacing from the nand gate. The output's wide
@@ -224,30 +224,30 @@ poly m $xm $y_m $xa $y_m
 # output's contact high.
 set y_low_out [expr {[lindex [contact_li vdd_out n] 1] + $space + $c}]
 set y_high_out [expr {[lindex [contact_li vdd_out p] 0] - $space - $c}]
-set xc [expr {$xb + $half + [t poly_spacing] + $short}]
-set y_clock [expr {max([contact_low $xb], $y_low_out + $clear)}]
-fits "the nand's CLK contact" $y_clock [contact_high $xb]
-set y_met [track_y [track_above [expr {max($y_clock, $y_lo) - $c}]]]
+set x_output_contact [expr {$x_nand_clock + $half + [t poly_spacing] + $short}]
+set y_clock [expr {max([contact_low $x_nand_clock], $y_low_out + $clear)}]
+fits "the nand's CLK contact" $y_clock [contact_high $x_nand_clock]
+set y_met [track_y [track_above [expr {max($y_clock, $y_feedback) - $c}]]]
 set y_gn_high [expr {max($y_clock, $y_met) + $c + $space + $c}]
 fits "the upper gclk_n run" $y_gn_high $y_high_out
-set out_low [expr {max([contact_low $xc], $y_clock + [apart [expr {$xc - $xb}]])}]
-set out_high [contact_high $xc]
+set out_low [expr {max([contact_low $x_output_contact], $y_clock + [apart [expr {$x_output_contact - $x_nand_clock}]])}]
+set out_high [contact_high $x_output_contact]
 set y_out [middle "the output gate's contact" $out_low $out_high]
-li gclk_n $xd0 [contact_y gclk_n n] $xd0 $y_low_out $xc $y_low_out $xc [expr {max($y_gn_high, $y_out)}]
-li gclk_n $xc $y_gn_high $xd2 $y_gn_high $xd2 [contact_y gclk_n_high p]
-poly_contact gclk_n $xc $y_out
-poly_contact CLK $xb $y_clock tall wide
-li CLK $xb $y_clock $xb $y_met
+li gclk_n $x_gclk_n [contact_y gclk_n n] $x_gclk_n $y_low_out $x_output_contact $y_low_out $x_output_contact [expr {max($y_gn_high, $y_out)}]
+li gclk_n $x_output_contact $y_gn_high $x_gclk_n_high $y_gn_high $x_gclk_n_high [contact_y gclk_n_high p]
+poly_contact gclk_n $x_output_contact $y_out
+poly_contact CLK $x_nand_clock $y_clock tall wide
+li CLK $x_nand_clock $y_clock $x_nand_clock $y_met
 
 # CLK reaches the nand on met1
-mcon CLK $x7 $y_met
-mcon CLK $xb $y_met
-m1 CLK $x7 $y_met $xb $y_met
+mcon CLK $x_feedback $y_met
+mcon CLK $x_nand_clock $y_met
+m1 CLK $x_feedback $y_met $x_nand_clock $y_met
 
 # nitride cuts over each run's poly contacts
 set npc [expr {$c + [t npc_enclosure]}]
-set run_contacts [list $x1c $y_g1 $x3c $y_g $x5 $y_n $x5 $y_hi $x7c $y_lo $x9 $y_m $x11 $y_low $x11 $y_high $xm $y_m]
-set out_contacts [list $xb $y_clock $xc $y_out]
+set run_contacts [list $x_clock_contact $y_clock_contact $x_gate_contact $y_gate $x_input $y_clk_n $x_input $y_input $x_feedback_contact $y_feedback $x_data $y_m $x_latch $y_low $x_latch $y_high $x_bar $y_m]
+set out_contacts [list $x_nand_clock $y_clock $x_output_contact $y_out]
 foreach contacts [list $run_contacts $out_contacts] {
     set xs [lmap {x y} $contacts {set x}]
     set ys [lmap {x y} $contacts {set y}]
@@ -255,8 +255,8 @@ foreach contacts [list $run_contacts $out_contacts] {
         [expr {[tcl::mathfunc::min {*}$ys] - $npc}] [expr {[tcl::mathfunc::max {*}$ys] + $npc}]
 }
 
-li GCLK $xg [lindex [contact_li gclk n] 1] $xg [lindex [contact_li gclk p] 0]
+li GCLK $x_gclk [lindex [contact_li gclk n] 1] $x_gclk [lindex [contact_li gclk p] 0]
 
 pin GATE $gate_track
 pin CLK $clock_track
-pin GCLK $xg
+pin GCLK $x_gclk
