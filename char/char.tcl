@@ -43,8 +43,9 @@ proc ::dulvar::char::_simulate {id idle params stop measures step} {
     return [spice::run $id [dict merge $idle $params] $stop $step $measures]
 }
 
-# a worker keeps its corner's models loaded while that corner has jobs,
-# then moves to the corner with the most jobs left
+# A worker keeps one bench loaded while it has jobs, then moves to the
+# bench with the most jobs left. A bench holds one cell at one corner,
+# because every transient simulates every circuit on its bench.
 proc ::dulvar::char::worker {number setup} {
     variable queues
     variable results
@@ -54,38 +55,39 @@ proc ::dulvar::char::worker {number setup} {
     set current ""
     set id ""
     while {$failures eq ""} {
-        set corner $current
-        if {$corner eq "" || ![llength $queues($corner)]} {
-            set corner ""
+        set bench $current
+        if {$bench eq "" || ![llength $queues($bench)]} {
+            set bench ""
             set most 0
-            foreach name [array names queues] {
+            foreach name [lsort [array names queues]] {
                 if {[llength $queues($name)] > $most} {
                     set most [llength $queues($name)]
-                    set corner $name
+                    set bench $name
                 }
             }
         }
-        if {$corner eq ""} break
-        set job [lindex $queues($corner) 0]
-        set queues($corner) [lrange $queues($corner) 1 end]
+        if {$bench eq ""} break
+        set job [lindex $queues($bench) 0]
+        set queues($bench) [lrange $queues($bench) 1 end]
+        set corner [dict get $setup $bench corner name]
         if {[catch {
-            if {$corner ne $current} {
+            if {$bench ne $current} {
                 if {$id ne ""} { spice::stop $id }
                 set id ""
-                set folder [dict get $setup $corner folder]
-                set idle [dict get $setup $corner idle]
-                set id [spice::start [file join $folder w$number] [dict get $setup $corner deck]]
+                set folder [dict get $setup $bench folder]
+                set idle [dict get $setup $bench idle]
+                set id [spice::start [file join $folder w$number] [dict get $setup $bench deck]]
                 spice::assume $id $idle
-                set current $corner
+                set current $bench
             }
             lassign $job index description task
             set sim [list ::dulvar::char::_simulate $id $idle]
-            set values [run_job $sim [dict get $setup $corner corner] $index $description $task]
+            set values [run_job $sim [dict get $setup $bench corner] $index $description $task]
             dict for {key value} $values {
                 dict set results($corner) [list [dict get $description name] {*}$key] $value
             }
         } message]} {
-            lappend failures "[dict get $setup $corner corner name] [dict get [lindex $job 1] name] {[lindex $job 2]}: $message"
+            lappend failures "$corner [dict get [lindex $job 1] name] {[lindex $job 2]}: $message"
         }
     }
     if {$id ne ""} { catch {spice::stop $id} }
@@ -172,18 +174,19 @@ proc ::dulvar::char::main {argv} {
         }
     }
 
-    # one deck and one queue a corner
+    # one deck and one queue for each cell at each corner
     set setup [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
-        lassign [bench::deck $corner $models $spice_options $simulated] deck idle
-        dict set setup $name [dict create corner $corner folder [file join [dict get $options --run] $name] \
-                                  deck $deck idle $idle]
-        set queues($name) {}
         set results($name) [dict create]
         foreach cell $simulated {
+            set bench [list $name [dict get $cell name]]
+            lassign [bench::deck $corner $models $spice_options [list $cell]] deck idle
+            dict set setup $bench [dict create corner $corner deck $deck idle $idle \
+                                       folder [file join [dict get $options --run] $name [dict get $cell name]]]
+            set queues($bench) {}
             foreach task [jobs [dict get $cell description]] {
-                lappend queues($name) [list [dict get $cell index] [dict get $cell description] $task]
+                lappend queues($bench) [list [dict get $cell index] [dict get $cell description] $task]
             }
         }
     }

@@ -148,7 +148,7 @@ Against the Liberty of the last landing, which had a fixed 10 ps limit, the step
 Runs and cost
 -------------
 
-One ngspice process serves one worker at one corner. It loads the corner's models once, holds every characterised cell on one bench, and runs transients through its interactive pipe: each run changes only the parameters of the input sources and loads that differ from the last run (``alterparam``), then resets and runs. A worker keeps its corner while that corner has jobs, then loads the corner with the most jobs left. ``char/char.tcl`` runs as many workers as ``nproc`` gives, each in its own folder (``build/char/CORNER/wN/``) with a ``.spiceinit`` that sets ``num_threads=1`` and a fixed ``rndseed``. Every limit is a count: 16 points per input waveform, 12 bisection steps, six doublings of a narrow bracket. Any ngspice complaint, a missing measure that the job needs, a garbled measurement line or a job error stops the whole run, and no Liberty file is written.
+One ngspice process serves one worker on one bench, which holds one cell at one corner. It loads the corner's models once and runs transients through its interactive pipe: each run changes only the parameters of the input sources and loads that differ from the last run (``alterparam``), then resets and runs. A worker keeps its bench while that bench has jobs, then loads the bench with the most jobs left. Every transient simulates every circuit on its bench, so a bench that held all the cells made each run cost as much as all of them together. With the read driver and the clock gate on the same bench as the latch and the inverter, ``make lib`` took 3246 s of the 3484 s of ``make check`` in a ``.ci/run`` on two cores (commit 5998b71). ``char/char.tcl`` runs as many workers as ``nproc`` gives, each in its own folder (``build/char/CORNER/CELL/wN/``) with a ``.spiceinit`` that sets ``num_threads=1`` and a fixed ``rndseed``. Every limit is a count: 16 points per input waveform, 12 bisection steps, six doublings of a narrow bracket. Any ngspice complaint, a missing measure that the job needs, a garbled measurement line or a job error stops the whole run, and no Liberty file is written.
 
 The slow corner's models print ``Warning: Eta0 = ... is negative`` at every device setup. That exact notice is accepted; any other warning fails the run.
 
