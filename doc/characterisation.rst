@@ -182,6 +182,8 @@ The runs below were made on 2026-12-20 on two cores (``taskset -c 0,1``, two wor
 
 With the step rule of the characteriser-repair landing, ``make lib`` took 524 s for 1785 runs within ``.ci/run`` on a clean clone with an empty HOME on two cores (commit 3a9a277), where ``make check`` took 714 s in all. A later ``.ci/run`` of commit 5fed011, whose characteriser differs only in how it reads its options, took 867 s and 1063 s for the same 1785 runs, so times on this machine can differ by 65% between runs. Against the 393 s of the cold-corner landing, the finer steps took 1.3 to 2.2 times as long, for three more runs.
 
+The read driver and the clock gate bring the runs to 3435 at three corners: 1084 at tt, of which 384 are the clock gate's setup and hold searches and 50 the driver's enable rows. On one bench with the latch and the inverter they took 3246 s within ``.ci/run`` on two cores (commit 5998b71), and ``.ci/run`` took 58 min in all. With one bench for each cell they took 872.8 s, and ``.ci/run`` 18 min 33 s, of which ``make check`` took 1113 s (commit 122b2df, same conditions). The Liberty of the two benches differs by at most 0.001 ps at tt, the last digit that the file keeps (``char/compare.tcl``). The plan's budget for characterisation on two cores is 16 min for the whole library, so these four cells already take most of it.
+
 The narrow brackets moved no entry at tt by more than 0.85 ps against the committed full-bracket Liberty of the last landing (``min_pulse_width`` at 1.5 ns), and none at ``ss_100C_1v60`` by more than 0.88 ps. At ``ss_n40C_1v60`` the setup of a falling D with GATE at 1.5 ns and D at 0.01 ns moved by 2.7 ps (977.5 ps with the full bracket, 974.8 ps from its neighbour). A sweep of that point in 0.5 ps steps (a one-off script on the same netlist, 2026-12-20) shows why. The D-to-Q delay falls by only 0.07 ps for each ps of setup margin as it crosses its limit of 412.0 ps (10% above the ample-margin delay of 374.6 ps), and one point at 976.5 ps lies 0.9 ps above its neighbours, so it fails between passing points. At slow GATE ramps the setup is therefore known to about 10 ps, not to the bisection's 1 ps.
 
 Results

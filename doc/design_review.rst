@@ -42,7 +42,7 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - Kit calibration on about eleven kit cells at two corners costs 11 to 14 min on two cores, against a 6 min line shared with Verilog and datasheets. The kitref sign-off run had no line. CI exceeded 60 min.
      - Models are loaded once per worker and corner, not once per cell. Calibration uses four kit cells with tables and one constraint point each. Kit characterisation and the kitref run have their own budget lines.
      - CI timed on two cores (``taskset -c 0,1``) on a clean clone, stage by stage, in the landing that adds each stage.
-     - Partly covered. Each ngspice process loads one corner's models once and runs every job of that corner that it takes. CI on two cores is timed with the characterisation stage in it. The kit calibration lines wait for the calibration.
+     - Partly covered. Each ngspice process loads one corner's models once and runs every job of one cell at that corner that it takes, so models are loaded once per worker, cell and corner. A bench that held every cell made every transient simulate all of them, and with four characterised cells ``make lib`` took 54 of the 58 min of a ``.ci/run`` on two cores (commit 5998b71). CI on two cores is timed with the characterisation stage in it. The kit calibration lines wait for the calibration.
    * - R6
      - medium
      - The sizing loop wrote ``sizing/chosen.tcl`` while the library reads widths from the CDL. An edited CDL width would ship untested while the acceptance check re-scored ``chosen.tcl`` and passed.

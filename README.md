@@ -37,7 +37,7 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 | Magic 8.3 with the sky130A tech file | painting, GDS and LEF |
 | OpenROAD | placement and routing of the block |
 | KLayout's Python module (`$PYTHON_EXE`, default `python3`) | the block's GDS and the pin-access check |
-| ngspice | characterisation (`char/`), one process a worker and corner; also called by `signoff` |
+| ngspice | characterisation (`char/`), one process a worker, cell and corner; also called by `signoff` |
 | KLayout, Netgen | called by `signoff` for DRC and LVS |
 | tclsh 8.6 with tcltest 2.5 | generators and tests |
 | GNU make | the build |
