@@ -143,7 +143,7 @@ proc ::dulvar::char::bench::_pwl_source {index pin idleName linesName} {
     lappend lines "[source $index $pin] [node $index $pin] 0 pwl([join $pwl])"
 }
 
-# one deck for a corner, with every cell on it; cells is a list of
+# one deck for a corner, with the cells given on it; cells is a list of
 # {index name netlist inputs outputs ?holds?}, holds naming the outputs that
 # get a hold, and each idle input sits at 0
 proc ::dulvar::char::bench::deck {corner models options cells} {

@@ -167,13 +167,13 @@ proc ::dulvar::char::_latch_pins {description} {
     return [list [dict get $latch enable] [dict get $latch data] [latch_output $description]]
 }
 
-# the enable pin of a three-state output with its driving and floating
-# levels, and the data levels that make the output rise and fall
+# the enable and data pins of a three-state output, the enable's driving
+# and floating levels, and the data levels that make the output rise and fall
 proc ::dulvar::char::_three_state_levels {description output vdd} {
     lassign [three_state $description $output] enable off data high
     set floating [expr {$off ? $vdd : 0.0}]
     set rise_data [expr {$high ? $vdd : 0.0}]
-    return [list $enable [expr {$vdd - $floating}] $floating $rise_data [expr {$vdd - $rise_data}]]
+    return [list $enable $data [expr {$vdd - $floating}] $floating $rise_data [expr {$vdd - $rise_data}]]
 }
 
 proc ::dulvar::char::_gate_pins {description} {
@@ -323,8 +323,7 @@ proc ::dulvar::char::job_enable {sim corner index description arc_number slew_in
     set slew [lindex $slews $slew_index]
     set half [expr {[bench::ramp $slew] / 2.0}]
     set fast_slew [lindex $slews 0]
-    lassign [_three_state_levels $description $output $vdd] enable on off rise_data fall_data
-    set data [lindex [three_state $description $output] 2]
+    lassign [_three_state_levels $description $output $vdd] enable data on off rise_data fall_data
     set pull [expr {$drive / $pull_resistance}]
     set results {}
     set estimates [dict create rise "" fall ""]
@@ -382,7 +381,7 @@ proc ::dulvar::char::job_disable {sim corner index description arc_number slew_i
     set fast [expr {[bench::ramp [lindex $slews 0]] / 2.0}]
     set load [lindex [loads_of $description] 0]
     set gap [_gap $slew $load $drive]
-    lassign [_three_state_levels $description $output $vdd] enable on off rise_data fall_data
+    lassign [_three_state_levels $description $output $vdd] enable data on off rise_data fall_data
 
     set gate [bench::start $on]
     set input [bench::start $rise_data]
@@ -399,7 +398,7 @@ proc ::dulvar::char::job_disable {sim corner index description arc_number slew_i
     bench::edge gate $second_edge $slew $off
     set waves [_start_waves $description {}]
     dict set waves $enable $gate
-    dict set waves [lindex [three_state $description $output] 2] $input
+    dict set waves $data $input
     dict set waves [bench::hold $output] $hold
     dict set waves [bench::hold_conductance $output] [bench::start [expr {$drive / $hold_resistance}]]
 
@@ -448,7 +447,7 @@ proc ::dulvar::char::job_output {sim corner index description pin} {
     set half [expr {[bench::ramp $slew] / 2.0}]
     set load [lindex [loads_of $description] 0]
     set gap [_gap $slew $load [dict get $description drive]]
-    lassign [_three_state_levels $description $pin $vdd] enable on off
+    lassign [_three_state_levels $description $pin $vdd] enable data on off
 
     set waves [_start_waves $description [dict create $enable $off]]
     set hold [bench::start 0.0]
