@@ -18,7 +18,7 @@ BLOCK_SOURCES := block/flow.tcl block/masters.tcl tech/template.tcl $(wildcard b
 CDL_DIR :=
 schematic = $(if $(CDL_DIR),$(CDL_DIR)/$(1).cdl,cells/$(1)/$(1).cdl)
 
-.PHONY: all layout lef extract lib verilog views block pin-access check test signoff widths clean
+.PHONY: all layout lef extract lib verilog views block pin-access check test signoff models widths clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -55,6 +55,7 @@ $(CORNERS:%=$(BUILD)/lib/dulvar_%.lib) &: $(EXTRACTED) $(foreach cell,$(CELLS),c
 		--lef $(BUILD)/lef/dulvar.lef --run $(BUILD)/char --out $(BUILD)/lib $(CELLS) > $(BUILD)/log/char.log 2>&1 \
 		|| { tail -n 20 $(BUILD)/log/char.log; exit 1; }
 	@tail -n 1 $(BUILD)/log/char.log
+	@$(TCLSH) char/profile.tcl $(BUILD)/char/profile.csv > $(BUILD)/log/char_profile.txt
 
 verilog: $(BUILD)/verilog/dulvar.v
 
@@ -86,11 +87,12 @@ pin-access: layout
 	$(PYTHON_EXE) scripts/pin_access.py --gds-dir $(BUILD)/gds $(PINLESS:%=--no-pins %) $(filter-out $(PINLESS),$(CELLS)) \
 		> $(BUILD)/pin_access.txt || { cat $(BUILD)/pin_access.txt; exit 1; }
 
-# tests first, then sign-off and the width sets, even under make -j
+# tests first, then sign-off, the Liberty as models and the width sets, even under make -j
 check: all
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory pin-access
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory models
 	$(MAKE) --no-print-directory widths
 
 test:
@@ -98,6 +100,10 @@ test:
 
 signoff: all
 	signoff run signoff/dulvar.toml
+
+# the committed Liberty judged as models, between grid points too, at every corner
+models: extract
+	signoff run signoff/dulvar_models.toml
 
 widths: $(SETS:%=widths-%)
 

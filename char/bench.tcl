@@ -22,6 +22,19 @@ proc ::dulvar::char::bench::level {wave} {
     return [lindex $wave end 1]
 }
 
+# a wave's level at `time`, along its straight pieces
+proc ::dulvar::char::bench::level_at {wave time} {
+    lassign [lindex $wave 0] last value
+    foreach point [lrange $wave 1 end] {
+        lassign $point next level
+        if {$time < $next} {
+            return [expr {$value + ($level - $value) * ($time - $last) / ($next - $last)}]
+        }
+        lassign $point last value
+    }
+    return $value
+}
+
 # a ramp to `to` whose 50% crossing is at `middle`
 proc ::dulvar::char::bench::edge {waveName middle slew to} {
     upvar 1 $waveName wave
@@ -96,6 +109,31 @@ proc ::dulvar::char::bench::ports {netlist cell} {
     error "$netlist: no .subckt $cell"
 }
 
+# the bench element that a parameter sets: a source's PWL or a load
+proc ::dulvar::char::bench::element {param} {
+    if {[regexp {^c([0-9]+)_(.+)_[tv][0-9]+$} $param -> index pin]} {
+        return [list pwl v${index}_$pin c${index}_$pin]
+    }
+    if {[regexp {^c([0-9]+)_(.+)_load$} $param -> index pin]} {
+        return [list load c${index}_$pin ${param}]
+    }
+    error "no bench element takes the parameter '$param'"
+}
+
+# the command that sets an element from the parameters
+proc ::dulvar::char::bench::alter {element params} {
+    variable points
+    lassign $element kind name prefix
+    if {$kind eq "load"} {
+        return "alter $name = [dict get $params $prefix]"
+    }
+    set values [list 0 [dict get $params ${prefix}_v0]]
+    for {set k 1} {$k < $points} {incr k} {
+        lappend values [dict get $params ${prefix}_t$k] [dict get $params ${prefix}_v$k]
+    }
+    return "alter @$name\[pwl\] = \[ [join $values] \]"
+}
+
 # names of a cell's nodes and sources on the bench
 proc ::dulvar::char::bench::node {index pin} {
     return [string tolower "n${index}_$pin"]
@@ -143,12 +181,65 @@ proc ::dulvar::char::bench::_pwl_source {index pin idleName linesName} {
     lappend lines "[source $index $pin] [node $index $pin] 0 pwl([join $pwl])"
 }
 
+# The lines of one section of a model library, with its includes made
+# absolute. ngspice reads the includes of every section of a library that
+# `.lib` names, which took 8 to 9 s for the kit's combined models against
+# 0.5 s for the one section, so a deck carries the section itself.
+proc ::dulvar::char::bench::library_section {path section} {
+    variable sections
+    if {[info exists sections([list $path $section])]} {
+        return $sections([list $path $section])
+    }
+    if {![file readable $path]} {
+        error "cannot read the model library '$path'"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set folder [file dirname [file normalize $path]]
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".endl"} {
+            set inside 0
+            break
+        }
+        if {$keyword eq "" || [string index $keyword 0] eq "*"} continue
+        if {$keyword eq ".include" || $keyword eq ".inc"} {
+            set file [string trim [lindex $words 1] {"'}]
+            lappend lines ".include \"[file join $folder $file]\""
+        } elseif {$keyword eq ".param"} {
+            lappend lines [string trim $line]
+        } else {
+            error "$path, section $section: cannot carry the line '[string trim $line]'"
+        }
+    }
+    if {!$found} {
+        error "$path has no section '$section'"
+    }
+    if {$inside} {
+        error "$path: section '$section' has no .endl"
+    }
+    set sections([list $path $section]) $lines
+    return $lines
+}
+
 # one deck for a corner, with the cells given on it; cells is a list of
 # {index name netlist inputs outputs ?holds?}, holds naming the outputs that
 # get a hold, and each idle input sits at 0
 proc ::dulvar::char::bench::deck {corner models options cells} {
     set lines [list "* dulvar characterisation bench, [dict get $corner name]"]
-    lappend lines ".lib \"$models\" [dict get $corner process]"
+    lappend lines {*}[library_section $models [dict get $corner process]]
     lappend lines ".temp [dict get $corner temp]"
     if {$options ne ""} {
         lappend lines ".options $options"

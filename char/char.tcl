@@ -10,11 +10,14 @@ namespace eval ::dulvar::char {
     variable running 0
     variable done 0
     variable runs 0
+    # one row a run for the cost profile, labelled by each worker's job
+    variable profile {}
+    variable labels
 }
 
 proc ::dulvar::char::usage {} {
     puts stderr "usage: char.tcl --limits FILE --config FILE --netlists DIR --lef FILE --run DIR --out DIR\
-                 ?--arcs DIR? ?--workers N? ?--finer N? ?--corner NAME ...? CELL ..."
+                 ?--arcs DIR? ?--workers N? ?--finer N | --reference N? ?--longer N? ?--corner NAME ...? CELL ..."
     exit 2
 }
 
@@ -37,10 +40,44 @@ proc ::dulvar::char::areas {path} {
     return $areas
 }
 
-proc ::dulvar::char::_simulate {id idle params stop measures step} {
+proc ::dulvar::char::_simulate {id idle options params stop measures step} {
     variable runs
+    variable profile
     incr runs
-    return [spice::run $id [dict merge $idle $params] $stop $step $measures]
+    lappend measures [list run_points "let run_points = length(time)\nprint run_points"]
+    set started [clock microseconds]
+    set values [spice::run $id [dict merge $idle $params] $stop $step $measures $options]
+    set seconds [expr {([clock microseconds] - $started) * 1e-6}]
+    lappend profile [list {*}[_label] [expr {round([dict get $values run_points])}] $seconds]
+    return [dict remove $values run_points]
+}
+
+# what the running worker is doing: corner, cell, job kind and input slew
+proc ::dulvar::char::_label {} {
+    variable labels
+    set worker [info coroutine]
+    if {![info exists labels($worker)]} {
+        return {- - - -}
+    }
+    return $labels($worker)
+}
+
+proc ::dulvar::char::label_slew {slew} {
+    variable labels
+    set worker [info coroutine]
+    if {[info exists labels($worker)]} {
+        lset labels($worker) 3 $slew
+    }
+}
+
+proc ::dulvar::char::write_profile {path} {
+    variable profile
+    set handle [open $path w]
+    puts $handle "corner,cell,kind,slew_ns,points,seconds"
+    foreach row $profile {
+        puts $handle [join $row ,]
+    }
+    close $handle
 }
 
 # A worker keeps one bench loaded while it has jobs, then moves to the
@@ -52,6 +89,8 @@ proc ::dulvar::char::worker {number setup} {
     variable failures
     variable running
     variable done
+    variable labels
+    variable profile
     set current ""
     set id ""
     while {$failures eq ""} {
@@ -76,12 +115,16 @@ proc ::dulvar::char::worker {number setup} {
                 set id ""
                 set folder [dict get $setup $bench folder]
                 set idle [dict get $setup $bench idle]
+                set started [clock microseconds]
                 set id [spice::start [file join $folder w$number] [dict get $setup $bench deck]]
+                lappend profile [list $corner [lindex $bench 1] load - 0 \
+                                     [expr {([clock microseconds] - $started) * 1e-6}]]
                 spice::assume $id $idle
                 set current $bench
             }
             lassign $job index description task
-            set sim [list ::dulvar::char::_simulate $id $idle]
+            set labels([info coroutine]) [list $corner [dict get $description name] {*}[job_label $task]]
+            set sim [list ::dulvar::char::_simulate $id $idle [step_options $task]]
             set values [run_job $sim [dict get $setup $bench corner] $index $description $task]
             dict for {key value} $values {
                 dict set results($corner) [list [dict get $description name] {*}$key] $value
@@ -95,26 +138,19 @@ proc ::dulvar::char::worker {number setup} {
     if {$running == 0} { set done 1 }
 }
 
-proc ::dulvar::char::main {argv} {
-    variable queues
-    variable results
-    variable failures
-    variable running
-    variable done
-    variable runs
-
-    variable step_divisor
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    set options [dict create --workers "" --corner {} --finer 1 --arcs [file join $root cells]]
+# options of the characteriser and of the studies that share its benches
+proc ::dulvar::char::options {argv allowed defaults} {
+    set options $defaults
     set cells {}
     while {[llength $argv]} {
         set argv [lassign $argv word]
         if {[string match --* $word]} {
-            if {$word ni {--limits --config --netlists --lef --run --out --arcs --workers --finer --corner}} {
-                puts stderr "char.tcl: unknown option $word"
-                usage
+            if {$word ni $allowed} {
+                error "unknown option $word"
             }
-            if {![llength $argv]} { usage }
+            if {![llength $argv]} {
+                error "option $word has no value"
+            }
             set argv [lassign $argv value]
             if {$word eq "--corner"} {
                 dict lappend options --corner $value
@@ -125,10 +161,21 @@ proc ::dulvar::char::main {argv} {
             lappend cells $word
         }
     }
-    foreach key {--limits --config --netlists --lef --run --out} {
-        if {![dict exists $options $key]} { usage }
+    return [list $options $cells]
+}
+
+proc ::dulvar::char::_count {options key} {
+    set value [dict get $options $key]
+    if {![string is integer -strict $value] || $value < 1} {
+        error "$key must be a whole number from 1: '$value'"
     }
-    if {![llength $cells]} { usage }
+    return $value
+}
+
+# the corners, descriptions and benches of a run: a dict of corners,
+# described (every cell), simulated (cells with transistors), areas,
+# models and spice_options
+proc ::dulvar::char::prepare {options cells} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
@@ -136,18 +183,6 @@ proc ::dulvar::char::main {argv} {
     if {![file readable $models]} {
         error "cannot read the models '$models'"
     }
-    set workers [dict get $options --workers]
-    if {$workers eq ""} {
-        set workers [exec nproc]
-    }
-    if {![string is integer -strict $workers] || $workers < 1} {
-        error "--workers must be a whole number from 1: '$workers'"
-    }
-    set step_divisor [dict get $options --finer]
-    if {![string is integer -strict $step_divisor] || $step_divisor < 1} {
-        error "--finer must be a whole number from 1: '$step_divisor'"
-    }
-
     set corners [corners [dict get $options --limits]]
     if {[llength [dict get $options --corner]]} {
         set corners [lmap name [dict get $options --corner] {corner $corners $name}]
@@ -155,7 +190,6 @@ proc ::dulvar::char::main {argv} {
     set areas [areas [dict get $options --lef]]
     set spice_options [spice_options [dict get $options --config]]
 
-    # descriptions, and the cells that are simulated
     set described {}
     set simulated {}
     set index 0
@@ -173,25 +207,40 @@ proc ::dulvar::char::main {argv} {
                 holds [three_state_outputs $description] description $description]
         }
     }
+    return [dict create corners $corners described $described simulated $simulated areas $areas \
+                models $models spice_options $spice_options]
+}
 
-    # one deck and one queue for each cell at each corner
+# Runs the jobs that `select` keeps, one deck and one queue for each cell
+# at each corner, on `workers` workers; returns corner -> results, each
+# keyed by the cell's name and then the job's own key.
+proc ::dulvar::char::pool {run folder workers select} {
+    variable queues
+    variable results
+    variable failures
+    variable running
+    variable done
+    array unset queues
+    array unset results
+    set failures {}
     set setup [dict create]
-    foreach corner $corners {
+    foreach corner [dict get $run corners] {
         set name [dict get $corner name]
         set results($name) [dict create]
-        foreach cell $simulated {
+        foreach cell [dict get $run simulated] {
             set bench [list $name [dict get $cell name]]
-            lassign [bench::deck $corner $models $spice_options [list $cell]] deck idle
+            lassign [bench::deck $corner [dict get $run models] [dict get $run spice_options] [list $cell]] deck idle
             dict set setup $bench [dict create corner $corner deck $deck idle $idle \
-                                       folder [file join [dict get $options --run] $name [dict get $cell name]]]
+                                       folder [file join $folder $name [dict get $cell name]]]
             set queues($bench) {}
             foreach task [jobs [dict get $cell description]] {
+                if {![{*}$select $task]} continue
                 lappend queues($bench) [list [dict get $cell index] [dict get $cell description] $task]
             }
         }
     }
 
-    set started [clock milliseconds]
+    set done 0
     set running $workers
     for {set number 1} {$number <= $workers} {incr number} {
         coroutine ::dulvar::char::worker$number ::dulvar::char::worker $number $setup
@@ -200,30 +249,75 @@ proc ::dulvar::char::main {argv} {
         vwait ::dulvar::char::done
     }
     if {$failures ne ""} {
-        foreach failure $failures {
+        error [join $failures "\n"]
+    }
+    return [array get results]
+}
+
+# a cell's own results, keyed without its name
+proc ::dulvar::char::cell_results {results cell} {
+    set own [dict create]
+    dict for {key value} $results {
+        if {[lindex $key 0] eq $cell} {
+            dict set own [lrange $key 1 end] $value
+        }
+    }
+    return $own
+}
+
+proc ::dulvar::char::main {argv} {
+    variable runs
+    variable step_divisor
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    if {[catch {options $argv {--limits --config --netlists --lef --run --out --arcs --workers --finer --reference
+                               --longer --corner} \
+                    [dict create --workers [exec nproc] --corner {} --finer 1 --reference 0 --longer 1 \
+                         --arcs [file join $root cells]]} parsed]} {
+        puts stderr "char.tcl: $parsed"
+        usage
+    }
+    lassign $parsed options cells
+    foreach key {--limits --config --netlists --lef --run --out} {
+        if {![dict exists $options $key]} { usage }
+    }
+    if {![llength $cells]} { usage }
+    set workers [_count $options --workers]
+    set step_divisor [_count $options --finer]
+    variable step_rule
+    if {[dict get $options --reference] != 0} {
+        set step_rule reference
+        set step_divisor [_count $options --reference]
+        if {[dict get $options --finer] != 1} {
+            error "--finer and --reference are two rules; give one"
+        }
+    }
+    variable window_factor [_count $options --longer]
+    set run [prepare $options $cells]
+
+    set started [clock milliseconds]
+    if {[catch {pool $run [dict get $options --run] $workers {apply {task {return 1}}}} outcome]} {
+        foreach failure [split $outcome \n] {
             puts stderr "characterisation failed: $failure"
         }
         exit 1
     }
-
-    foreach corner $corners {
+    foreach corner [dict get $run corners] {
         set name [dict get $corner name]
         set entries {}
-        foreach description $described {
+        foreach description [dict get $run described] {
             set cell [dict get $description name]
-            set own [dict create]
-            dict for {key value} $results($name) {
-                if {[lindex $key 0] eq $cell} {
-                    dict set own [lrange $key 1 end] $value
-                }
+            set own [cell_results [dict get $outcome $name] $cell]
+            if {[dict get $description physical] eq ""} {
+                set own [finish_energies $description $own]
             }
-            lappend entries [list $description [dict get $areas $cell] $own]
+            lappend entries [list $description [dict get $run areas $cell] $own]
         }
         set path [file join [dict get $options --out] dulvar_$name.lib]
         liberty::write $path $corner $entries
         puts "wrote $path"
     }
-    puts "[llength $corners] corners, $runs transient runs, $workers workers,\
+    write_profile [file join [dict get $options --run] profile.csv]
+    puts "[llength [dict get $run corners]] corners, $runs transient runs, $workers workers,\
           [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 }
 

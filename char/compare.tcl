@@ -5,10 +5,13 @@ namespace eval ::dulvar::compare {
     # Liberty units that the figures are read in, and the units printed
     variable units {time_unit {"1ns"} capacitive_load_unit {{1 pf}} leakage_power_unit {"1nW"}}
     variable printed {time {1e3 ps} energy {1e3 fJ} power {1 nW} capacitance {1e3 fF}}
+    # An entry agrees within a share of its value or within the floor of
+    # its kind, in the library's units: 1 ps, 0.1 fJ, 0.01 fF and 1 pW.
+    variable floors {time 1e-3 energy 1e-4 capacitance 1e-5 power 1e-3}
 }
 
 proc ::dulvar::compare::_usage {} {
-    puts stderr "usage: compare.tcl OLD.lib NEW.lib ?--within PERCENT PS?"
+    puts stderr "usage: compare.tcl OLD.lib NEW.lib ?--within PERCENT? ?--only KIND ...?"
     exit 2
 }
 
@@ -173,14 +176,15 @@ proc ::dulvar::compare::relative {entry} {
     return [expr {abs($b - $a) / abs($a)}]
 }
 
-# a time entry moved further than the larger of `percent` of it and `ps`
-proc ::dulvar::compare::past {entry percent ps} {
+# An entry moved further than the larger of `percent` of it and the floor
+# of its kind. The characteriser prints seven decimals, so a move that
+# reaches the limit only in the last printed digit is within it: a search
+# lands on a 1 ps lattice, and one step read back as 1.0000001 ps is one step.
+proc ::dulvar::compare::past {entry percent} {
+    variable floors
     lassign $entry place unit a b
-    if {$unit ne "time"} {
-        return 0
-    }
-    set allowed [expr {max($percent / 100.0 * abs($a), $ps * 1e-3)}]
-    return [expr {abs($b - $a) > $allowed}]
+    set allowed [expr {max($percent / 100.0 * abs($a), [dict get $floors $unit])}]
+    return [expr {abs($b - $a) > $allowed + 1e-7}]
 }
 
 proc ::dulvar::compare::_show {entry} {
@@ -207,28 +211,49 @@ proc ::dulvar::compare::report {changes} {
 }
 
 proc ::dulvar::compare::main {argv} {
-    if {[llength $argv] ni {2 5}} { _usage }
-    lassign $argv old_path new_path flag percent ps
-    set changes [changes [figures $old_path] [figures $new_path]]
-    puts [join [report $changes] \n]
-    if {$flag eq ""} {
-        return 0
+    variable floors
+    set argv [lassign $argv old_path new_path]
+    if {$new_path eq ""} { _usage }
+    set percent ""
+    set only {}
+    while {[llength $argv]} {
+        set argv [lassign $argv flag value]
+        switch -- $flag {
+            --within {
+                if {![string is double -strict $value] || $value < 0} { _usage }
+                set percent $value
+            }
+            --only {
+                if {![dict exists $floors $value]} { _usage }
+                lappend only $value
+            }
+            default { _usage }
+        }
     }
-    if {$flag ne "--within" || ![string is double -strict $percent] || ![string is double -strict $ps]} {
-        _usage
+    set changes [changes [figures $old_path] [figures $new_path]]
+    if {[llength $only]} {
+        set changes [dict filter $changes script {kind entries} {
+            expr {[lindex $entries 0 1] in $only}
+        }]
+    }
+    puts [join [report $changes] \n]
+    if {$percent eq ""} {
+        return 0
     }
     set outside {}
     dict for {kind entries} $changes {
         foreach entry $entries {
-            if {[past $entry $percent $ps]} {
+            if {[past $entry $percent]} {
                 lappend outside $entry
             }
         }
     }
     foreach entry $outside {
-        puts "outside ${percent}% or $ps ps: [_show $entry]"
+        puts "outside ${percent}% or its floor: [_show $entry]"
     }
-    puts "[llength $outside] time entries moved more than ${percent}% or $ps ps"
+    set count 0
+    dict for {kind entries} $changes { incr count [llength $entries] }
+    puts "[llength $outside] of $count entries moved more than ${percent}% or the floor of their kind"
     return [expr {[llength $outside] > 0}]
 }
 

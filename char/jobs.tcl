@@ -1,17 +1,30 @@
 namespace eval ::dulvar::char {
-    # table axes: input slews (s) and loads (F) of a drive-1 cell
-    variable slews {0.01e-9 0.04e-9 0.15e-9 0.5e-9 1.5e-9}
-    variable loads {0.0005e-12 0.002e-12 0.009e-12 0.04e-12 0.16e-12}
+    # Table axes: input slews (s) and loads (F) of a drive-1 cell. Slews
+    # are 0.3 ns apart above 0.35 ns and loads less than a factor of two
+    # apart below 3 fF, because a three-state enable with a slow input and
+    # a small load is bent in both, and every table must hold within 5% or
+    # 2 ps between its points (char/index_study.tcl).
+    variable slews {0.01e-9 0.025e-9 0.06e-9 0.15e-9 0.35e-9 0.65e-9 0.95e-9 1.25e-9 1.5e-9}
+    # edges that set a state rather than a figure move at the fastest slew
+    variable fast_slew [lindex $slews 0]
+    variable loads {0.0005e-12 0.0009e-12 0.0016e-12 0.003e-12 0.007e-12 0.017e-12 0.05e-12 0.16e-12}
     variable constraint_slews {0.01e-9 0.5e-9 1.5e-9}
-    # input capacitance is taken at this slew, with the least load
-    variable capacitance_slew 2
 
     # first edge of a run, settling after an edge, and the check of a
     # stored value after the latch closes
     variable first 0.5e-9
     variable settle 3e-9
     variable settle_per_farad 5e4
+    # The first output edge of a table run settles for longer before the
+    # second input edge: 1.5e5 s/F is 6.9 time constants of a 21 kohm
+    # driver, 0.1% of the swing. After 5e4 s/F the read driver's Z rose to
+    # 96.7% at 0.16 pF at ss_n40C_1v60, the supply went on charging it as
+    # the fall began, and the fall's energy was 12% above that of a window
+    # twice as long.
+    variable lead_per_farad 1.5e5
     variable check_after 2e-9
+    # a study of the energy windows multiplies every window by this
+    variable window_factor 1
     # A stored state holds nodes between two off devices (the feedback
     # stack's middle nodes) that settle over tens of microseconds, so the
     # leakage is read 2 ms after the state is set, and the two last
@@ -28,19 +41,32 @@ namespace eval ::dulvar::char {
     # ample margin: this far past the bracket's passing end
     variable ample_beyond 2e-9
 
-    # Transient step limit: a share of each input ramp that a run measures
-    # and of its output edge once known, never above step_most, or above
-    # search_step_most in setup, hold and pulse searches (whose result is
-    # resolved to one bisection step anyway). A row of loads starts from the
-    # output edge of the load before it, and a run whose output turns out
-    # faster than its step allowed is run again, at most step_tries times.
+    # Transient step. ngspice's own truncation-error control places the
+    # steps, with tolerances tight enough for the femtofarad nodes of a
+    # cell (its default charge tolerance of 1e-14 C is larger than a whole
+    # node's charge, so it placed no step on an edge), under a bound of
+    # edge_most on a table run and search_edge_most on a setup, hold or
+    # pulse search. The reference rule is that of commit
+    # ce421ce: default tolerances and a bound of a share of each input
+    # ramp that a run measures and of its output edge once known, never
+    # above step_most, or search_step_most in setup, hold and pulse
+    # searches; a row of loads starts from the output edge of the load
+    # before it, and a run whose output turns out faster than its step
+    # allowed is run again, at most step_tries times.
+    variable step_rule edges
+    # Both sets name the same options, because an option that a run sets
+    # stays in force in its ngspice process for the runs after it.
+    variable edge_options "trtol=0.3 chgtol=1e-17 reltol=3e-4"
+    variable search_edge_options "trtol=0.7 chgtol=1e-17 reltol=1e-3"
+    variable edge_most 50e-12
+    variable search_edge_most 100e-12
     variable input_share 0.2
     variable output_share 0.1
     variable step_most 2.5e-12
     variable search_step_most 10e-12
     variable step_slack 0.25
     variable step_tries 3
-    # a study of the step's effect divides every step by this
+    # a study of the step's effect divides every bound by this
     variable step_divisor 1
 
     # A disabled three-state output keeps its charge, so a disable run holds
@@ -56,12 +82,37 @@ namespace eval ::dulvar::char {
     variable sense_resistance 1.0
 }
 
+# Options that the step rule sets for the runs of a job. A search only
+# tells pass from fail to one bisection step, so it takes a looser
+# truncation error than a table run.
+proc ::dulvar::char::step_options {job} {
+    variable step_rule
+    variable edge_options
+    variable search_edge_options
+    if {$step_rule ne "edges"} {
+        return ""
+    }
+    return [expr {[lindex $job 0] in {constraint pulse} ? $search_edge_options : $edge_options}]
+}
+
 # step limit of a run: inputs and outputs are the whole ramps (s) of the
 # edges it measures, an unknown output edge given as ""
-proc ::dulvar::char::step_for {inputs outputs most} {
+proc ::dulvar::char::step_for {inputs outputs kind} {
     variable input_share
     variable output_share
     variable step_divisor
+    variable step_rule
+    variable edge_most
+    variable search_edge_most
+    variable step_most
+    variable search_step_most
+    if {$kind ni {table search}} {
+        error "a run is a table run or a search run, not '$kind'"
+    }
+    if {$step_rule eq "edges"} {
+        return [expr {($kind eq "table" ? $edge_most : $search_edge_most) / $step_divisor}]
+    }
+    set most [expr {$kind eq "table" ? $step_most : $search_step_most}]
     set shares {}
     foreach ramps [list $inputs $outputs] share [list $input_share $output_share] {
         foreach ramp $ramps {
@@ -86,6 +137,12 @@ proc ::dulvar::char::_output_ramp {values low high} {
     return [bench::ramp [expr {abs([dict get $values $high] - [dict get $values $low])}]]
 }
 
+# input capacitance is taken at the middle slew, with the least load
+proc ::dulvar::char::capacitance_slew {} {
+    variable slews
+    return [expr {[llength $slews] / 2}]
+}
+
 proc ::dulvar::char::loads_of {description} {
     variable loads
     return [lmap load $loads {expr {$load * [dict get $description drive]}}]
@@ -94,7 +151,16 @@ proc ::dulvar::char::loads_of {description} {
 proc ::dulvar::char::_gap {slew load drive} {
     variable settle
     variable settle_per_farad
-    return [expr {[bench::ramp $slew] + $settle + $settle_per_farad * $load / $drive}]
+    variable window_factor
+    return [expr {$window_factor * ([bench::ramp $slew] + $settle + $settle_per_farad * $load / $drive)}]
+}
+
+# the window of the first edge of a table run, which the second follows
+proc ::dulvar::char::_lead {slew load drive} {
+    variable settle
+    variable lead_per_farad
+    variable window_factor
+    return [expr {$window_factor * ([bench::ramp $slew] + $settle + $lead_per_farad * $load / $drive)}]
 }
 
 # levels of a product term such as "A&!B"
@@ -115,24 +181,78 @@ proc ::dulvar::char::_cross {name node level direction after {optional 1}} {
     return [list $name "meas tran $name when v($node)=$level $direction=1 td=$after" $optional]
 }
 
+# The last crossing of an output edge inside its window. An output can
+# cross a level more than once as it switches: the read driver's Z at its
+# least load dips to 78% of the swing by charge sharing as the enable
+# opens, comes back and then falls, so a first crossing of 80% would time
+# the dip and not the edge, and the transition would jump between loads.
+proc ::dulvar::char::_last_cross {name node level direction from to} {
+    return [list $name "meas tran $name when v($node)=$level $direction=LAST from=$from to=$to" 1]
+}
+
 # measures of one output event in [from, to): 50%, 20% and 80% crossings,
-# supply charge and the settled supply current at the end
-proc ::dulvar::char::_event_measures {tag index output direction from to vdd} {
+# the supply's charge, the output at both ends of the window and, in a
+# latch or clock gate, the stored pin at its end
+proc ::dulvar::char::_event_measures {tag index output direction from to vdd {stored ""}} {
     set node [bench::node $index $output]
     set supply [bench::supply $index]
     set measures [list \
-        [_cross ${tag}_mid $node [expr {0.5 * $vdd}] $direction $from] \
-        [_cross ${tag}_low $node [expr {0.2 * $vdd}] $direction $from] \
-        [_cross ${tag}_high $node [expr {0.8 * $vdd}] $direction $from] \
+        [_last_cross ${tag}_mid $node [expr {0.5 * $vdd}] $direction $from $to] \
+        [_last_cross ${tag}_low $node [expr {0.2 * $vdd}] $direction $from $to] \
+        [_last_cross ${tag}_high $node [expr {0.8 * $vdd}] $direction $from $to] \
         [list ${tag}_charge "meas tran ${tag}_charge integ i($supply) from=$from to=$to"] \
-        [list ${tag}_leak "meas tran ${tag}_leak avg i($supply) from=[expr {$to - 0.1 * ($to - $from)}] to=$to"]]
+        [list ${tag}_begin "meas tran ${tag}_begin find v($node) at=$from"] \
+        [list ${tag}_end "meas tran ${tag}_end find v($node) at=$to"]]
+    if {$stored ne ""} {
+        lappend measures [list ${tag}_stored "meas tran ${tag}_stored find v([bench::node $index $stored]) at=$to"]
+    }
     return $measures
 }
 
-# delay, transition and internal energy of one event. The delay may be
+# The energy of an event before leakage is taken off: the supply's energy
+# less, where the output rose, the load's charge over the swing that it
+# reached in the window. Leakage is the DC supply power of the state the
+# event ends in, known only once the leakage job has run (finish_energies).
+proc ::dulvar::char::energy_record {charge vdd load rose begin end window state} {
+    set supplied [expr {$vdd * $charge}]
+    if {$rose} {
+        set supplied [expr {$supplied - $load * $vdd * ($end - $begin)}]
+    }
+    return [list energy $supplied $window $state]
+}
+
+# the pin that shows a latch's or clock gate's stored value, or ""
+proc ::dulvar::char::stored_pin {description} {
+    if {[dict get $description latch] ne ""} {
+        return [latch_output $description]
+    }
+    if {[dict get $description clock_gate] ne ""} {
+        return [dict get $description clock_gate output]
+    }
+    return ""
+}
+
+# the state an event ends in: every input's level at `time` and, where the
+# cell stores a value, the stored pin's measured level
+proc ::dulvar::char::end_state {description waves time vdd} {
+    set state [dict create]
+    foreach pin [inputs $description] {
+        dict set state $pin [expr {[bench::level_at [dict get $waves $pin] $time] > 0.5 * $vdd}]
+    }
+    return $state
+}
+
+proc ::dulvar::char::_with_stored {state stored values tag vdd} {
+    if {$stored ne ""} {
+        dict set state $stored [expr {[dict get $values ${tag}_stored] > 0.5 * $vdd}]
+    }
+    return $state
+}
+
+# delay, transition and energy record of one event. The delay may be
 # negative: a strong driver with a slow input crosses 50% before its input
 # does. The output must cross 20%, 50% and 80% inside the event's window.
-proc ::dulvar::char::_event_figures {values tag middle direction from to vdd load} {
+proc ::dulvar::char::_event_figures {values tag middle direction from to vdd load state stored} {
     foreach level {low mid high} share {20% 50% 80%} {
         if {![dict exists $values ${tag}_$level]} {
             error "the output did not $direction through $share between [bench::_ns $from] and [bench::_ns $to] ns"
@@ -145,9 +265,9 @@ proc ::dulvar::char::_event_figures {values tag middle direction from to vdd loa
     }
     set delay [expr {$mid - $middle}]
     set transition [expr {abs($high - $low)}]
-    set charge [expr {-[dict get $values ${tag}_charge]}]
-    set leakage [expr {-$vdd * [dict get $values ${tag}_leak]}]
-    set energy [internal_energy $charge $vdd $leakage [expr {$to - $from}] $load [expr {$direction eq "rise"}]]
+    set energy [energy_record [expr {-[dict get $values ${tag}_charge]}] $vdd $load [expr {$direction eq "rise"}] \
+                    [dict get $values ${tag}_begin] [dict get $values ${tag}_end] [expr {$to - $from}] \
+                    [_with_stored $state $stored $values $tag $vdd]]
     return [list $delay $transition $energy]
 }
 
@@ -192,13 +312,13 @@ proc ::dulvar::char::_start_waves {description levels} {
 
 # Runs `measure step`, which returns {result ramp} where ramp is the
 # output edge that it saw, until the step suits that edge too.
-proc ::dulvar::char::_stepped {measure inputs estimate most} {
+proc ::dulvar::char::_stepped {measure inputs estimate kind} {
     variable step_slack
     variable step_tries
-    set step [step_for $inputs [list $estimate] $most]
+    set step [step_for $inputs [list $estimate] $kind]
     for {set tries 1} {1} {incr tries} {
         lassign [{*}$measure $step] result ramp
-        set wanted [step_for $inputs [list $ramp] $most]
+        set wanted [step_for $inputs [list $ramp] $kind]
         if {$step <= (1 + $step_slack) * $wanted} {
             return [list $result $ramp $step]
         }
@@ -217,8 +337,8 @@ proc ::dulvar::char::_table_run {sim params stop measures events vdd load step} 
     set figures {}
     set ramps {}
     foreach event $events {
-        lassign $event tag middle direction from to
-        lappend figures $direction [_event_figures $values $tag $middle $direction $from $to $vdd $load]
+        lassign $event tag middle direction from to state stored
+        lappend figures $direction [_event_figures $values $tag $middle $direction $from $to $vdd $load $state $stored]
         lappend ramps [_output_ramp $values ${tag}_low ${tag}_high]
     }
     return [list $figures [tcl::mathfunc::min {*}$ramps]]
@@ -234,9 +354,9 @@ proc ::dulvar::char::_point_results {arc_number direction slew_index load_index 
 
 # one row of an arc's tables: both output edges at every load of one slew
 proc ::dulvar::char::job_table {sim corner index description arc_number slew_index} {
+    variable fast_slew
     variable slews
     variable first
-    variable step_most
     set vdd [dict get $corner vdd]
     set drive [dict get $description drive]
     set arc [lindex [dict get $description arcs] $arc_number]
@@ -249,11 +369,12 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
     set load_index 0
     foreach load [loads_of $description] {
         set gap [_gap $slew $load $drive]
+        set lead [_lead $slew $load $drive]
         if {[dict get $arc type] eq "combinational"} {
             set waves [_start_waves $description [levels [dict get $arc when] $vdd]]
             dict set waves $from [bench::start 0.0]
             set first_edge [expr {$first + $half}]
-            set second_edge [expr {$first_edge + $gap}]
+            set second_edge [expr {$first_edge + $lead}]
             set wave [dict get $waves $from]
             bench::edge wave $first_edge $slew $vdd
             bench::edge wave $second_edge $slew 0.0
@@ -262,19 +383,19 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
         } else {
             # the opening edge: data is changed while the latch is opaque
             lassign [_latch_pins $description] enable data
-            set fast [bench::ramp [lindex $slews 0]]
+            set fast [bench::ramp $fast_slew]
             set gate [bench::start $vdd]
             set input [bench::start 0.0]
             set time [expr {$first + $half}]
             bench::edge gate $time $slew 0.0
             set time [expr {$time + $half + $first + $fast / 2.0}]
-            bench::edge input $time [lindex $slews 0] $vdd
+            bench::edge input $time $fast_slew $vdd
             set first_edge [expr {$time + $fast / 2.0 + $first + $half}]
             bench::edge gate $first_edge $slew $vdd
-            set time [expr {$first_edge + $gap}]
+            set time [expr {$first_edge + $lead}]
             bench::edge gate $time $slew 0.0
             set time [expr {$time + $half + $first + $fast / 2.0}]
-            bench::edge input $time [lindex $slews 0] 0.0
+            bench::edge input $time $fast_slew 0.0
             set second_edge [expr {$time + $fast / 2.0 + $first + $half}]
             bench::edge gate $second_edge $slew $vdd
             set waves [_start_waves $description {}]
@@ -282,19 +403,21 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
             dict set waves $data $input
             set directions [edge_directions $description $output]
         }
-        set windows [list [expr {$first_edge - $half}] [expr {$first_edge - $half + $gap}] \
+        set windows [list [expr {$first_edge - $half}] [expr {$first_edge - $half + $lead}] \
                          [expr {$second_edge - $half}] [expr {$second_edge - $half + $gap}]]
+        set stored [stored_pin $description]
         set measures [concat \
-            [_event_measures first $index $output [lindex $directions 0] {*}[lrange $windows 0 1] $vdd] \
-            [_event_measures second $index $output [lindex $directions 1] {*}[lrange $windows 2 3] $vdd]]
+            [_event_measures first $index $output [lindex $directions 0] {*}[lrange $windows 0 1] $vdd $stored] \
+            [_event_measures second $index $output [lindex $directions 1] {*}[lrange $windows 2 3] $vdd $stored]]
         set events {}
         foreach tag {first second} middle [list $first_edge $second_edge] direction $directions \
                 window [list [lrange $windows 0 1] [lrange $windows 2 3]] {
-            lappend events [list $tag $middle $direction {*}$window]
+            lappend events [list $tag $middle $direction {*}$window \
+                                [end_state $description $waves [lindex $window 1] $vdd] $stored]
         }
         set table_run [list ::dulvar::char::_table_run $sim [_params $index $waves $output $load] \
                            [lindex $windows 3] $measures $events $vdd $load]
-        if {[catch {_stepped $table_run [list [bench::ramp $slew]] $estimate $step_most} outcome]} {
+        if {[catch {_stepped $table_run [list [bench::ramp $slew]] $estimate table} outcome]} {
             error "[dict get $description name] $from to $output: $outcome"
         }
         lassign $outcome figures estimate
@@ -311,9 +434,9 @@ proc ::dulvar::char::job_table {sim corner index description arc_number slew_ind
 # the output to the other rail, lets it go, and then enables it, so that the
 # cell's inner nodes start as they settle with the driver off.
 proc ::dulvar::char::job_enable {sim corner index description arc_number slew_index} {
+    variable fast_slew
     variable slews
     variable first
-    variable step_most
     variable pull_resistance
     set vdd [dict get $corner vdd]
     set drive [dict get $description drive]
@@ -322,7 +445,6 @@ proc ::dulvar::char::job_enable {sim corner index description arc_number slew_in
     set output [dict get $arc to]
     set slew [lindex $slews $slew_index]
     set half [expr {[bench::ramp $slew] / 2.0}]
-    set fast_slew [lindex $slews 0]
     lassign [_three_state_levels $description $output $vdd] enable data on off rise_data fall_data
     set pull [expr {$drive / $pull_resistance}]
     set results {}
@@ -346,10 +468,13 @@ proc ::dulvar::char::job_enable {sim corner index description arc_number slew_in
             dict set waves [bench::hold_conductance $output] $conductance
 
             set window [list [expr {$edge - $half}] [expr {$edge - $half + $gap}]]
-            set measures [_event_measures first $index $output $direction {*}$window $vdd]
+            set stored [stored_pin $description]
+            set measures [_event_measures first $index $output $direction {*}$window $vdd $stored]
+            set event [list first $edge $direction {*}$window \
+                           [end_state $description $waves [lindex $window 1] $vdd] $stored]
             set run [list ::dulvar::char::_table_run $sim [_params $index $waves $output $load] \
-                         [lindex $window 1] $measures [list [list first $edge $direction {*}$window]] $vdd $load]
-            if {[catch {_stepped $run [list [bench::ramp $slew]] [dict get $estimates $direction] $step_most} outcome]} {
+                         [lindex $window 1] $measures [list $event] $vdd $load]
+            if {[catch {_stepped $run [list [bench::ramp $slew]] [dict get $estimates $direction] table} outcome]} {
                 error "[dict get $description name] $from to $output, $output ${direction}s: $outcome"
             }
             lassign $outcome figures estimate
@@ -367,9 +492,9 @@ proc ::dulvar::char::job_enable {sim corner index description arc_number slew_in
 # until the output has moved disable_share of the swing from the level it
 # was driven to against the hold resistor.
 proc ::dulvar::char::job_disable {sim corner index description arc_number slew_index} {
+    variable fast_slew
     variable slews
     variable first
-    variable step_most
     variable hold_resistance
     variable disable_share
     set vdd [dict get $corner vdd]
@@ -378,7 +503,7 @@ proc ::dulvar::char::job_disable {sim corner index description arc_number slew_i
     set output [dict get $arc to]
     set slew [lindex $slews $slew_index]
     set half [expr {[bench::ramp $slew] / 2.0}]
-    set fast [expr {[bench::ramp [lindex $slews 0]] / 2.0}]
+    set fast [expr {[bench::ramp $fast_slew] / 2.0}]
     set load [lindex [loads_of $description] 0]
     set gap [_gap $slew $load $drive]
     lassign [_three_state_levels $description $output $vdd] enable data on off rise_data fall_data
@@ -389,11 +514,11 @@ proc ::dulvar::char::job_disable {sim corner index description arc_number slew_i
     set first_edge [expr {$first + $half}]
     bench::edge gate $first_edge $slew $off
     set time [expr {$first_edge - $half + $gap + $fast}]
-    bench::edge hold $time [lindex $slews 0] $vdd
+    bench::edge hold $time $fast_slew $vdd
     set time [expr {$time + 2 * $fast + $first}]
-    bench::edge input $time [lindex $slews 0] $fall_data
+    bench::edge input $time $fast_slew $fall_data
     set time [expr {$time + 2 * $fast + $first}]
-    bench::edge gate $time [lindex $slews 0] $on
+    bench::edge gate $time $fast_slew $on
     set second_edge [expr {$time + $fast + $gap + $half}]
     bench::edge gate $second_edge $slew $off
     set waves [_start_waves $description {}]
@@ -412,7 +537,7 @@ proc ::dulvar::char::job_disable {sim corner index description arc_number slew_i
     }
     set params [_params $index $waves $output $load]
     set stop [expr {$second_edge - $half + $gap}]
-    set values [{*}$sim $params $stop $measures [step_for [list [bench::ramp $slew]] {} $step_most]]
+    set values [{*}$sim $params $stop $measures [step_for [list [bench::ramp $slew]] {} table]]
 
     set results {}
     foreach {tag edge direction sign} $events quantity {cell_fall cell_rise} {
@@ -439,11 +564,9 @@ proc ::dulvar::char::job_disable {sim corner index description arc_number slew_i
 proc ::dulvar::char::job_output {sim corner index description pin} {
     variable slews
     variable first
-    variable step_most
-    variable capacitance_slew
     variable sense_resistance
     set vdd [dict get $corner vdd]
-    set slew [lindex $slews $capacitance_slew]
+    set slew [lindex $slews [capacitance_slew]]
     set half [expr {[bench::ramp $slew] / 2.0}]
     set load [lindex [loads_of $description] 0]
     set gap [_gap $slew $load [dict get $description drive]]
@@ -465,7 +588,7 @@ proc ::dulvar::char::job_output {sim corner index description pin} {
         lappend measures [list ${tag}_input "meas tran ${tag}_input integ i($source) from=$from_time to=$to_time"]
     }
     set params [_params $index $waves $pin $load]
-    set values [{*}$sim $params [lindex $windows 3] $measures [step_for [list [bench::ramp $slew]] {} $step_most]]
+    set values [{*}$sim $params [lindex $windows 3] $measures [step_for [list [bench::ramp $slew]] {} table]]
     set results {}
     foreach tag {first second} direction {rise fall} {
         set capacitance [expr {abs([dict get $values ${tag}_input]) / $vdd - $load}]
@@ -479,8 +602,6 @@ proc ::dulvar::char::job_output {sim corner index description pin} {
 proc ::dulvar::char::job_pin {sim corner index description pin slew_index} {
     variable slews
     variable first
-    variable step_most
-    variable capacitance_slew
     set vdd [dict get $corner vdd]
     set drive [dict get $description drive]
     set slew [lindex $slews $slew_index]
@@ -519,27 +640,29 @@ proc ::dulvar::char::job_pin {sim corner index description pin slew_index} {
                      [expr {$second_edge - $half}] [expr {$second_edge - $half + $gap}]]
     set measures {}
     set supply [bench::supply $index]
+    set stored [stored_pin $description]
     foreach tag {first second} {from_time to_time} $windows {
         lappend measures \
             [list ${tag}_input "meas tran ${tag}_input integ i([bench::source $index $pin]) from=$from_time to=$to_time"] \
-            [list ${tag}_charge "meas tran ${tag}_charge integ i($supply) from=$from_time to=$to_time"] \
-            [list ${tag}_leak "meas tran ${tag}_leak avg i($supply) from=[expr {$to_time - 0.1 * $gap}] to=$to_time"]
+            [list ${tag}_charge "meas tran ${tag}_charge integ i($supply) from=$from_time to=$to_time"]
+        if {$stored ne ""} {
+            lappend measures [list ${tag}_stored "meas tran ${tag}_stored find v([bench::node $index $stored]) at=$to_time"]
+        }
     }
     set output [lindex [outputs $description] 0]
     set values [{*}$sim [_params $index $waves $output $load] [lindex $windows 3] $measures \
-                    [step_for [list [bench::ramp $slew]] {} $step_most]]
+                    [step_for [list [bench::ramp $slew]] {} table]]
 
     set results {}
     set directions [expr {$to > 0 ? {rise fall} : {fall rise}}]
-    foreach tag {first second} direction $directions {
+    foreach tag {first second} direction $directions to_time [list [lindex $windows 1] [lindex $windows 3]] {
         set charge [expr {abs([dict get $values ${tag}_input])}]
-        if {$slew_index == $capacitance_slew} {
+        if {$slew_index == [capacitance_slew]} {
             lappend results [list pin $pin ${direction}_capacitance] [expr {$charge / $vdd}]
         }
-        set supplied [expr {-[dict get $values ${tag}_charge]}]
-        set leakage [expr {-$vdd * [dict get $values ${tag}_leak]}]
+        set state [_with_stored [end_state $description $waves $to_time $vdd] $stored $values $tag $vdd]
         lappend results [list pin $pin ${direction}_power $slew_index] \
-            [internal_energy $supplied $vdd $leakage $gap 0 0]
+            [energy_record [expr {-[dict get $values ${tag}_charge]}] $vdd 0 0 0 0 $gap $state]
     }
     return $results
 }
@@ -581,6 +704,30 @@ proc ::dulvar::char::leakage_states {description} {
     return $states
 }
 
+# Energy records become energies once the leakage of every state is
+# known: the record's energy less the DC supply power of the state it ends
+# in over its window.
+proc ::dulvar::char::finish_energies {description results} {
+    set supplies [dict create]
+    foreach state [leakage_states $description] {
+        set key [list supply [when_text $state]]
+        if {![dict exists $results $key]} {
+            error "[dict get $description name]: no supply leakage for [when_text $state]"
+        }
+        dict set supplies [lsort -stride 2 -index 0 $state] [dict get $results $key]
+    }
+    dict for {key value} $results {
+        if {[lindex $value 0] ne "energy"} continue
+        lassign $value kind supplied window state
+        set sorted [lsort -stride 2 -index 0 $state]
+        if {![dict exists $supplies $sorted]} {
+            error "[dict get $description name] $key: no leakage state [when_text $state]"
+        }
+        dict set results $key [expr {$supplied - [dict get $supplies $sorted] * $window}]
+    }
+    return $results
+}
+
 proc ::dulvar::char::_range {count} {
     set values {}
     for {set i 0} {$i < $count} {incr i} { lappend values $i }
@@ -593,6 +740,7 @@ proc ::dulvar::char::when_text {levels} {
 
 # power from every source in each state, averaged once the state has settled
 proc ::dulvar::char::job_leakage {sim corner index description} {
+    variable fast_slew
     variable first
     variable slews
     variable leakage_hold
@@ -601,7 +749,7 @@ proc ::dulvar::char::job_leakage {sim corner index description} {
     variable leakage_agreement
     set vdd [dict get $corner vdd]
     set latch [dict get $description latch]
-    set slew [lindex $slews 0]
+    set slew $fast_slew
     set late [expr {$leakage_hold - $leakage_window}]
     set early [expr {$late - $leakage_window}]
     set results {}
@@ -660,7 +808,8 @@ proc ::dulvar::char::job_leakage {sim corner index description} {
             error "[dict get $description name] [when_text $state]: leakage has not settled\
                    ([dict get $power early] W, then $settled W)"
         }
-        lappend results [list leakage [when_text $state]] $settled
+        lappend results [list leakage [when_text $state]] $settled \
+            [list supply [when_text $state]] [expr {-$vdd * [dict get $values late_[bench::supply $index]]}]
     }
     return $results
 }
@@ -823,22 +972,22 @@ proc ::dulvar::char::constraint_point {sim corner index description kind edge re
     variable setup_bracket
     variable hold_bracket
     variable ample_beyond
-    variable search_step_most
     set related_slew [lindex $constraint_slews $related_index]
     set slew [lindex $constraint_slews $slew_index]
+    label_slew [format %g/%g [expr {$related_slew * 1e9}] [expr {$slew * 1e9}]]
     set ramps [list [bench::ramp $related_slew] [bench::ramp $slew]]
     if {[dict get $description clock_gate] ne ""} {
         set vdd [dict get $corner vdd]
         set bracket [expr {$kind eq "setup" ? $setup_bracket : $hold_bracket}]
         set ample ""
-        set step [step_for $ramps {} $search_step_most]
+        set step [step_for $ramps {} search]
         if {[gate_value $kind $edge]} {
             set margin [expr {[lindex $bracket 1] + $ample_beyond}]
             set run [list ::dulvar::char::gate_run $sim $corner $index $description $kind $edge \
                          $related_slew $slew $margin]
             lassign [_stepped [list ::dulvar::char::_ample $run $vdd $vdd \
                                    "at ample $kind margin ($edge, slews $related_slew $slew)"] \
-                         $ramps $estimate $search_step_most] ample estimate step
+                         $ramps $estimate search] ample estimate step
         }
         set value [_search [list ::dulvar::char::_gate_passes $sim $corner $index $description $kind $edge \
                                 $related_slew $slew $ample $step] $bracket $near]
@@ -851,13 +1000,13 @@ proc ::dulvar::char::constraint_point {sim corner index description kind edge re
                      $related_slew $slew $margin]
         lassign [_stepped [list ::dulvar::char::_ample $run $vdd [expr {$edge eq "rise" ? $vdd : 0.0}] \
                                "at ample setup margin ($edge, slews $related_slew $slew)"] \
-                     $ramps $estimate $search_step_most] ample estimate step
+                     $ramps $estimate search] ample estimate step
         set value [_search [list ::dulvar::char::_setup_passes $sim $corner $index $description $edge \
                                 $related_slew $slew $ample $step] $setup_bracket $near]
         return [list $value $estimate]
     }
     set value [_search [list ::dulvar::char::_hold_passes $sim $corner $index $description $edge \
-                            $related_slew $slew [step_for $ramps {} $search_step_most]] $hold_bracket $near]
+                            $related_slew $slew [step_for $ramps {} search]] $hold_bracket $near]
     return [list $value $estimate]
 }
 
@@ -884,13 +1033,14 @@ proc ::dulvar::char::job_constraint {sim corner index description kind edge} {
 # a high pulse on the enable that writes `value`; returns the final Q and
 # the enable-to-Q delay
 proc ::dulvar::char::pulse_run {sim corner index description value related_slew width step} {
+    variable fast_slew
     variable first
     variable slews
     variable check_after
     set vdd [dict get $corner vdd]
     lassign [_latch_pins $description] enable data output
     set half [expr {[bench::ramp $related_slew] / 2.0}]
-    set fast [expr {[bench::ramp [lindex $slews 0]] / 2.0}]
+    set fast [expr {[bench::ramp $fast_slew] / 2.0}]
     set new [expr {$value ? $vdd : 0.0}]
     set old [expr {$vdd - $new}]
 
@@ -899,7 +1049,7 @@ proc ::dulvar::char::pulse_run {sim corner index description value related_slew 
     set time [expr {$first + $half}]
     bench::edge gate $time $related_slew 0.0
     set time [expr {$time + $half + $first + $fast}]
-    bench::edge input $time [lindex $slews 0] $new
+    bench::edge input $time $fast_slew $new
     set opens [expr {$time + $fast + $first + $half}]
     bench::pulse gate $opens $width $related_slew $vdd
     set check [expr {$opens + $width + $half + $check_after}]
@@ -931,14 +1081,14 @@ proc ::dulvar::char::pulse_point {sim corner index description value related_ind
     variable constraint_slews
     variable pulse_bracket
     variable ample_beyond
-    variable search_step_most
     set related_slew [lindex $constraint_slews $related_index]
+    label_slew [format %g [expr {$related_slew * 1e9}]]
     set vdd [dict get $corner vdd]
     set ample_width [expr {[lindex $pulse_bracket 1] + $ample_beyond}]
     set run [list ::dulvar::char::pulse_run $sim $corner $index $description $value $related_slew $ample_width]
     lassign [_stepped [list ::dulvar::char::_ample $run $vdd [expr {$value ? $vdd : 0.0}] \
                            "with an ample pulse (value $value, slew $related_slew)"] \
-                 [list [bench::ramp $related_slew]] $estimate $search_step_most] ample estimate step
+                 [list [bench::ramp $related_slew]] $estimate search] ample estimate step
     set width [_search [list ::dulvar::char::_pulse_passes $sim $corner $index $description $value \
                             $related_slew $ample $step] $pulse_bracket $near]
     return [list $width $estimate]
@@ -964,7 +1114,6 @@ proc ::dulvar::char::job_pulse {sim corner index description value} {
 # every job of a cell at one corner, the longest first
 proc ::dulvar::char::jobs {description} {
     variable slews
-    variable capacitance_slew
     set long {}
     set short {}
     if {[dict get $description physical] ne ""} { return {} }
@@ -996,11 +1145,26 @@ proc ::dulvar::char::jobs {description} {
                 lappend short [list pin $pin $slew]
             }
         } else {
-            lappend short [list pin $pin $capacitance_slew]
+            lappend short [list pin $pin [capacitance_slew]]
         }
     }
     lappend short leakage
     return [concat $long $short]
+}
+
+# a job's kind and input slew in ns for the cost profile; a search
+# names its slews as it visits each point
+proc ::dulvar::char::job_label {job} {
+    variable slews
+    lassign $job kind first second
+    switch -- $kind {
+        table - enable - disable - pin {
+            return [list $kind [format %g [expr {[lindex $slews $second] * 1e9}]]]
+        }
+        output { return [list output [format %g [expr {[lindex $slews [capacitance_slew]] * 1e9}]]] }
+        constraint { return [list $first -] }
+        default { return [list $kind -] }
+    }
 }
 
 proc ::dulvar::char::run_job {sim corner index description job} {

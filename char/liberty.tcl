@@ -79,6 +79,7 @@ proc ::dulvar::char::liberty::header {corner} {
         "    voltage_map (\"VPWR\", $vdd);" \
         "    voltage_map (\"VGND\", 0);"]
     set slew_index [_list $slews 1e9]
+    set load_index [_list $::dulvar::char::loads 1e12]
     set constraint_index [_list $constraint_slews 1e9]
     lappend lines \
         "    lu_table_template (\"disable_template\") \{" \
@@ -89,7 +90,7 @@ proc ::dulvar::char::liberty::header {corner} {
         "        variable_1 : input_net_transition;" \
         "        variable_2 : total_output_net_capacitance;" \
         "        index_1 (\"$slew_index\");" \
-        "        index_2 (\"1, 2, 3, 4, 5\");" \
+        "        index_2 (\"$load_index\");" \
         "    \}" \
         "    lu_table_template (\"constraint_template\") \{" \
         "        variable_1 : related_pin_transition;" \
@@ -105,7 +106,7 @@ proc ::dulvar::char::liberty::header {corner} {
         "        variable_1 : input_transition_time;" \
         "        variable_2 : total_output_net_capacitance;" \
         "        index_1 (\"$slew_index\");" \
-        "        index_2 (\"1, 2, 3, 4, 5\");" \
+        "        index_2 (\"$load_index\");" \
         "    \}" \
         "    power_lut_template (\"input_energy_template\") \{" \
         "        variable_1 : input_transition_time;" \

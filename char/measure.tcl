@@ -121,13 +121,3 @@ proc ::dulvar::char::mean {values} {
     if {$values eq ""} { error "no value to average" }
     return [expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
-
-# energy drawn from the supply, less leakage over the window and, where
-# the supply charged the load, the load's C V^2
-proc ::dulvar::char::internal_energy {charge vdd leakage window load charged} {
-    set energy [expr {$vdd * $charge - $leakage * $window}]
-    if {$charged} {
-        set energy [expr {$energy - $load * $vdd * $vdd}]
-    }
-    return $energy
-}

@@ -1,6 +1,8 @@
 namespace eval ::dulvar::char::spice {
     variable workers
     variable serial 0
+    # runs of one transient that stopped just short of its end
+    variable end_tries 3
 }
 
 # one ngspice process a worker, models loaded once, driven through its
@@ -12,12 +14,12 @@ proc ::dulvar::char::spice::start {folder deck} {
         error "ngspice is not on PATH"
     }
     file mkdir $folder
-    _write [file join $folder .spiceinit] "set num_threads=1\nset rndseed=1\n"
+    _write [file join $folder .spiceinit] "set num_threads=1\nset rndseed=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
     _write [file join $folder bench.sp] $deck
     set chan [open |[list sh -c {cd "$1" && exec ngspice -p bench.sp 2>&1} sh $folder] r+]
     fconfigure $chan -buffering line
     set id [incr serial]
-    set workers($id) [dict create chan $chan params {} marker 0 folder $folder]
+    set workers($id) [dict create chan $chan params {} options "" marker 0 folder $folder]
     set lines [_exchange $id {}]
     foreach line $lines {
         if {[_fatal $line]} {
@@ -47,23 +49,59 @@ proc ::dulvar::char::spice::_write {path text} {
 
 # params: name -> value in SI units; measures: list of {name command
 # optional}; returns name -> value for every measure that ngspice gave
-proc ::dulvar::char::spice::run {id params stop step measures} {
+#
+# The sources and loads that changed since the last run are set with
+# `alter`, which needs no `reset`: a reset rebuilds the circuit and took
+# 70 ms a run on the latch's bench, as long as a short transient.
+proc ::dulvar::char::spice::run {id params stop step measures {options ""}} {
     variable workers
-    set commands {}
+    variable end_tries
     set current [dict get $workers($id) params]
+    set changed {}
     dict for {name value} $params {
         if {![dict exists $current $name] || [dict get $current $name] != $value} {
-            lappend commands "alterparam $name=$value"
             dict set current $name $value
+            dict set changed [::dulvar::char::bench::element $name] 1
         }
     }
     dict set workers($id) params $current
-    lappend commands reset "tran [expr {$step / 10.0}] $stop 0 $step"
-    foreach measure $measures {
-        lappend commands [lindex $measure 1]
+    set commands {}
+    foreach element [dict keys $changed] {
+        lappend commands [::dulvar::char::bench::alter $element $current]
     }
-    set lines [_exchange $id $commands]
+    if {$options ne [dict get $workers($id) options]} {
+        lappend commands "option $options"
+        dict set workers($id) options $options
+    }
+
+    # one step past the stop, so that a measure at the stop lies inside the run
+    set end [expr {$stop + $step}]
+    for {set tries 1} {1} {incr tries} {
+        set run [list {*}$commands "tran [expr {$step / 10.0}] $end 0 $step"]
+        foreach measure $measures {
+            lappend run [lindex $measure 1]
+        }
+        lappend run "destroy all"
+        set lines [_exchange $id $run]
+        if {![_stuck_at_end $lines $end] || $tries == $end_tries} break
+        set end [expr {$end + 0.5 * $step}]
+        set commands {}
+    }
     return [parse $lines $measures]
+}
+
+# ngspice can land a rounding error short of the stop time and then find
+# the last step too small; such a run is repeated a little longer, which
+# moves no measured window
+proc ::dulvar::char::spice::_stuck_at_end {lines stop} {
+    foreach line $lines {
+        if {[regexp {Timestep too small; time = (\S+),} $line -> time]
+                && [string is double -strict [string trimright $time ,]]
+                && abs([string trimright $time ,] - $stop) <= 1e-6 * $stop} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # the values an idle bench starts from, so that a diff sends only changes

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Every Liberty figure of the library comes from the project's own ngspice runs on the netlists that ``signoff extract signoff/dulvar.toml`` writes to ``build/extracted/`` (Magic's extraction with wiring capacitance, the netlist that signoff's own checks simulate). The models are ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, and the simulator options are those of the ``[spice]`` table of ``signoff/dulvar.toml``, as in signoff's own runs. ``make lib`` runs ``char/char.tcl`` and writes ``build/lib/dulvar_CORNER.lib`` for every corner of ``signoff/dulvar.limits.toml``. ``make verilog`` writes ``build/verilog/dulvar.v`` from the typical Liberty and each cell's functional body. ``make views`` copies the LEF, the Liberty files and the Verilog to ``lef/``, ``lib/`` and ``verilog/``, where they are committed. ``[[rebuilt]]`` holds the committed views equal to a fresh build.
+Every Liberty figure of the library comes from the project's own ngspice runs on the netlists that ``signoff extract signoff/dulvar.toml`` writes to ``build/extracted/`` (Magic's extraction with wiring capacitance, the netlist that signoff's own checks simulate). The models are ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, and the simulator options are those of the ``[spice]`` table of ``signoff/dulvar.toml``, as in signoff's own runs, with the tolerances of the step rule added to each run (Transient step). ``make lib`` runs ``char/char.tcl`` and writes ``build/lib/dulvar_CORNER.lib`` for every corner of ``signoff/dulvar.limits.toml``. ``make verilog`` writes ``build/verilog/dulvar.v`` from the typical Liberty and each cell's functional body. ``make views`` copies the LEF, the Liberty files and the Verilog to ``lef/``, ``lib/`` and ``verilog/``, where they are committed. ``[[rebuilt]]`` holds the committed views equal to a fresh build.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +36,13 @@ The Liberty files follow the kit: ns, pF, V, mA and nW, energy in pJ, delay from
    * - Axis
      - Values
    * - input transition of delay, transition and energy tables
-     - 0.01, 0.04, 0.15, 0.5, 1.5 ns
+     - 0.01, 0.025, 0.06, 0.15, 0.35, 0.65, 0.95, 1.25, 1.5 ns
    * - output load of a drive-1 cell (scaled by the drive)
-     - 0.0005, 0.002, 0.009, 0.04, 0.16 pF
+     - 0.0005, 0.0009, 0.0016, 0.003, 0.007, 0.017, 0.05, 0.16 pF
    * - transitions of constraint tables (related by constrained) and pulse widths
      - 0.01, 0.5, 1.5 ns
+
+A delay or transition table must agree with ngspice within 5% or 2 ps between its grid points, not only on them, and its index has as many points as that takes (see Tables between grid points). The index is stated once, in ``char/jobs.tcl``, and the loads follow the drive.
 
 What each cell is characterised for is stated in ``cells/CELL/CELL.arcs.tcl``: its pins, each output's function, the arcs with their sense or edge, the latch's data and enable, its constraints and pulses, and for each input the state in which it is toggled alone. Tap and fill cells are described as physical and get a Liberty cell with area, ``dont_use`` and ``dont_touch``, and no pin. ``char/char.tcl --arcs DIR`` reads the descriptions from ``DIR/CELL/CELL.arcs.tcl`` instead, which is how cells that are not Dulvar's are characterised (the kit cells described in ``tests/cases/char/kit/``).
 
@@ -60,15 +62,15 @@ Methods
    * - Figure
      - Method
    * - delay and transition
-     - one transient per table point with both output edges. A combinational arc holds the other inputs at its ``when``. The latch's GATE-to-Q arc sets D while the latch is opaque, then opens it. The output must cross 20%, 50% and 80% inside its edge's window (from the start of the input ramp to the next edge), or the run stops. The delay is written as measured, and is negative where a strong driver with a slow input crosses 50% before its input does (the kit's ``inv_4`` at 1.5 ns and its least load).
+     - one transient per table point with both output edges. A combinational arc holds the other inputs at its ``when``. The latch's GATE-to-Q arc sets D while the latch is opaque, then opens it. The output must cross 20%, 50% and 80% inside its edge's window (from the start of the input ramp to the next edge), or the run stops, and each crossing is the last one in the window. An output can cross a level more than once as it switches: the read driver's Z at its least load dips to 78% of the swing by charge sharing as the enable opens, comes back and then falls, and a first crossing of 80% put that enable's fall transition at 73 ps against 37 ps one load up. The delay is written as measured, and is negative where a strong driver with a slow input crosses 50% before its input does (the kit's ``inv_4`` at 1.5 ns and its least load).
    * - internal energy
-     - supply energy over the edge's window (from the start of the input ramp to the next edge), less the settled supply power over the window, and less the load's C V\ :sup:`2` where the output rises. The sum of rise and fall is what the supply gives beyond leakage and the load.
+     - supply energy over the edge's window (from the start of the input ramp to the next edge), less the leakage of the state in which the event ends over the window, and, where the output rises, less the load's charge over the swing that the output reached in the window (C times VDD times that swing). The leakage is the supply power of the DC operating point of that state, read from the leakage job's settled run of the same input vector and stored value (below). The sum of rise and fall is what the supply gives beyond leakage and the load.
    * - input internal energy
      - the input toggled in its stated state, with no output change: the latch's D while opaque (``when !GATE``) and GATE with D and Q at 0
    * - pin capacitance
-     - charge drawn from the pin's source over the edge window divided by VDD, taken in the input's own run at 0.15 ns. Rise and fall are given, and ``capacitance`` is their mean.
+     - charge drawn from the pin's source over the edge window divided by VDD, taken in the input's own run at the middle slew of the index (0.35 ns). Rise and fall are given, and ``capacitance`` is their mean.
    * - leakage
-     - power from every source in each input vector and stored state, with ``when``. A state is set in a transient and held for 2 ms, because the feedback stack's middle node sits between two off devices and settles over tens of microseconds. The mean power of the last 0.2 ms is taken, and the run fails unless the 0.2 ms before agrees within 2%. ``cell_leakage_power`` is the mean of the states.
+     - power from every source in each input vector and stored state, with ``when``. A state is set in a transient and held for 2 ms, because the feedback stack's middle node sits between two off devices and settles over tens of microseconds. The mean power of the last 0.2 ms is taken, and the run fails unless the 0.2 ms before agrees within 2%. ``cell_leakage_power`` is the mean of the states. The supply's own power in each settled state is kept apart for the energy figures, and a state that an energy needs and the leakage job did not settle stops the run.
    * - setup of the latch
      - bisection on the time from D's 50% point to the falling GATE's 50% point. A point passes when Q crosses 50% toward the new value, is within 10% of swing of the new rail 2 ns after both ramps end, and its D-to-Q delay is at most 10% above the delay with ample margin (the bracket's passing end plus 2 ns).
    * - hold of the latch
@@ -80,7 +82,7 @@ Methods
    * - three-state disable
      - the output is held through a resistor of 30 kohm (divided by the drive) toward the rail opposite the one it is driven to, at the least load. The delay runs from the enable's 50% point until the output has moved 10% of the swing from the level at which it sat, driven against the resistor, when the enable's ramp began. The table has one row over the enable's transition, as no load is driven, and its transitions are zero, as in the kit. ``cell_fall`` is the output leaving 1 and ``cell_rise`` the output leaving 0. A run whose output does not move within its window, or whose resistor holds it beyond 50% of the swing against its driver, stops with an error.
    * - capacitance of a three-state output
-     - the output's driver is turned off and the output is ramped through 1 ohm at 0.15 ns. The charge over VDD, less the load, is the capacitance.
+     - the output's driver is turned off and the output is ramped through 1 ohm at the middle slew of the index (0.35 ns). The charge over VDD, less the load, is the capacitance.
    * - setup and hold of a clock gate
      - bisection on the time between the enable's 50% point and the rising clock's 50% point. The rising clock must pulse the output where the enable's value at the edge is 1 (the new value in setup, the old one in hold), and leave it low where it is 0. A pulse passes when the output is within 10% of swing of VDD 2 ns after both ramps end, with the clock still high, and its clock-to-output delay is at most 10% above the delay with ample margin. An output that must stay low passes while it stays below 10% of swing from the clock edge to that check.
 
@@ -95,101 +97,225 @@ With a slow GATE ramp the transmission gate weakens well before GATE's 50% point
 Transient step
 --------------
 
-The largest time step of each transient follows the edges that it measures. It is 0.2 of the whole ramp of each input edge that sets the figure, 0.1 of the whole ramp of the output edge, and never more than 2.5 ps in delay, transition, energy and capacitance runs, or 10 ps in setup, hold and pulse searches. ngspice's own step control works below that limit. The output edge is known only after a run. A row of a delay table therefore starts from the input alone, and each later load of the row starts from the output edge of the load before it, which only grows with the load. A run whose step was more than 1.25 times the one that its output edge asks for is run again at that step, at most three runs in all. A search takes its output edge from its ample-margin run, which is run again in the same way, and each later point of its table or row starts from that edge. A data edge that comes while the latch is opaque (in the GATE-to-Q arc and the pulse searches) does not set the step, because nothing that is measured depends on it.
+ngspice's own control of the truncation error places the steps of every run. Its default charge tolerance (``chgtol``, 1e-14 C) is larger than the whole charge of a cell node of a few femtofarads, so with the defaults it placed no step on an edge and a run was only as accurate as a bound on its step over the whole run. With tighter tolerances the steps gather on the edges, and the quiet parts of a run take long steps. A table run (delay, transition, energy, pin capacitance and leakage) sets ``trtol=0.3 chgtol=1e-17 reltol=3e-4`` under a bound of 50 ps. A setup, hold or pulse search sets ``trtol=0.7 chgtol=1e-17 reltol=1e-3`` under a bound of 100 ps, because a search only tells pass from fail to one bisection step. A run sends its options with ngspice's ``option`` command where they differ from those of the run before, and both sets name the same options, so that none stays in force from another kind of run. The options are the characteriser's alone. signoff's re-simulation keeps the ``[spice]`` options of ``signoff/dulvar.toml``.
 
-Before this rule every run had a fixed limit of 10 ps. An output edge that lasts a few steps is then drawn through a handful of points, and ngspice interpolates the crossings along straight lines between them. The inverter's fall transition at 0.01 ns and 0.5 fF was 9.09 ps with 10 ps steps and 7.60 ps with 0.1 ps steps. A sweep of fixed limits (a one-off script on the extracted netlists at tt, 2026-12-20) showed that the error of a transition follows the step more closely than the length of the edge, because the edges of the latch's inner nodes, which are not measured, are as fast as its output's. With 2.5 ps steps no delay or transition of either cell at 0.04, 0.15 and 0.5 ns was more than 0.10 ps from its value with 0.25 ps steps, while with 5 ps steps the latch's GATE-to-Q rise transition at 0.04 ns and 0.5 fF was 0.38 ps off (1.2% of 30.4 ps). A search compares delays taken at the same step and resolves to one bisection step of 0.98 ps. A whole setup table at tt agreed point by point within that step with 10 ps and with 2.5 ps steps, and took 58% of the time.
+In a probe on the storage latch (a one-off deck at tt, 2026-12-20), a D ramp of 2.5 ns into Q at 0.5 fF took 147 points under a 500 ps bound with ``trtol=1 chgtol=1e-18``, and Q's 20%, 50% and 80% crossings lay within 0.4 ps of a run under a 0.25 ps bound with the default tolerances, which took 32,012 points. Without the charge tolerance the same 500 ps bound gave 39 points and crossings up to 150 ps early.
 
-The rule is held by a second run of the characteriser with every step ten times finer (``char/char.tcl --finer 10``) on the same netlists, 2026-12-20. ``char/compare.tcl OLD.lib NEW.lib --within 1 0.2`` compares two Liberty files entry by entry and fails when any delay, transition, setup, hold or pulse entry moves by more than the larger of 1% and 0.2 ps. No entry did at any corner. The largest change of each kind:
+The rule of commit ce421ce stays in the characteriser as the reference rule: the default tolerances, and a bound of 0.2 of each input ramp that a run measures and 0.1 of its output edge, never above 2.5 ps on a table run or 10 ps on a search, with a run whose output turns out faster than its step allowed run again. ``char/char.tcl --reference N`` runs it with every bound divided by N, as ``--finer N`` did at that commit, and ``--finer N`` divides the bounds of the edge rule.
+
+The rule is held to a reference run at a quarter of the reference rule's bounds (``--reference 4``) at ``tt_025C_1v80`` and ``ss_n40C_1v60``, on the same netlists and index (2026-12-20, 2999 runs in 868 s on four workers). ``char/compare.tcl REF.lib NEW.lib --within 1`` compares two Liberty files entry by entry and fails where any entry moves by more than the larger of 1% and the floor of its kind, stated once in the script: 1 ps for times, 0.1 fJ for energies, 0.01 fF for capacitances and 1 pW for leakage. Searches land on a 1 ps lattice, so a setup, hold or pulse within one bisection step passes. No entry of the characteriser's Liberty was outside at either corner. The largest change of each kind:
 
 .. list-table::
    :header-rows: 1
 
    * - Kind
      - tt_025C_1v80
-     - ss_100C_1v60
      - ss_n40C_1v60
    * - delay
-     - 0.10 ps (0.06%)
-     - 0.11 ps (0.04%)
-     - 0.11 ps (0.01%)
+     - 0.46 ps (0.11%)
+     - 0.71 ps (0.17%)
    * - transition
-     - 0.10 ps (0.60%)
-     - 0.17 ps (1.14%)
-     - 0.11 ps (0.87%)
+     - 1.54 ps (0.33%)
+     - 1.73 ps (0.80%)
    * - setup
-     - 1 ps (0.25%)
      - 1 ps (0.17%)
-     - 1 ps (0.17%)
+     - 1 ps (0.09%)
    * - hold
      - 1 ps (0.21%)
-     - 0
-     - 0
+     - 2 ps (0.26%)
    * - minimum pulse width
-     - 1 ps (0.31%)
-     - 0.98 ps (0.40%)
+     - 1 ps (0.43%)
      - 0
    * - internal energy
-     - 0.041 fJ (0.51%)
-     - 0.030 fJ (0.20%)
-     - 0.048 fJ (0.34%)
+     - 0.088 fJ (0.56%)
+     - 0.027 fJ (0.50%)
    * - pin capacitance
-     - 0.0011 fF
-     - 0.0011 fF
-     - 0.0014 fF
+     - 0.0033 fF
+     - 0.0038 fF
    * - leakage
-     - 0
-     - 0
-     - 0
+     - 0.003 pW
+     - 0.011 pW (0.31%)
 
-The largest transition change is the inverter's fall at 0.04 ns and 0.5 fF (14.8 ps). Setup, hold and pulse entries move by one bisection step at most. Energies are reported and not bounded, and the largest share among them is 2.3% (the latch's GATE-to-Q energy with Q rising at 0.01 ns and 0.16 pF, cold). The finer run took 979 s on four workers.
+The largest transition change is the inverter's at 0.65 ns and 0.05 pF (tt) and 1.25 ns and 0.007 pF (cold), where slow edges are drawn through the fewest points.
 
-Against the Liberty of the last landing, which had a fixed 10 ps limit, the step rule moved the inverter's fall transition at 0.04 ns and 0.5 fF by 2.46 ps (16%, tt), other transitions by up to 1.5 ps and delays by up to 1.5 ps. Setup moved by up to 8 ps where GATE is slow (tt, GATE at 0.5 ns, D at 0.01 ns), because the D-to-Q delay there rises slowly past its limit and a small change of the delay moves the point where it crosses. Hold moved by up to 3 ps, energies by up to 0.31 fJ, and capacitances by up to 0.0064 fF. The cold corner's minimum pulse at 0.01 ns rose by one bisection step to 0.3008 ns, which the write bench now takes.
+ce421ce's own rule, run the same way (``--reference 1``, 2026-12-20, 2999 runs in 506 s on two workers), also held every entry within 1% or its floor at both corners, with no time entry more than 0.26 ps or one bisection step from the reference, so it missed nothing. Its cost, not its accuracy, is what the edge rule repairs.
 
-Runs and cost
--------------
+Tables between grid points
+--------------------------
 
-One ngspice process serves one worker on one bench, which holds one cell at one corner. It loads the corner's models once and runs transients through its interactive pipe: each run changes only the parameters of the input sources and loads that differ from the last run (``alterparam``), then resets and runs. A worker keeps its bench while that bench has jobs, then loads the bench with the most jobs left. Every transient simulates every circuit on its bench, so a bench that held all the cells made each run cost as much as all of them together. With the read driver and the clock gate on the same bench as the latch and the inverter, ``make lib`` took 3246 s of the 3484 s of ``make check`` in a ``.ci/run`` on two cores (commit 5998b71). ``char/char.tcl`` runs as many workers as ``nproc`` gives, each in its own folder (``build/char/CORNER/CELL/wN/``) with a ``.spiceinit`` that sets ``num_threads=1`` and a fixed ``rndseed``. Every limit is a count: 16 points per input waveform, 12 bisection steps, six doublings of a narrow bracket. Any ngspice complaint, a missing measure that the job needs, a garbled measurement line or a job error stops the whole run, and no Liberty file is written.
+signoff's models check (``signoff/dulvar_models.toml``, kind models, on the committed Liberty and the netlists that ``signoff extract`` writes, at every corner) simulates each delay and slew table at one grid point, at its bends and at one point between grid points, and ``make check`` runs it whole. It samples one interval of each table, of the 56 that a table on this index has, so the index is held by the index study.
 
-The slow corner's models print ``Warning: Eta0 = ... is negative`` at every device setup. That exact notice is accepted; any other warning fails the run.
+``char/index_study.tcl`` simulates the midpoint of every interval of every delay and transition table of every cell at every corner with the characteriser's own benches, interpolates the written table there bilinearly (a disable table, which has no load axis, linearly at its least load), and reports each table's largest miss against the 5% or 2 ps that a table must hold. It fails where any midpoint is past, or where a Liberty's index is not the characteriser's. It runs outside CI, whenever the index or the step rule changes::
 
-The runs below were made on 2026-12-20 on two cores (``taskset -c 0,1``, two workers), each corner alone with ``char/char.tcl --corner``, on the netlists of the cold-corner landing (commit cb633a1) and with its fixed 10 ps step. The full-bracket counts are from the same characteriser before the narrow brackets. Every corner also has 76 runs of delay, pin and leakage jobs, which the brackets do not change. The times vary by up to 40% between repeated runs on this machine. Two later runs of the same tt job list took 70 s and 66 s.
+    tclsh char/index_study.tcl --limits signoff/dulvar.limits.toml --config signoff/dulvar.toml \
+        --netlists build/extracted --lef build/lef/dulvar.lef --run build/study --lib lib \
+        --out build/study/midpoints.csv dulvar_inv_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
+
+The index study of 2026-12-20 on the committed Liberty (1200 runs at three corners, 79 s on two workers) simulated 4080 midpoints of 78 tables (26 a corner) and found none past 5% or 2 ps at any corner. The largest miss of each corner:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Runs
-     - Constraint and pulse runs
-     - Same, full brackets
-     - Time
+     - Table
+     - Midpoint
+     - Table, ngspice
+     - Miss
    * - ``tt_025C_1v80``
-     - 566
-     - 490
-     - 630
-     - 109 s
+     - inverter A to Y, fall delay
+     - 0.5 ns, 33.5 fF
+     - 276.4 ps, 290.4 ps
+     - -4.8%
    * - ``ss_100C_1v60``
-     - 594
-     - 518
-     - 630
-     - 114 s
+     - inverter A to Y, rise delay
+     - 0.25 ns, 5 fF
+     - 137.3 ps, 143.0 ps
+     - -4.0%
    * - ``ss_n40C_1v60``
-     - 622
-     - 546
-     - 630
-     - 112 s
+     - inverter A to Y, rise transition
+     - 0.105 ns, 1.25 fF
+     - 41.8 ps, 40.2 ps
+     - +1.59 ps (+4.0%, 2.01 ps allowed)
 
-``make lib`` ran all three corners in 325 s for 1782 runs on the same two cores, and in 393 s within ``.ci/run`` on a clean clone with an empty HOME (commit cb633a1), where ``make check`` took 576 s in all. At tt, the full-bracket characteriser took 86 s for 706 runs against 70 s for the new one, run one after the other.
+The index was chosen from eleven candidates, each judged by the study's grid and midpoint runs of the delay tables alone at every corner (one-off runs, 2026-12-20). The five-point index of the earlier landings missed by 9.2% between points (the read driver's enable rise at 325 ps and 1.25 fF, tt, found by signoff's models check). A seven-point geometric index (0.01 to 1.5 ns and 0.5 to 160 fF, each step a factor of about 2.5) left 22 midpoints past at tt and ``ss_100C_1v60``, once transitions took the last crossing. Every one lay above 0.65 ns. The read driver's enable rise with a slow TE_B and a small load was the worst, 24% at 1.08 ns and 0.9 fF, because the pull-up's current grows with TE_B's overdrive as TE_B falls, so that Z's delay bends in both axes and crosses zero near 1.2 ns, where 2 ps is the whole allowance. Slews 0.3 ns apart above 0.35 ns left one midpoint past, between 1 and 2 fF, and loads less than a factor of two apart below 3 fF removed it. A load step of more than three at the top (30 to 160 fF) failed the inverter at slow slews, so the loads above 3 fF stay within a factor of 3.2. A first crossing of 80% had put the read driver's enable fall transition at 73 ps at 0.01 ns and 0.5 fF against 41 ps one load up, and its interval missed by 43%, which no index can hold. The last crossing gives 37 ps.
 
-With the step rule of the characteriser-repair landing, ``make lib`` took 524 s for 1785 runs within ``.ci/run`` on a clean clone with an empty HOME on two cores (commit 3a9a277), where ``make check`` took 714 s in all. A later ``.ci/run`` of commit 5fed011, whose characteriser differs only in how it reads its options, took 867 s and 1063 s for the same 1785 runs, so times on this machine can differ by 65% between runs. Against the 393 s of the cold-corner landing, the finer steps took 1.3 to 2.2 times as long, for three more runs.
+Energy at the largest load
+--------------------------
 
-The read driver and the clock gate bring the runs to 3435 at three corners: 1084 at tt, of which 384 are the clock gate's setup and hold searches and 50 the driver's enable rows. On one bench with the latch and the inverter they took 3246 s within ``.ci/run`` on two cores (commit 5998b71), and ``.ci/run`` took 58 min in all. With one bench for each cell they took 872.8 s, and ``.ci/run`` 18 min 33 s, of which ``make check`` took 1113 s (commit 122b2df, same conditions). The Liberty of the two benches differs by at most 0.001 ps at tt, the last digit that the file keeps (``char/compare.tcl``). The plan's budget for characterisation on two cores is 16 min for the whole library, so these four cells already take most of it.
+A table point's energy is taken over its edge's window with the leakage of its final state taken off and the load's charge counted over the swing that the output reached (Methods). At the largest load the first edge of a run now settles for 1.5e5 s/F (divided by the drive) before the second edge, 6.9 time constants of a 21 kohm driver, against 5e4 s/F for the window in which an edge is measured. With 5e4 s/F before the second edge as well, the read driver's Z had risen to 96.7% at 0.16 pF at ``ss_n40C_1v60`` when A fell, the supply went on charging it for a while, and that charge fell to the fall's energy, which was then 12% above its value with windows twice as long.
 
-The narrow brackets moved no entry at tt by more than 0.85 ps against the committed full-bracket Liberty of the last landing (``min_pulse_width`` at 1.5 ns), and none at ``ss_100C_1v60`` by more than 0.88 ps. At ``ss_n40C_1v60`` the setup of a falling D with GATE at 1.5 ns and D at 0.01 ns moved by 2.7 ps (977.5 ps with the full bracket, 974.8 ps from its neighbour). A sweep of that point in 0.5 ps steps (a one-off script on the same netlist, 2026-12-20) shows why. The D-to-Q delay falls by only 0.07 ps for each ps of setup margin as it crosses its limit of 412.0 ps (10% above the ample-margin delay of 374.6 ps), and one point at 976.5 ps lies 0.9 ps above its neighbours, so it fails between passing points. At slow GATE ramps the setup is therefore known to about 10 ps, not to the bisection's 1 ps.
+Every energy table was compared with a run whose windows are all twice as long (``char/char.tcl --longer 2``, 2026-12-20, 4491 runs at three corners) by ``char/compare.tcl --within 1 --only energy``. Every entry at the largest load (108 a corner) agreed within 1% or 0.1 fJ at every corner. The largest change there was 0.092 fJ (1.30%, within the floor), the clock gate's CLK to GCLK rise at 0.025 ns at ``ss_100C_1v60``. Away from the largest load two entries moved by more: the read driver's A to Z rise at 0.01 ns and 3 fF by 0.119 fJ (1.19%, tt) and the clock gate's CLK to GCLK rise at 0.01 ns and 50 fF by 0.124 fJ (1.75%, ``ss_100C_1v60``). Both are first edges of their runs, which start from the DC operating point, so they are not the carried charge above. They are noted and not bounded.
+
+The read driver's rise energy at 0.16 pF is now 10.21 fJ at tt, 8.44 fJ at ``ss_100C_1v60`` and 7.55 fJ at ``ss_n40C_1v60`` (against 10.19, 8.42 and 7.52 fJ at 0.05 pF). The Liberty of the last landing gave 6.79 fJ, -7.7 fJ and -37.0 fJ at 0.16 pF, because leakage was read from the last tenth of the window while the output still charged (design review R23 and R25).
+
+Runs and cost
+-------------
+
+One ngspice process serves one worker on one bench, which holds one cell at one corner, and runs transients through its interactive pipe. The deck carries the one section of the model library that the corner names (``.lib sky130.lib.spice tt`` made ngspice read the includes of every section of the library, 8 to 9 s, against 0.5 s for the section alone, with the same results to the last digit). Each run sets only the sources and loads that differ from the last run with ``alter``, which needs no ``reset``: a reset rebuilds the circuit and took 70 ms a run on the latch's bench, as much as a short transient. Each run ends with ``destroy all``, because a process of the earlier characteriser kept every run's vectors and grew to 350 MB. A worker keeps its bench while it has jobs, then takes the bench with the most jobs left. ``char/char.tcl`` runs as many workers as ``nproc`` gives, each in its own folder (``build/char/CORNER/CELL/wN/``) with a ``.spiceinit`` that sets ``num_threads=1``, a fixed ``rndseed`` and the kit's ``ngbehavior=hsa`` and ``ng_nomodcheck``. Every limit is a count: 12 bisection steps, six doublings of a narrow bracket, three runs of a transient stuck a rounding error short of its stop (each half a step longer). Any other ngspice complaint, a missing measure that the job needs, a garbled measurement line or a job error stops the whole run, and no Liberty file is written. The Liberty of two and of six workers was the same to the last digit, so the order in which workers take jobs does not show.
+
+The slow corner's models print ``Warning: Eta0 = ... is negative`` at every device setup. That exact notice is accepted; any other warning fails the run.
+
+Every run is written to ``build/char/profile.csv`` (corner, cell, job kind, input slew, time points and seconds), and ``char/profile.tcl`` sums it by corner and kind, or with ``--by slew`` by slew too. ``make lib`` writes the summary to ``build/log/char_profile.txt``. The profile before is commit ce421ce's characteriser with the same record added and nothing else changed, run on two cores (``taskset -c 0,1``) on 2026-12-20 while other runs used the other cores (734.1 s). The profile after is the committed characteriser on the same two cores with the machine otherwise idle (191.1 s). Seconds are summed over both workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job kind
+     - Runs before
+     - Points before
+     - Seconds before
+     - Runs after
+     - Points after
+     - Seconds after
+   * - delay and transition tables
+     - 377
+     - 1,960,212
+     - 273.7
+     - 1080
+     - 752,238
+     - 149.8
+   * - three-state enable
+     - 150
+     - 470,790
+     - 48.6
+     - 432
+     - 144,461
+     - 27.0
+   * - three-state disable
+     - 15
+     - 77,583
+     - 8.0
+     - 27
+     - 23,310
+     - 3.4
+   * - input pins
+     - 81
+     - 266,784
+     - 66.4
+     - 141
+     - 60,480
+     - 14.9
+   * - three-state output capacitance
+     - 3
+     - 8,529
+     - 1.4
+     - 3
+     - 772
+     - 0.1
+   * - leakage
+     - 54
+     - 23,506
+     - 22.3
+     - 54
+     - 29,160
+     - 4.9
+   * - setup
+     - 1294
+     - 1,333,514
+     - 374.2
+     - 1293
+     - 243,955
+     - 80.2
+   * - hold
+     - 1225
+     - 1,178,576
+     - 474.9
+     - 1225
+     - 212,045
+     - 72.5
+   * - pulse width
+     - 236
+     - 271,667
+     - 69.9
+     - 236
+     - 72,324
+     - 19.7
+   * - model loads
+     - 16
+     - 
+     - 126.3
+     - 16
+     - 
+     - 7.3
+   * - all
+     - 3451
+     - 5,591,161
+     - 1465.6
+     - 4507
+     - 1,538,745
+     - 379.7
+
+By corner the time before was 381 s at tt, 455 s at ``ss_100C_1v60`` and 504 s at ``ss_n40C_1v60``, and after 115, 126 and 132 s. By input slew the table jobs before took 72.7, 72.2, 77.5, 78.6 and 97.1 s at 0.01, 0.04, 0.15, 0.5 and 1.5 ns, the slowest slew the dearest because the fixed 2.5 ps bound drew its long ramps through the most points. After, every one of the nine slews takes 20.6 to 22.6 s. The searches took 337.6, 266.7 and 314.7 s at related slews of 0.01, 0.5 and 1.5 ns before, and 64.4, 52.5 and 55.5 s after. A table run now takes 696 points on average against 5,200, and a search run 192 against 1,010.
+
+The two characterisers were run one after the other on the same two cores, each with ``nproc`` at 2 and the machine otherwise idle, on the netlists of this landing (2026-12-20). The committed characteriser took 191.1 s and ce421ce, run straight after it, 934.2 s, a ratio of 0.20. Two earlier runs of ce421ce on the same cores took 1100.4 s and 1072.4 s, so its time varies by 18% on this machine and the ratio lies between 0.17 and 0.20. The repair runs 4491 transients against 3435, at 0.043 s of wall time a run on two workers against 0.27 to 0.32 s. The per-run figure of the plan's budget (0.037 s) assumed the earlier mix of runs, in which searches, the cheapest runs, were most of the count, and the finer index adds table runs, the dearest. An earlier pair of the two, with a characteriser that differed only in the first edge's settling at the largest load, took 234.7 s and 1072.4 s (0.22).
+
+Runs a corner by kind of cell, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Kind
+     - Runs a corner
+   * - ``dulvar_inv_1``
+     - combinational, one input
+     - 75
+   * - ``dulvar_tbufn_1``
+     - three-state
+     - 240
+   * - ``dulvar_icg_1``
+     - clock gate
+     - 480 to 548
+   * - ``dulvar_latch_1``
+     - latch
+     - 640 to 696
+
+The searches differ between corners by the doublings of their narrow brackets. The plan's eleven simulated cells are three one-input gates (inv_1, inv_2, buf_4) at about 75 runs, two two-input gates at about 150, the read driver at 240, the clock gate at about 515, and four sequential cells like the latch (the latch, the flop, the datapath latch and the mux latch, the last with a second constrained input) at 670 to about 1,000. That is about 4,300 runs a corner and 17,300 at four corners. The kit calibration (four kit cells with tables and one setup and hold point each) adds about 650 a corner, 2,600 at four corners. At the 0.043 s of this measurement the 19,900 runs take about 14.1 min on two cores, against 15 min for the two characterisation lines of the plan's budget (12 min for Dulvar's cells, 3 min for the kit's).
 
 Results
 -------
 
-From the ``make lib`` run of 2026-12-20 with the step rule of this landing (``lib/dulvar_CORNER.lib``), at an input transition of 0.01 ns and a load of 0.0005 pF. Setup and hold have both transitions at 0.01 ns.
+From the characteriser run of 2026-12-20 that wrote the committed Liberty (``lib/dulvar_CORNER.lib``), at an input transition of 0.01 ns and a load of 0.0005 pF. Setup and hold have both transitions at 0.01 ns.
 
 .. list-table::
    :header-rows: 1
@@ -201,19 +327,19 @@ From the ``make lib`` run of 2026-12-20 with the step rule of this landing (``li
    * - GATE to Q, Q rise
      - 87.7 ps
      - 146.9 ps
-     - 143.3 ps
+     - 143.4 ps
    * - GATE to Q, Q fall
      - 158.3 ps
-     - 272.7 ps
-     - 325.1 ps
+     - 272.8 ps
+     - 325.2 ps
    * - D to Q, rise
-     - 98.6 ps
+     - 98.7 ps
      - 164.7 ps
-     - 161.8 ps
+     - 161.9 ps
    * - D to Q, fall
-     - 180.9 ps
+     - 181.0 ps
      - 302.0 ps
-     - 376.0 ps
+     - 376.1 ps
    * - setup of D to the falling GATE, D rise
      - 86.9 ps
      - 150.4 ps
@@ -236,16 +362,16 @@ From the ``make lib`` run of 2026-12-20 with the step rule of this landing (``li
      - 114.3 ps
    * - minimum GATE pulse writing 0
      - 146.5 ps
-     - 246.1 ps
+     - 247.1 ps
      - 300.8 ps
 
-The Liberty's ``min_pulse_width`` is the greater of the two pulses. At GATE transitions of 0.5 ns and 1.5 ns the write of 1 is the longer at the slow corners (0.414 and 0.668 ns at 100 C, 0.483 and 0.905 ns at -40 C). The pulses by written value are from the characteriser's pulse jobs run alone for each value (a one-off script, 2026-12-20).
+The Liberty's ``min_pulse_width`` is the greater of the two pulses. At GATE transitions of 0.5 ns and 1.5 ns the write of 1 is the longer at the slow corners (0.414 and 0.668 ns at 100 C, 0.483 and 0.905 ns at -40 C). The pulses by written value are from the characteriser's pulse jobs run alone for each value (a one-off script on the committed characteriser, 2026-12-20).
 
-Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) to 28% (setup of a falling D), and the write of 0 needs a 22% longer pulse. GATE to Q and D to Q with Q rising are about 2% slower at 100 C, the setup of a rising D is 15% longer there, and the write of 1 is 15% shorter cold at the fastest GATE transition. The inverter shows the same split. Its rise, driven by the pfet, is slower cold (30.1 ps against 24.5 ps), and its fall is slower hot (19.9 ps against 16.9 ps). A hold of a falling D needs 65 ps more at 100 C. At tt the inverter's A to Y delay is 18.7 ps rising and 13.6 ps falling. The latch's internal energy of a write through GATE at tt is 14.9 fJ with Q rising and 19.1 fJ with Q falling.
+Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) to 28% (setup of a falling D), and the write of 0 needs a 22% longer pulse. GATE to Q and D to Q with Q rising are about 2% slower at 100 C, the setup of a rising D is 15% longer there, and the write of 1 is 15% shorter cold at the fastest GATE transition. The inverter shows the same split. Its rise, driven by the pfet, is slower cold (30.1 ps against 24.6 ps), and its fall is slower hot (20.0 ps against 16.9 ps). A hold of a falling D needs 65 ps more at 100 C. At tt the inverter's A to Y delay is 18.7 ps rising and 13.7 ps falling. The latch's internal energy of a write through GATE at tt is 14.9 fJ with Q rising and 19.1 fJ with Q falling.
 
 Pin capacitances at tt are 2.72 fF (inverter A), 1.83 fF (latch D) and 4.03 fF (latch GATE).
 
-The read driver and the clock gate, from the ``make lib`` run of 2026-12-20 that added them, at the same transition and load (disable delays at their least load):
+The read driver and the clock gate, from the same run, at the same transition and load (disable delays at their least load):
 
 .. list-table::
    :header-rows: 1
@@ -255,40 +381,40 @@ The read driver and the clock gate, from the ``make lib`` run of 2026-12-20 that
      - ss_100C_1v60
      - ss_n40C_1v60
    * - ``dulvar_tbufn_1`` A to Z, Z rise
-     - 92.0 ps
-     - 134.9 ps
-     - 151.2 ps
+     - 92.1 ps
+     - 135.3 ps
+     - 151.4 ps
    * - A to Z, Z fall
-     - 110.7 ps
-     - 170.2 ps
-     - 182.7 ps
+     - 110.8 ps
+     - 170.4 ps
+     - 182.8 ps
    * - TE_B to Z enable, Z rise
-     - 26.5 ps
-     - 35.7 ps
-     - 46.5 ps
+     - 26.6 ps
+     - 35.8 ps
+     - 46.6 ps
    * - enable, Z fall
-     - 67.6 ps
+     - 67.7 ps
      - 104.8 ps
-     - 119.1 ps
+     - 119.2 ps
    * - TE_B to Z disable, Z leaving 0
      - 36.9 ps
-     - 44.7 ps
+     - 44.8 ps
      - 39.9 ps
    * - disable, Z leaving 1
      - 13.0 ps
      - 15.6 ps
      - 12.7 ps
    * - ``dulvar_icg_1`` CLK to GCLK, rise
-     - 80.2 ps
-     - 134.1 ps
-     - 125.6 ps
+     - 80.3 ps
+     - 134.3 ps
+     - 125.7 ps
    * - CLK to GCLK, fall
-     - 102.2 ps
-     - 152.2 ps
-     - 180.8 ps
+     - 102.3 ps
+     - 152.3 ps
+     - 180.9 ps
    * - setup of GATE to the rising CLK, GATE rise
      - 181.6 ps
-     - 283.2 ps
+     - 284.2 ps
      - 299.8 ps
    * - setup, GATE fall
      - 188.5 ps
@@ -300,12 +426,12 @@ The read driver and the clock gate, from the ``make lib`` run of 2026-12-20 that
      - -87.9 ps
    * - hold, GATE fall
      - -141.6 ps
-     - -216.8 ps
+     - -215.8 ps
      - -280.3 ps
 
 Pin capacitances at tt are 1.85 fF (driver A), 2.77 fF (TE_B), 1.35 fF (Z with the driver off), 5.21 fF (clock gate CLK) and 1.69 fF (GATE).
 
-The disable delay of Z leaving 1 falls steeply with a slow TE_B: -716.5 ps at 1.5 ns and tt. The pull-up stack weakens as soon as TE_B starts to rise, and against 30 kohm Z has moved 10% of the swing once the stack has lost about a third of its current, well before TE_B reaches 50%. Z leaving 0 is driven by the nfet stack through the enable inverter and does not show this (35.9 ps at 1.5 ns). The enable delay depends on the charge left on the stack's middle nodes. Taken from their settled state, as here and in signoff's check, Z rises in 36.9 ps at 0.04 ns and 0.5 fF at tt. The same edge after the driver has just driven Z low took 44.4 ps in the characteriser's first bench, which moved the data while Z floated. The Liberty does not cover that slower case.
+The disable delay of Z leaving 1 falls steeply with a slow TE_B: -716.8 ps at 1.5 ns and tt. The pull-up stack weakens as soon as TE_B starts to rise, and against 30 kohm Z has moved 10% of the swing once the stack has lost about a third of its current, well before TE_B reaches 50%. Z leaving 0 is driven by the nfet stack through the enable inverter and does not show this (35.7 ps at 1.5 ns). The enable delay depends on the charge left on the stack's middle nodes. Taken from their settled state, as here and in signoff's check, Z rises in 31.6 ps at 0.025 ns and 0.5 fF at tt. The same edge at 0.04 ns after the driver had just driven Z low took 44.4 ps in the characteriser's first bench, which moved the data while Z floated, against 36.9 ps from the settled state. The Liberty does not cover that slower case.
 
 Latch write bench
 -----------------
@@ -351,7 +477,7 @@ The three-state and clock-gate methods were run the same way on the kit's ``sky1
 Figures checked a second way
 ----------------------------
 
-One figure of each kind in ``lib/dulvar_tt_025C_1v80.lib`` was compared once with a hand calculation or a second simulation, in separate Tcl scripts and ngspice decks written for the purpose (one-off runs of 2026-12-19 on the same extracted netlists and models, with gmin at 1e-15 S; the scripts are not in the repository). Each ratio is the Liberty figure over the second way.
+One figure of each kind in ``lib/dulvar_tt_025C_1v80.lib`` of the earlier landings (on the five-point index, with the earlier step rule and energies) was compared once with a hand calculation or a second simulation, in separate Tcl scripts and ngspice decks written for the purpose (one-off runs of 2026-12-19 on the same extracted netlists and models, with gmin at 1e-15 S; the scripts are not in the repository). Each ratio is the Liberty figure over the second way.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +561,8 @@ The read driver and the clock gate were checked the same way on 2026-12-20, with
 
 The driver's current is taken in a second run of the disable bench in which Z is held at the level it was driven to (0.167 V and 1.386 V) through 1 ohm, so that the current through the hold is the driver's current alone (54.4 uA and 46.2 uA when on). A sense source in series with the enable device's drain is no measure of it, because the drain junction carries Z's own current as Z moves. Z leaving 0 agrees. Z leaving 1 moves 10% of the swing 7 ps after the pull-up stack's current has fallen to 10%, a factor of 2.2 on delays of a few picoseconds, and at slower TE_B transitions the two part further (-43.2 ps against 3.2 ps at 0.15 ns, -716.5 ps against -17.5 ps at 1.5 ns) for the reason given under Results. The capacitance sum takes the extracted wiring capacitance of Z (0.383 fF) and, from ngspice operating points of the two enable devices every 0.1 V of Z with the driver off, the mean drain junction capacitance (0.434 fF pfet, 0.311 fF nfet) and gate-drain overlap capacitance (0.069 fF pfet, 0.160 fF nfet). The sweep of the clock gate's setup applies the characteriser's own pass rule at each margin, with the ample-margin delay of 79.1 ps.
 
+The repair of this landing moved the delays, transitions and constraints at the grid points that both indexes share by at most 8 ps (0.3%, the read driver's A to Z rise at 0.01 ns and 0.16 pF at ``ss_100C_1v60``) and one or two bisection steps, and the capacitances by at most 0.0032 fF, except the read driver's enable fall transition at 0.01 ns and 0.5 fF, which the last crossing took from 73.2 to 37.2 ps (tt), so these comparisons stand for the committed Liberty. Its energies changed where the old leakage term was wrong (Energy at the largest load), and the doubled-window comparison is their second simulation. Its leakage moved by up to 4.0% (the clock gate with CLK and GATE low at ``ss_100C_1v60``, 2.905 nW to 3.022 nW), where the old 2 ms run had not settled under the default tolerances. A plain ngspice operating point of that state gives 3.022 nW.
+
 Not compared a second way: the two slow libraries, transition tables, the latch's delays and its GATE-to-Q arc, hold, fall setup, pulse width and the GATE pin's energy. signoff's ``arcs`` check re-simulates a sample of each of these at every corner. The second simulations use the same ngspice, models and netlists, so they check the characteriser's benches and measures, not the extraction or the models. At ss the inverter's leakage in state A is 2.706 nW in the Liberty and in a plain ngspice operating point, and 2.823 nW in signoff's own run, which the check accepts.
 
 Tests
@@ -442,11 +570,15 @@ Tests
 
 ``tests/char.test`` covers the measurement code: brackets that pass at both ends, fail at both ends or are reversed, a bracket 1 ps too wide for 12 steps, narrow brackets that miss on either side and are widened, six doublings that reach a threshold and one 1 ps beyond them that fails, a widened bracket that meets the full bracket, whole setup and pulse tables on model latches with their run counts, the capture and hold rules 0.01 ps or 0.1 mV past each limit, the greater pulse width in both orders, ngspice output with a garbled line, a required measure that finds nothing, an ngspice error and a foreign warning, a deck whose netlist is missing, setup and hold found on a model latch and its non-bracketing cases, leakage that has not settled, missing table entries, garbled corner, description and Liberty files, the Verilog writer, and the bench's pulse taken as the greater of two slow libraries in either order, with a missing, garbled or incomplete library failing.
 
-Cases written for cells that Dulvar does not yet have cover a negative delay written as measured, an output that never crosses or crosses after its window, an edge arc to an inverted output on a model of the kit's ``dlxbp_1``, body ports on the bench, and a latch with no true output, an edge arc to a logic output and an edge arc given a sense, which fail. One case runs ngspice on the kit's own ``inv_4`` and ``dlxbp_1`` netlists and finds the inverter's fall at 1.5 ns and its least load negative and every ``Q_N`` delay positive. The step rule is tested at a step 1.25 times the output's share on either side, with a re-run that carries its edge to the next load, and with an output edge that keeps pace with the step and fails after three runs. Cases on exact limits, computed as the rules compute them, hold the capture rule's two limits and the hold rule's two limits, and a bracket that halves onto the resolution, which must stop with three runs. Further cases check that the latch's D is toggled only after GATE has closed, that each leakage state is written with its own condition and value, and that internal power keeps the arc's and the pin's condition. Seven planted faults in ``tests/faults/char_*.patch`` (the job_pin condition negated, leakage collected by the wrong key, an arc's condition dropped from its internal power, the hold rule's swing share divided, either capture limit made strict, and the bisection's early exit made strict) are applied by signoff's ``faults`` check to a copy, each with the one case that must catch it (``tclsh tests/all.tcl -file char.test -match CASE``; cases that a run does not ask for are not counted as skipped). Three-state outputs and clock gates have their own cases: the enable and data levels and senses for an enable that floats the output while high and one that floats it while low (char-82), seven descriptions that must fail (char-83) and five for clock gates (char-91), an enable row that moves the data only while the output floats (char-85, char-85a), disable delays taken by edge through the stated resistor, halved for a drive-2 cell (char-86, char-86a), a disable run that never moves, is held beyond 50% against its driver or moves only after its window (char-87), the output's capacitance with its driver off (char-88), the bench's hold resistors (char-89), the clock gate's stored leakage states (char-92, char-93), setup and hold of a model clock gate for both enable edges and its non-bracketing cases (char-94 to char-95b), and the Liberty and Verilog of both kinds of cell (char-96 to char-98). Test char-90 runs ngspice on the kit's ``ebufn_1`` and requires a disable bench without the resistor to fail.
+Cases written for cells that Dulvar does not yet have cover a negative delay written as measured, an output that never crosses or crosses after its window, an edge arc to an inverted output on a model of the kit's ``dlxbp_1``, body ports on the bench, and a latch with no true output, an edge arc to a logic output and an edge arc given a sense, which fail. One case runs ngspice on the kit's own ``inv_4`` and ``dlxbp_1`` netlists and finds the inverter's fall at 1.5 ns and its least load negative and every ``Q_N`` delay positive. The step rule is tested at a step 1.25 times the output's share on either side, with a re-run that carries its edge to the next load, and with an output edge that keeps pace with the step and fails after three runs. Cases on exact limits, computed as the rules compute them, hold the capture rule's two limits and the hold rule's two limits, and a bracket that halves onto the resolution, which must stop with three runs. Further cases check that the latch's D is toggled only after GATE has closed, that each leakage state is written with its own condition and value, and that internal power keeps the arc's and the pin's condition. Ten planted faults, nine in ``tests/faults/char_*.patch`` and one in ``tests/faults/study_least_miss.patch`` (the job_pin condition negated, leakage collected by the wrong key, an arc's condition dropped from its internal power, the hold rule's swing share divided, either capture limit made strict, the bisection's early exit made strict, the disable edges swapped, the load's charge taken over the whole swing, and the study's largest miss taken as the least) are applied by signoff's ``faults`` check to a copy, each with the one case that must catch it (``tclsh tests/all.tcl -file char.test -match CASE``; cases that a run does not ask for are not counted as skipped). Three-state outputs and clock gates have their own cases: the enable and data levels and senses for an enable that floats the output while high and one that floats it while low (char-82), seven descriptions that must fail (char-83) and five for clock gates (char-91), an enable row that moves the data only while the output floats (char-85, char-85a), disable delays taken by edge through the stated resistor, halved for a drive-2 cell (char-86, char-86a), a disable run that never moves, is held beyond 50% against its driver or moves only after its window (char-87), the output's capacitance with its driver off (char-88), the bench's hold resistors (char-89), the clock gate's stored leakage states (char-92, char-93), setup and hold of a model clock gate for both enable edges and its non-bracketing cases (char-94 to char-95b), and the Liberty and Verilog of both kinds of cell (char-96 to char-98). Test char-90 runs ngspice on the kit's ``ebufn_1`` and requires a disable bench without the resistor to fail.
 
-``char/compare.tcl`` is tested on a library against itself, an entry on each side of each limit, the largest change picked in either order, and libraries in other units or of another shape, which fail.
+``tests/char.test`` is written on the five-point index that its cases were first written for, and sets it at its start. The step rule is tested under both rules: the reference rule's shares, re-runs and bounds (char-64 to char-65b, char-85) and the edge rule's one bound for each kind of run, its divisor and its simulator options (char-64b), which name the same options for a table run and a search run so that none is left behind in a process (char-64f). Energy cases take the load's charge over the swing reached and only on a rise (char-12), take off the DC supply power of the state that an event ends in and fail on a state without one (char-12a), and run a model output that is still moving when its window closes, whose energies must equal those of a window twice as long at every load (char-12b). One case runs ngspice on an output that dips through 80% before it falls and requires the table's crossing to be the edge's (char-41b). Others cover a run stuck a rounding error short of its stop, which is run again half a step longer at most three times, and one stuck elsewhere, which is not (char-41c, char-41d), a deck that carries one section of a model library, with a missing library, an absent section, a line it cannot carry and a section with no end failing (char-64c to char-64e), and the profile's label of a run inside and outside a worker (char-41e).
+
+``char/compare.tcl`` is tested on a library against itself, an entry on each side of the 1% limit and of the floor of every kind, an entry one bisection step away as printed, the largest change picked in either order, a library missing a table, and libraries in other units, garbled or of another shape, which fail (char-76 to char-81).
+
+``tests/study.test`` covers the index study: bilinear interpolation exact on a plane at and off a midpoint, a one-row table along its slews, a point outside the index and an index that does not increase, a miss just past 5% and one just within it on both sides of a table value, the 2 ps floor on both sides and on a negative delay, the largest miss of two tables found in either order with a tie keeping the first, a table holding a plane with no miss and one with a midpoint moved by 6% found by name, a midpoint that was not simulated, a Liberty written on another index, and a missing, a garbled and an incomplete Liberty and a bad command line, which fail. ``tests/profile.test`` sums a profile by corner and kind and fails on a missing, short, garbled, empty or foreign one.
 
 Verilog
 -------
 
-``verilog/dulvar.v`` has each cell's functional body from ``cells/CELL/CELL.v`` with a ``specify`` block from the typical Liberty. Each delay, setup, hold and width is its table's middle entry (0.15 ns and 0.009 pF for delays, 0.5 ns for constraints). Setup and hold are given together in ``$setuphold``, which takes the latch's negative hold times. A three-state path takes six delays in Verilog's order (0 to 1, 1 to 0, 0 to z, z to 1, 1 to z, z to 0), the enable delays for the edges that leave z and the disable delays, from their one-row tables, for those that reach it.
+``verilog/dulvar.v`` has each cell's functional body from ``cells/CELL/CELL.v`` with a ``specify`` block from the typical Liberty. Each delay, setup, hold and width is its table's middle entry (0.35 ns and 0.003 pF for delays, 0.5 ns for constraints). Setup and hold are given together in ``$setuphold``, which takes the latch's negative hold times. A three-state path takes six delays in Verilog's order (0 to 1, 1 to 0, 0 to z, z to 1, 1 to z, z to 0), the enable delays for the edges that leave z and the disable delays, from their one-row tables, for those that reach it.

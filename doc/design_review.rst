@@ -167,3 +167,67 @@ Characterisation found R15, and the plan then gained the cold slow corner and a 
      - The kit cells are characterised at every Dulvar corner, each held to the kit's Liberty of the same name, and compared corner by corner.
      - ``signoff run signoff/kitref.toml`` at three corners.
      - Not in the project yet. Waits for the calibration on kit cells.
+
+Held-out findings on the Liberty
+--------------------------------
+
+The fourth review ran the landed characteriser unchanged on six kit cells that it had never been tuned on, and signoff's kind models check on those Liberty files and on the project's own. Its findings R21 to R24 changed the plan, and the changed plan was reviewed once more, independently of the change, which gave R25 to R28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 27 18 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R21
+     - high
+     - The disable delay followed the bench, not the cell. Held through 30 kohm toward the other rail, Z of the kit's ebufn_2 was pulled to 1.288 V before TE_B moved, and Z moved 10% while the pull-up was still on: -704 ps at a 1.5 ns slew (the kit's Liberty gives -104 ps), -317 ps with 100 kohm and -12 ps with 300 kohm. The read driver states -1.01 ns at ss_n40C_1v60. signoff does not simulate disable arcs.
+     - The disable delay runs from TE_B at 50% until the driver's current into Z, held 10% of the swing from its driven level, less the coupling current of a run held at the rail, has fallen for the last time below 10% of its on value (R26).
+     - A test that doubles the held share at every slew of the read driver, within 5% of the input ramp or 2 ps, and one point compared with a hand estimate within a factor of 1.5.
+     - Not in the project yet. Waits for the repair of the disable figure. The disable tables still come from the resistive hold.
+   * - R22
+     - high
+     - Between grid points the tables missed ngspice by more than 5%: the read driver's TE_B to Z enable rise by 9.2% at 325 ps and 1.25 fF at tt, the kit's inv_4 rise by 7.2% at 1 ns and 98 fF, and its nor2_1 fall by 8.3%, while every grid point passed. signoff's cells check samples grid points only.
+     - Index points are added until every table agrees with ngspice between its points, shown by the index study at every interval (R27). ``signoff/dulvar_models.toml`` (kind models, the project's Liberty and extracted netlists) samples one interval of each table at every corner in CI.
+     - ``signoff run signoff/dulvar_models.toml`` in ``make check``, whole. The index study's largest miss at every corner.
+     - Covered. The index has nine slews and eight loads, denser where the read driver's enable bends (``doc/characterisation.rst``). ``make check`` runs ``signoff run signoff/dulvar_models.toml`` whole, and it passes at every corner on the committed Liberty. The index study found no interval past 5% or 2 ps at any corner (index study of 2026-12-20 on the committed Liberty, 4080 midpoints, largest miss -4.8% of an allowed 5% at tt).
+   * - R23
+     - high
+     - The energy window of a table point closed before the output settled at the largest load, so the "leakage" read from the window's last tenth was charging current (0.589 uA against 2.6 pA settled, kit nor2_1 at 0.16 pF), and the subtraction made the energy negative. The read driver stated a rise energy of -37 fJ at 0.16 pF at ss_n40C_1v60, against +7 fJ at 0.04 pF. signoff compares energy at 1 fF only.
+     - Leakage is the supply power of the DC operating point of the state that the event ends in, and the load term is C times VDD times the swing that the output reached in the window (R25).
+     - Test char-12b, a model output still moving at the end of its window, whose energies must equal those of a window twice as long, and the fault ``char_energy_full_swing`` that it catches. The largest-load entries of every energy table compared with runs whose windows are twice as long.
+     - Covered. The read driver's rise energy at 0.16 pF is now 7.55 fJ at ss_n40C_1v60 (was -37.0 fJ). With windows twice as long every largest-load entry of every energy table agreed within 1% or 0.1 fJ at every corner (108 a corner, largest 0.092 fJ), once the first edge of a run settles for 1.5e5 s/F before the second: with 5e4 s/F the read driver's fall at 0.16 pF carried the end of its rise and was 12% above the doubled window.
+   * - R24
+     - high
+     - Four simulated cells at three corners took 3,435 runs and 508 s on two cores, 0.148 s of wall time a run on two workers. On the latch's bench a 10 ns transient took 0.7 s at a 1 ps step limit and 0.03 s at 10 ps: time followed the points that the fixed step floor forced. The plan's library would take 36 min against a 16 min line.
+     - Each run's step follows the edges that it measures, held to a reference at a quarter of the step limit of commit ce421ce within 1% or a floor stated once per table kind.
+     - The profile by job kind and slew before and after, the ratio of the two characterisers run one after the other on two cores, and the reference comparison at tt and ss_n40C_1v60.
+     - Covered. The committed characteriser took 191.1 s on two cores and commit ce421ce, run straight after it on the same cores, 934.2 s, a ratio of 0.20, for 4491 runs against 3435. Two earlier runs of ce421ce took 1100.4 s and 1072.4 s. The profile before and after is in ``doc/characterisation.rst``. No entry of the new Liberty is past 1% or its floor against the reference at either corner (``doc/characterisation.rst``).
+   * - R25
+     - high
+     - Settling within 1% of the swing would leave the R23 energy negative. The read driver at ss_n40C_1v60, 10 ps and 0.16 pF has a 4.49 ns rise transition, so tau is 3.24 ns and the output resistance 20 kohm. At 1% from the rail 0.79 uA still flows, and over the 16.1 ns window the subtracted "leakage" is 26 fJ, with 4 fJ of load charge not yet delivered.
+     - Leakage from the final state's DC operating point; the load term is C times VDD times the swing reached.
+     - The doubled-window comparison at the largest load of every energy table.
+     - Covered, with R23.
+   * - R26
+     - high
+     - The current-based disable figure also followed its hold. Doubling the held share from 10% to 20% moved the driver's 0-to-Z from 20.4 to 18.2 ps at a 10 ps slew and from 17.7 to 5.1 ps at 1.5 ns, and 1-to-Z at 1.5 ns from 41.5 to 3.1 ps. At 10 ps the 1-to-Z current crossed 10% twice (5.3 and 19.0 ps), because TE_B and its inverse couple into Z through the enable devices.
+     - One stated share (10%). The coupling current of a run held at the rail is subtracted and the last crossing taken. The doubling test is bounded by 5% of the input ramp or 2 ps, and the cross-check is a hand estimate within a factor of 1.5.
+     - The doubling test at every slew and corner on the read driver.
+     - Not in the project yet. Waits for the repair of the disable figure, with R21.
+   * - R27
+     - high
+     - signoff's models check draws one between-point interval for each arc and edge, while a 5 by 5 table has 16. R22's three misses lay in different intervals, so a claim that the check judges every interval was false, and an index grown until that one interval passes is tuned to it.
+     - The plan and the documents say what the check samples. An index study simulates the midpoint of every interval of every delay and slew table at every corner whenever the index or the step rule changes.
+     - ``char/index_study.tcl`` with its tests (``tests/study.test``) and the planted fault ``study_least_miss``. Its figures in ``doc/characterisation.rst``, naming the run.
+     - Covered. The study on the committed Liberty found no midpoint past 5% or 2 ps at any corner. Its largest misses are -4.8% (tt), -4.0% (``ss_100C_1v60``) and +1.59 ps of an allowed 2.01 ps (``ss_n40C_1v60``).
+   * - R28
+     - medium
+     - 508 s for 3,435 runs on two workers is 0.148 s of wall time a run, not the 0.30 s first written, so a quarter of the time is 0.037 s a run, not 0.06 s. A 7 by 7 index with its midpoints would add about 4,560 runs at four corners, 4.6 min at 0.06 s, which put the total at 61.6 min.
+     - The budget is restated at 0.037 s a run with the finer index counted, and the index study runs outside CI.
+     - The repair's time ratio and run count, and CI timed on two cores.
+     - Covered. The count is restated in ``doc/characterisation.rst``: about 19,900 runs for the plan's eleven simulated cells and the kit calibration at four corners, 14.1 min on two cores at the measured 0.043 s a run, against the 15 min of the two characterisation lines. The figure a run is above 0.037 s because the finer index adds table runs, the dearest kind.

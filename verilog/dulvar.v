@@ -9,7 +9,7 @@ module dulvar_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.122, 0.090);
+        (A => Y) = (0.113, 0.074);
     endspecify
 endmodule
 
@@ -31,9 +31,9 @@ module dulvar_latch_1 (
     specify
         $setuphold(negedge GATE, posedge D, 0.365, -0.221);
         $setuphold(negedge GATE, negedge D, 0.398, -0.268);
-        $width(posedge GATE, 0.235);
-        (D => Q) = (0.227, 0.339);
-        (posedge GATE => (Q +: D)) = (0.217, 0.306);
+        $width(posedge GATE, 0.236);
+        (D => Q) = (0.219, 0.355);
+        (posedge GATE => (Q +: D)) = (0.207, 0.296);
     endspecify
 endmodule
 
@@ -45,8 +45,8 @@ module dulvar_tbufn_1 (
     assign Z = TE_B ? 1'bz : A;
 
     specify
-        (A => Z) = (0.236, 0.221);
-        (TE_B => Z) = (0.170, 0.176, 0.057, 0.170, -0.043, 0.176);
+        (A => Z) = (0.194, 0.253);
+        (TE_B => Z) = (0.131, 0.194, 0.065, 0.131, -0.141, 0.194);
     endspecify
 endmodule
 
@@ -65,7 +65,7 @@ module dulvar_icg_1 (
 
     specify
         $setuphold(posedge CLK, posedge GATE, 0.213, -0.119);
-        $setuphold(posedge CLK, negedge GATE, 0.474, -0.457);
-        (CLK => GCLK) = (0.173, 0.203);
+        $setuphold(posedge CLK, negedge GATE, 0.475, -0.457);
+        (CLK => GCLK) = (0.172, 0.251);
     endspecify
 endmodule

@@ -1,0 +1,277 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here char.tcl]
+source [file join $here liberty_read.tcl]
+
+namespace eval ::dulvar::study {
+    # a table holds between its points within 5% of ngspice or 2 ps
+    variable share 0.05
+    variable floor 2e-12
+    variable quantities {cell_rise rise_transition cell_fall fall_transition}
+}
+
+proc ::dulvar::study::usage {} {
+    puts stderr "usage: index_study.tcl --limits FILE --config FILE --netlists DIR --lef FILE --run DIR --lib DIR\
+                 ?--arcs DIR? ?--workers N? ?--corner NAME ...? ?--out FILE? CELL ..."
+    exit 2
+}
+
+proc ::dulvar::study::midpoints {values} {
+    set middles {}
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend middles [expr {($low + $high) / 2.0}]
+    }
+    return $middles
+}
+
+# the interval of a sorted index that holds x
+proc ::dulvar::study::_interval {index x} {
+    if {[llength $index] < 2} {
+        error "an index of [llength $index] points has no interval"
+    }
+    for {set i 0} {$i < [llength $index] - 1} {incr i} {
+        set low [lindex $index $i]
+        set high [lindex $index $i+1]
+        if {!($high > $low)} {
+            error "the index is not increasing at point $i"
+        }
+        if {$x >= $low && $x <= $high} {
+            return [list $i [expr {($x - $low) / ($high - $low)}]]
+        }
+    }
+    error "$x lies outside the index from [lindex $index 0] to [lindex $index end]"
+}
+
+# linear interpolation of a one-row table, bilinear of a two-axis one
+proc ::dulvar::study::interpolate {first second rows x y} {
+    lassign [_interval $first $x] i u
+    if {![llength $second]} {
+        set row [lindex $rows 0]
+        return [expr {(1 - $u) * [lindex $row $i] + $u * [lindex $row $i+1]}]
+    }
+    lassign [_interval $second $y] j v
+    set low [lindex $rows $i]
+    set high [lindex $rows $i+1]
+    return [expr {(1 - $u) * (1 - $v) * [lindex $low $j] + (1 - $u) * $v * [lindex $low $j+1]
+                  + $u * (1 - $v) * [lindex $high $j] + $u * $v * [lindex $high $j+1]}]
+}
+
+# a table's value against ngspice's: {table ngspice miss allowed ratio}
+proc ::dulvar::study::miss {table simulated} {
+    variable share
+    variable floor
+    set allowed [expr {max($share * abs($simulated), $floor)}]
+    set miss [expr {$table - $simulated}]
+    return [list $table $simulated $miss $allowed [expr {abs($miss) / $allowed}]]
+}
+
+# the record whose miss is the greatest share of its allowance; a tie
+# keeps the first
+proc ::dulvar::study::largest {records} {
+    if {![llength $records]} {
+        error "no miss to pick the largest of"
+    }
+    set best [lindex $records 0]
+    foreach record [lrange $records 1 end] {
+        if {[dict get $record ratio] > [dict get $best ratio]} {
+            set best $record
+        }
+    }
+    return $best
+}
+
+# a table of the grid Liberty in seconds and farads: {first second rows}
+proc ::dulvar::study::grid_table {library cell pin related type quantity} {
+    set cell_group [::dulvar::liberty::group $library cell $cell]
+    set timing [::dulvar::liberty::timing [::dulvar::liberty::group $cell_group pin $pin] $related $type]
+    set table [::dulvar::liberty::group $timing $quantity]
+    set first [lmap value [::dulvar::liberty::index $table 1] {expr {$value * 1e-9}}]
+    set second {}
+    if {[::dulvar::liberty::has $table index_2]} {
+        set second [lmap value [::dulvar::liberty::index $table 2] {expr {$value * 1e-12}}]
+    }
+    set rows [lmap row [::dulvar::liberty::values $table] {lmap value $row {expr {$value * 1e-9}}}]
+    set shape [expr {[llength $second] ? [list [llength $first] [llength $second]] : [list 1 [llength $first]]}]
+    if {[llength $rows] != [lindex $shape 0]} {
+        error "$cell $pin from $related $quantity: [llength $rows] rows where the index has [lindex $shape 0]"
+    }
+    foreach row $rows {
+        if {[llength $row] != [lindex $shape 1]} {
+            error "$cell $pin from $related $quantity: a row of [llength $row] where the index has [lindex $shape 1]"
+        }
+    }
+    return [list $first $second $rows]
+}
+
+# The index of a table must be the characteriser's, or the study would
+# judge a table that it did not write. Points are compared to 1 ppm.
+proc ::dulvar::study::same_index {written expected what} {
+    if {[llength $written] != [llength $expected]} {
+        error "$what: the Liberty has [llength $written] points where the characteriser has [llength $expected]"
+    }
+    foreach a $written b $expected {
+        if {abs($a - $b) > 1e-6 * abs($b)} {
+            error "$what: the Liberty's index differs from the characteriser's ($a against $b)"
+        }
+    }
+}
+
+# every midpoint of one table: records with the point, the interpolated
+# table value and the simulated one; simulated is row -> column -> value
+# over the midpoints, a one-row table having column 0 only
+proc ::dulvar::study::table_records {grid simulated} {
+    lassign $grid first second rows
+    set slews [midpoints $first]
+    set loads [expr {[llength $second] ? [midpoints $second] : {{}}}]
+    set records {}
+    foreach slew $slews i [::dulvar::char::_range [llength $slews]] {
+        foreach load $loads j [::dulvar::char::_range [llength $loads]] {
+            if {![dict exists $simulated $i $j]} {
+                error "no simulated value at midpoint $i,$j"
+            }
+            set value [interpolate $first $second $rows $slew $load]
+            lassign [miss $value [dict get $simulated $i $j]] table ngspice difference allowed ratio
+            lappend records [dict create slew $slew load $load table $table ngspice $ngspice \
+                                 miss $difference allowed $allowed ratio $ratio]
+        }
+    }
+    return $records
+}
+
+proc ::dulvar::study::_show {record} {
+    set text [format "%+.2f ps (%+.1f%%) at %.4g ps" [expr {[dict get $record miss] * 1e12}] \
+                  [expr {100.0 * [dict get $record miss] / abs([dict get $record ngspice])}] \
+                  [expr {[dict get $record slew] * 1e12}]]
+    if {[dict get $record load] ne ""} {
+        append text [format ", %.4g fF" [expr {[dict get $record load] * 1e15}]]
+    }
+    append text [format ": table %.2f ps, ngspice %.2f ps, allowed %.2f ps" \
+                     [expr {[dict get $record table] * 1e12}] [expr {[dict get $record ngspice] * 1e12}] \
+                     [expr {[dict get $record allowed] * 1e12}]]
+    return $text
+}
+
+# simulated values of one quantity of an arc, row -> column -> value
+proc ::dulvar::study::_simulated {results arc quantity one_row} {
+    set simulated [dict create]
+    dict for {key value} $results {
+        if {[lrange $key 0 2] ne [list arc $arc $quantity]} continue
+        if {$one_row} {
+            dict set simulated [lindex $key 3] 0 $value
+        } else {
+            dict set simulated [lindex $key 3] [lindex $key 4] $value
+        }
+    }
+    return $simulated
+}
+
+# Judges every delay and transition table of each cell at one corner
+# against its midpoints; slews and loads are the characteriser's grid (a
+# drive-1 cell's loads). Returns {table name} -> its records.
+proc ::dulvar::study::judge {library descriptions results slews loads} {
+    variable quantities
+    set judged [dict create]
+    foreach description $descriptions {
+        set cell [dict get $description name]
+        set own [::dulvar::char::cell_results $results $cell]
+        set number 0
+        foreach arc [dict get $description arcs] {
+            set type [dict get $arc type]
+            set one_row [expr {$type eq "three_state_disable"}]
+            foreach quantity [expr {$one_row ? {cell_rise cell_fall} : $quantities}] {
+                set name "$cell [dict get $arc from]-[dict get $arc to] $type $quantity"
+                set grid [grid_table $library $cell [dict get $arc to] [dict get $arc from] $type $quantity]
+                same_index [lindex $grid 0] $slews "$name, slews"
+                if {!$one_row} {
+                    set drive [dict get $description drive]
+                    same_index [lindex $grid 1] [lmap load $loads {expr {$load * $drive}}] "$name, loads"
+                }
+                dict set judged $name [table_records $grid [_simulated $own $number $quantity $one_row]]
+            }
+            incr number
+        }
+    }
+    return $judged
+}
+
+proc ::dulvar::study::main {argv} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    if {[catch {::dulvar::char::options $argv \
+                    {--limits --config --netlists --lef --run --lib --arcs --workers --corner --out} \
+                    [dict create --workers [exec nproc] --corner {} --arcs [file join $root cells] --out ""]} parsed]} {
+        puts stderr "index_study.tcl: $parsed"
+        usage
+    }
+    lassign $parsed options cells
+    foreach key {--limits --config --netlists --lef --run --lib} {
+        if {![dict exists $options $key]} { usage }
+    }
+    if {![llength $cells]} { usage }
+    set workers [::dulvar::char::_count $options --workers]
+    set run [::dulvar::char::prepare $options $cells]
+    set descriptions [lmap cell [dict get $run simulated] {dict get $cell description}]
+
+    set libraries [dict create]
+    foreach corner [dict get $run corners] {
+        set name [dict get $corner name]
+        dict set libraries $name [::dulvar::liberty::read [file join [dict get $options --lib] dulvar_$name.lib]]
+    }
+
+    # Delay and enable tables run at the midpoints of both axes. Disable
+    # tables have no load axis and are taken at the least load of the grid,
+    # so they run apart with the grid's loads.
+    set grid_slews $::dulvar::char::slews
+    set grid_loads $::dulvar::char::loads
+    set ::dulvar::char::slews [midpoints $grid_slews]
+    set ::dulvar::char::loads [midpoints $grid_loads]
+    set folder [dict get $options --run]
+    set tables [::dulvar::char::pool $run $folder $workers {apply {task {expr {[lindex $task 0] in {table enable}}}}}]
+    set ::dulvar::char::loads $grid_loads
+    set disables [::dulvar::char::pool $run $folder $workers {apply {task {expr {[lindex $task 0] eq "disable"}}}}]
+
+    set lines {}
+    set rows [list "corner,table,slew_ps,load_ff,table_ps,ngspice_ps,miss_ps,allowed_ps"]
+    set past 0
+    foreach corner [dict get $run corners] {
+        set name [dict get $corner name]
+        set results [dict merge [dict get $tables $name] [dict get $disables $name]]
+        set judged [judge [dict get $libraries $name] $descriptions $results $grid_slews $grid_loads]
+        set worst {}
+        dict for {table records} $judged {
+            set record [largest $records]
+            dict set record table_name $table
+            lappend worst $record
+            set count [llength [lmap record $records {if {[dict get $record ratio] > 1} {set record} else continue}]]
+            incr past $count
+            lappend lines "$name $table: [llength $records] midpoints, $count past, largest [_show [largest $records]]"
+            foreach record $records {
+                lappend rows [format "%s,%s,%.4f,%.4f,%.3f,%.3f,%.3f,%.3f" $name $table \
+                    [expr {[dict get $record slew] * 1e12}] \
+                    [expr {[dict get $record load] eq "" ? 0 : [dict get $record load] * 1e15}] \
+                    [expr {[dict get $record table] * 1e12}] [expr {[dict get $record ngspice] * 1e12}] \
+                    [expr {[dict get $record miss] * 1e12}] [expr {[dict get $record allowed] * 1e12}]]
+            }
+        }
+        set record [largest $worst]
+        lappend lines "$name largest: [dict get $record table_name] [_show $record]"
+    }
+    puts [join $lines \n]
+    if {[dict get $options --out] ne ""} {
+        set handle [open [dict get $options --out] w]
+        puts $handle [join $rows \n]
+        close $handle
+    }
+    puts "$past midpoints past 5% or 2 ps, $::dulvar::char::runs transient runs"
+    return [expr {$past > 0}]
+}
+
+if {[info script] eq $::argv0} {
+    interp bgerror {} [list apply {{message options} {
+        puts stderr "index study failed: $message"
+        exit 1
+    }}]
+    if {[catch {::dulvar::study::main $argv} status]} {
+        puts stderr "index study failed: $status"
+        exit 1
+    }
+    exit $status
+}

@@ -25,7 +25,8 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
     make block    # places and routes the cell sampler in build/block/ (doc/block.rst)
     make pin-access   # counts the on-grid access points of every signal pin in each cell's GDS
     make widths   # builds the six width sets under build/widths/, checks their pin access and signs each off for drc, lvs and lef
-    make check    # builds, runs the tests (tests/all.tcl), the pin-access check, the sign-off and the width sets
+    make models   # signs off the committed Liberty as models, between grid points too (signoff/dulvar_models.toml)
+    make check    # builds, runs the tests (tests/all.tcl), the pin-access check, the sign-off, the models check and the width sets
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it on a clean clone and prints `signoff/pending` last.
 
@@ -42,7 +43,7 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 | tclsh 8.6 with tcltest 2.5 | generators and tests |
 | GNU make | the build |
 
-`PDK_ROOT` must hold `sky130A`. Sign-off reads `signoff/dulvar.toml`, which includes the locked `signoff/dulvar.limits.toml`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every cell, view, study and fault of the specification that is not built yet. The width sets are judged by `signoff run signoff/widths.toml --only drc,lvs,lef -D set=SET`, whose last line is `SIGNOFF PARTIAL` because only those three checks run; `make widths` fails when any of them fails.
+`PDK_ROOT` must hold `sky130A`. Sign-off reads `signoff/dulvar.toml`, which includes the locked `signoff/dulvar.limits.toml`. `signoff/dulvar_models.toml` judges the same Liberty files as models, whose `arcs` check also simulates one point between the grid points of each table. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every cell, view, study and fault of the specification that is not built yet. The width sets are judged by `signoff run signoff/widths.toml --only drc,lvs,lef -D set=SET`, whose last line is `SIGNOFF PARTIAL` because only those three checks run; `make widths` fails when any of them fails.
 
 ## Layout of the repository
 
@@ -51,7 +52,7 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 | `tech/` | row template (`template.tcl`), site LEF, routing tracks |
 | `layout/` | CDL reader, width-group reader and Magic generators (namespace `dulvar::layout`) |
 | `cells/CELL/` | schematic (`CELL.cdl`), layout script (`CELL.tcl`), width groups and ranges (`CELL.widths`), functional Verilog (`CELL.v`), what to characterise (`CELL.arcs.tcl`) |
-| `char/` | characteriser, Liberty reader and writer, Verilog writer, the write bench's pulse from the slow Liberty files (`write_pulse.tcl`), the table-by-table comparison of two Liberty files (`compare.tcl`) |
+| `char/` | characteriser, Liberty reader and writer, Verilog writer, the write bench's pulse from the slow Liberty files (`write_pulse.tcl`), the entry-by-entry comparison of two Liberty files (`compare.tcl`), the index study (`index_study.tcl`) and the summary of a run's cost profile (`profile.tcl`) |
 | `benches/` | the specification's benches, run by `signoff` |
 | `scripts/` | Magic batch driver, LEF merger, width-set writer and pin-access check |
 | `block/` | the routed block: sampler RTL, OpenROAD flow, master check, routing-log reader, GDS writer |
