@@ -287,7 +287,7 @@ Every run is written to ``build/char/profile.csv`` (corner, cell, job kind, inpu
 
 By corner the time before was 381 s at tt, 455 s at ``ss_100C_1v60`` and 504 s at ``ss_n40C_1v60``, and after 115, 126 and 132 s. By input slew the table jobs before took 72.7, 72.2, 77.5, 78.6 and 97.1 s at 0.01, 0.04, 0.15, 0.5 and 1.5 ns, the slowest slew the dearest because the fixed 2.5 ps bound drew its long ramps through the most points. After, every one of the nine slews takes 20.6 to 22.6 s. The searches took 337.6, 266.7 and 314.7 s at related slews of 0.01, 0.5 and 1.5 ns before, and 64.4, 52.5 and 55.5 s after. A table run now takes 696 points on average against 5,200, and a search run 192 against 1,010.
 
-The two characterisers were run one after the other on the same two cores, each with ``nproc`` at 2 and the machine otherwise idle, on the netlists of this landing (2026-12-20). The committed characteriser took 191.1 s and ce421ce, run straight after it, 934.2 s, a ratio of 0.20. Two earlier runs of ce421ce on the same cores took 1100.4 s and 1072.4 s, so its time varies by 18% on this machine and the ratio lies between 0.17 and 0.20. The repair runs 4491 transients against 3435, at 0.043 s of wall time a run on two workers against 0.27 to 0.32 s. The per-run figure of the plan's budget (0.037 s) assumed the earlier mix of runs, in which searches, the cheapest runs, were most of the count, and the finer index adds table runs, the dearest. An earlier pair of the two, with a characteriser that differed only in the first edge's settling at the largest load, took 234.7 s and 1072.4 s (0.22).
+The two characterisers were run one after the other on the same two cores, each with ``nproc`` at 2 and the machine otherwise idle, on the netlists of this landing (2026-12-20). The committed characteriser took 191.1 s and ce421ce, run straight after it, 934.2 s, a ratio of 0.20. Two earlier runs of ce421ce on the same cores took 1100.4 s and 1072.4 s, so its time varies by 18% on this machine and the ratio lies between 0.17 and 0.20. The repair runs 4491 transients against 3435, at 0.043 s of wall time a run on two workers against 0.27 to 0.32 s. The per-run figure of the plan's budget (0.037 s) assumed the earlier mix of runs, in which searches, the cheapest runs, were most of the count, and the finer index adds table runs, the dearest. An earlier pair of the two, with a characteriser that differed only in the first edge's settling at the largest load, took 234.7 s and 1072.4 s (0.22). In a ``.ci/run`` of commit b0c9877 on a clean clone with an empty HOME on two cores (``taskset -c 0,1``), ``make lib`` took 222.6 s for the same 4491 runs and ``make check`` 470 s in all.
 
 Runs a corner by kind of cell, from the same run:
 

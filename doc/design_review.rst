@@ -230,4 +230,4 @@ The fourth review ran the landed characteriser unchanged on six kit cells that i
      - 508 s for 3,435 runs on two workers is 0.148 s of wall time a run, not the 0.30 s first written, so a quarter of the time is 0.037 s a run, not 0.06 s. A 7 by 7 index with its midpoints would add about 4,560 runs at four corners, 4.6 min at 0.06 s, which put the total at 61.6 min.
      - The budget is restated at 0.037 s a run with the finer index counted, and the index study runs outside CI.
      - The repair's time ratio and run count, and CI timed on two cores.
-     - Covered. The count is restated in ``doc/characterisation.rst``: about 19,900 runs for the plan's eleven simulated cells and the kit calibration at four corners, 14.1 min on two cores at the measured 0.043 s a run, against the 15 min of the two characterisation lines. The figure a run is above 0.037 s because the finer index adds table runs, the dearest kind.
+     - Covered. A ``.ci/run`` of commit b0c9877 on two cores took 470 s, of which characterisation took 222.6 s. The count is restated in ``doc/characterisation.rst``: about 19,900 runs for the plan's eleven simulated cells and the kit calibration at four corners, 14.1 min on two cores at the measured 0.043 s a run, against the 15 min of the two characterisation lines. The figure a run is above 0.037 s because the finer index adds table runs, the dearest kind.
