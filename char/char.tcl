@@ -138,8 +138,9 @@ proc ::dulvar::char::worker {number setup} {
     if {$running == 0} { set done 1 }
 }
 
-# options of the characteriser and of the studies that share its benches
-proc ::dulvar::char::options {argv allowed defaults} {
+# options of the characteriser and of the studies that share its benches;
+# every option in `required` and one cell at least must be given
+proc ::dulvar::char::options {argv allowed defaults required} {
     set options $defaults
     set cells {}
     while {[llength $argv]} {
@@ -160,6 +161,14 @@ proc ::dulvar::char::options {argv allowed defaults} {
         } else {
             lappend cells $word
         }
+    }
+    foreach key $required {
+        if {![dict exists $options $key]} {
+            error "option $key is missing"
+        }
+    }
+    if {![llength $cells]} {
+        error "no cell is named"
     }
     return [list $options $cells]
 }
@@ -272,15 +281,12 @@ proc ::dulvar::char::main {argv} {
     if {[catch {options $argv {--limits --config --netlists --lef --run --out --arcs --workers --finer --reference
                                --longer --corner} \
                     [dict create --workers [exec nproc] --corner {} --finer 1 --reference 0 --longer 1 \
-                         --arcs [file join $root cells]]} parsed]} {
+                         --arcs [file join $root cells]] \
+                    {--limits --config --netlists --lef --run --out}} parsed]} {
         puts stderr "char.tcl: $parsed"
         usage
     }
     lassign $parsed options cells
-    foreach key {--limits --config --netlists --lef --run --out} {
-        if {![dict exists $options $key]} { usage }
-    }
-    if {![llength $cells]} { usage }
     set workers [_count $options --workers]
     set step_divisor [_count $options --finer]
     variable step_rule

@@ -197,15 +197,12 @@ proc ::dulvar::study::main {argv} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     if {[catch {::dulvar::char::options $argv \
                     {--limits --config --netlists --lef --run --lib --arcs --workers --corner --out} \
-                    [dict create --workers [exec nproc] --corner {} --arcs [file join $root cells] --out ""]} parsed]} {
+                    [dict create --workers [exec nproc] --corner {} --arcs [file join $root cells] --out ""] \
+                    {--limits --config --netlists --lef --run --lib}} parsed]} {
         puts stderr "index_study.tcl: $parsed"
         usage
     }
     lassign $parsed options cells
-    foreach key {--limits --config --netlists --lef --run --lib} {
-        if {![dict exists $options $key]} { usage }
-    }
-    if {![llength $cells]} { usage }
     set workers [::dulvar::char::_count $options --workers]
     set run [::dulvar::char::prepare $options $cells]
     set descriptions [lmap cell [dict get $run simulated] {dict get $cell description}]
@@ -237,12 +234,14 @@ proc ::dulvar::study::main {argv} {
         set judged [judge [dict get $libraries $name] $descriptions $results $grid_slews $grid_loads]
         set worst {}
         dict for {table records} $judged {
-            set record [largest $records]
-            dict set record table_name $table
-            lappend worst $record
-            set count [llength [lmap record $records {if {[dict get $record ratio] > 1} {set record} else continue}]]
+            set largest [largest $records]
+            lappend worst [dict merge $largest [dict create table_name $table]]
+            set count 0
+            foreach record $records {
+                incr count [expr {[dict get $record ratio] > 1}]
+            }
             incr past $count
-            lappend lines "$name $table: [llength $records] midpoints, $count past, largest [_show [largest $records]]"
+            lappend lines "$name $table: [llength $records] midpoints, $count past, largest [_show $largest]"
             foreach record $records {
                 lappend rows [format "%s,%s,%.4f,%.4f,%.3f,%.3f,%.3f,%.3f" $name $table \
                     [expr {[dict get $record slew] * 1e12}] \

@@ -742,7 +742,6 @@ proc ::dulvar::char::when_text {levels} {
 proc ::dulvar::char::job_leakage {sim corner index description} {
     variable fast_slew
     variable first
-    variable slews
     variable leakage_hold
     variable leakage_window
     variable leakage_step
@@ -1035,7 +1034,6 @@ proc ::dulvar::char::job_constraint {sim corner index description kind edge} {
 proc ::dulvar::char::pulse_run {sim corner index description value related_slew width step} {
     variable fast_slew
     variable first
-    variable slews
     variable check_after
     set vdd [dict get $corner vdd]
     lassign [_latch_pins $description] enable data output

@@ -95,9 +95,8 @@ proc ::dulvar::char::spice::run {id params stop step measures {options ""}} {
 # moves no measured window
 proc ::dulvar::char::spice::_stuck_at_end {lines stop} {
     foreach line $lines {
-        if {[regexp {Timestep too small; time = (\S+),} $line -> time]
-                && [string is double -strict [string trimright $time ,]]
-                && abs([string trimright $time ,] - $stop) <= 1e-6 * $stop} {
+        if {[regexp {Timestep too small; time = ([^,\s]+),} $line -> time]
+                && [string is double -strict $time] && abs($time - $stop) <= 1e-6 * $stop} {
             return 1
         }
     }

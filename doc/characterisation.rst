@@ -191,7 +191,7 @@ The read driver's rise energy at 0.16 pF is now 10.21 fJ at tt, 8.44 fJ at ``ss_
 Runs and cost
 -------------
 
-One ngspice process serves one worker on one bench, which holds one cell at one corner, and runs transients through its interactive pipe. The deck carries the one section of the model library that the corner names (``.lib sky130.lib.spice tt`` made ngspice read the includes of every section of the library, 8 to 9 s, against 0.5 s for the section alone, with the same results to the last digit). Each run sets only the sources and loads that differ from the last run with ``alter``, which needs no ``reset``: a reset rebuilds the circuit and took 70 ms a run on the latch's bench, as much as a short transient. Each run ends with ``destroy all``, because a process of the earlier characteriser kept every run's vectors and grew to 350 MB. A worker keeps its bench while it has jobs, then takes the bench with the most jobs left. ``char/char.tcl`` runs as many workers as ``nproc`` gives, each in its own folder (``build/char/CORNER/CELL/wN/``) with a ``.spiceinit`` that sets ``num_threads=1``, a fixed ``rndseed`` and the kit's ``ngbehavior=hsa`` and ``ng_nomodcheck``. Every limit is a count: 12 bisection steps, six doublings of a narrow bracket, three runs of a transient stuck a rounding error short of its stop (each half a step longer). Any other ngspice complaint, a missing measure that the job needs, a garbled measurement line or a job error stops the whole run, and no Liberty file is written. The Liberty of two and of six workers was the same to the last digit, so the order in which workers take jobs does not show.
+One ngspice process serves one worker on one bench, which holds one cell at one corner, and runs transients through its interactive pipe. The deck carries the one section of the model library that the corner names (``.lib sky130.lib.spice tt`` made ngspice read the includes of every section of the library, 8 to 9 s, against 0.5 s for the section alone. A probe of the inverter at tt gave the same delay and operating-point current to the last printed digit both ways). Each run sets only the sources and loads that differ from the last run with ``alter``, which needs no ``reset``: a reset rebuilds the circuit and took 70 ms a run on the latch's bench, as much as a short transient. Each run ends with ``destroy all``, because a process of the earlier characteriser kept every run's vectors and grew to 350 MB. A worker keeps its bench while it has jobs, then takes the bench with the most jobs left. ``char/char.tcl`` runs as many workers as ``nproc`` gives, each in its own folder (``build/char/CORNER/CELL/wN/``) with a ``.spiceinit`` that sets ``num_threads=1``, a fixed ``rndseed`` and the kit's ``ngbehavior=hsa`` and ``ng_nomodcheck``. Every limit is a count: 12 bisection steps, six doublings of a narrow bracket, three runs of a transient stuck a rounding error short of its stop (each half a step longer). Any other ngspice complaint, a missing measure that the job needs, a garbled measurement line or a job error stops the whole run, and no Liberty file is written. The Liberty of two and of six workers was the same to the last digit, so the order in which workers take jobs does not show.
 
 The slow corner's models print ``Warning: Eta0 = ... is negative`` at every device setup. That exact notice is accepted; any other warning fails the run.
 

@@ -171,7 +171,7 @@ Characterisation found R15, and the plan then gained the cold slow corner and a 
 Held-out findings on the Liberty
 --------------------------------
 
-The fourth review ran the landed characteriser unchanged on six kit cells that it had never been tuned on, and signoff's kind models check on those Liberty files and on the project's own. Its findings R21 to R24 changed the plan, and the changed plan was reviewed once more, independently of the change, which gave R25 to R28.
+The design review of the plan records a fourth review, which ran the landed characteriser on six kit cells (inv_4, dlxbp_1, nor2_1, clkbuf_4, ebufn_2 and dlclkp_2) at tt, and signoff's kind models check on those Liberty files and on the project's own tt Liberty. Its findings R21 to R24 changed the plan, and the review of the changed plan gave R25 to R28. The failing cases below are as that record gives them. The project did not repeat the runs on the six kit cells, and its own figures are the ones in the Status column.
 
 .. list-table::
    :header-rows: 1
