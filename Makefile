@@ -95,7 +95,8 @@ check: all
 	$(MAKE) --no-print-directory models
 	$(MAKE) --no-print-directory widths
 
-test:
+# the read driver's disable cases simulate its extracted netlist
+test: $(EXTRACTED)
 	$(TCLSH) tests/all.tcl
 
 signoff: all

@@ -69,15 +69,16 @@ namespace eval ::dulvar::char {
     # a study of the step's effect divides every bound by this
     variable step_divisor 1
 
-    # A disabled three-state output keeps its charge, so a disable run holds
-    # it through this resistor (for drive 1, divided by the drive) toward the
-    # rail opposite its driven level, at the least load, and the delay runs
-    # until it has moved disable_share of the swing from that level. An
-    # enable run pulls the floating output to the other rail through
-    # pull_resistance and lets it go before the enable edge. A three-state
-    # output's capacitance is taken through sense_resistance.
-    variable hold_resistance 30e3
+    # A disabled three-state output keeps its charge, so no move of the
+    # output times its disable. A disable run holds the output through
+    # sense_resistance, disable_share of the swing off its driven level, and
+    # the driver has let go once its current has fallen below let_go_share
+    # of its value before the edge (job_disable). An enable run pulls the
+    # floating output to the other rail through pull_resistance and lets it
+    # go before the enable edge. A three-state output's capacitance is taken
+    # through sense_resistance.
     variable disable_share 0.1
+    variable let_go_share 0.1
     variable pull_resistance 1e3
     variable sense_resistance 1.0
 }
@@ -486,17 +487,21 @@ proc ::dulvar::char::job_enable {sim corner index description arc_number slew_in
     return $results
 }
 
-# Disable delays at one enable slew and the least load. The output is
-# driven high with its hold at 0 V, then floated; then driven low with its
-# hold at VDD, then floated. Each delay runs from the enable's 50% point
-# until the output has moved disable_share of the swing from the level it
-# was driven to against the hold resistor.
+# Disable delays at one enable slew. A source holds the output
+# disable_share of the swing off the level that the driver drives it to,
+# first high and then low, while the enable floats it; a second run holds
+# it at the driven rail, where the only current through the hold is what
+# the enable and its inverse couple through the enable devices. Each delay
+# runs from the enable's 50% point until the driver's current, the first
+# run's less the second's, last falls below let_go_share of its value
+# before the edge.
 proc ::dulvar::char::job_disable {sim corner index description arc_number slew_index} {
     variable fast_slew
     variable slews
     variable first
-    variable hold_resistance
     variable disable_share
+    variable let_go_share
+    variable sense_resistance
     set vdd [dict get $corner vdd]
     set drive [dict get $description drive]
     set arc [lindex [dict get $description arcs] $arc_number]
@@ -510,12 +515,11 @@ proc ::dulvar::char::job_disable {sim corner index description arc_number slew_i
 
     set gate [bench::start $on]
     set input [bench::start $rise_data]
-    set hold [bench::start 0.0]
     set first_edge [expr {$first + $half}]
     bench::edge gate $first_edge $slew $off
-    set time [expr {$first_edge - $half + $gap + $fast}]
-    bench::edge hold $time $fast_slew $vdd
-    set time [expr {$time + 2 * $fast + $first}]
+    # the hold moves between the windows, while the driver is off
+    set between [expr {$first_edge - $half + $gap + $first / 2.0}]
+    set time [expr {$between + $first / 2.0}]
     bench::edge input $time $fast_slew $fall_data
     set time [expr {$time + 2 * $fast + $first}]
     bench::edge gate $time $fast_slew $on
@@ -524,37 +528,38 @@ proc ::dulvar::char::job_disable {sim corner index description arc_number slew_i
     set waves [_start_waves $description {}]
     dict set waves $enable $gate
     dict set waves $data $input
-    dict set waves [bench::hold $output] $hold
-    dict set waves [bench::hold_conductance $output] [bench::start [expr {$drive / $hold_resistance}]]
+    dict set waves [bench::hold_conductance $output] [bench::start [expr {1.0 / $sense_resistance}]]
 
-    set node [bench::node $index $output]
-    set events [list first $first_edge fall -1 second $second_edge rise 1]
-    set measures {}
-    foreach {tag edge direction sign} $events {
+    # times are echoed in ps from each window's start, which keeps their
+    # six digits where the current falls
+    set events [list first $first_edge 1 cell_fall second $second_edge -1 cell_rise]
+    set source [bench::hold_sense $index $output]
+    set measures [list [list disable_current "let disable_current = i($source)\necho disable_current = \$&disable_current" wave]]
+    foreach {tag edge sign quantity} $events {
         set start [expr {$edge - $half}]
-        lappend measures [list ${tag}_level "meas tran ${tag}_level find v($node) at=$start"] \
-            [list ${tag}_moved "let ${tag}_to = ${tag}_level + $sign * $disable_share * $vdd\n[string trim [lindex [_cross ${tag}_moved $node "\$&${tag}_to" $direction $start] 1]]" 1]
+        lappend measures [list ${tag}_time "let ${tag}_time = (time - $start) * 1e12\necho ${tag}_time = \$&${tag}_time" wave]
     }
-    set params [_params $index $waves $output $load]
     set stop [expr {$second_edge - $half + $gap}]
-    set values [{*}$sim $params $stop $measures [step_for [list [bench::ramp $slew]] {} table]]
+    set step [step_for [list [bench::ramp $slew]] {} table]
+    foreach run {held rail} share [list $disable_share 0.0] {
+        set hold [bench::start [expr {$vdd * (1 - $share)}]]
+        bench::edge hold $between $fast_slew [expr {$vdd * $share}]
+        dict set waves [bench::hold $output] $hold
+        set values($run) [{*}$sim [_params $index $waves $output $load] $stop $measures $step]
+    }
 
     set results {}
-    foreach {tag edge direction sign} $events quantity {cell_fall cell_rise} {
+    foreach {tag edge sign quantity} $events {
         set start [expr {$edge - $half}]
-        set level [dict get $values ${tag}_level]
-        if {($sign < 0) != ($level > 0.5 * $vdd)} {
-            error "[dict get $description name] $output: the hold resistor holds $output at [format %.3f $level] V\
-                   against its driver before the disable edge at [bench::_ns $edge] ns"
+        foreach run {held rail} {
+            set wave($run) [list [lmap time [dict get $values($run) ${tag}_time] {expr {$time * 1e-12}}] \
+                                [dict get $values($run) disable_current]]
         }
-        set end [expr {$start + $gap}]
-        if {![dict exists $values ${tag}_moved] || [dict get $values ${tag}_moved] >= $end} {
-            error "[dict get $description name] $output: $output did not move [expr {round($disable_share * 100)}]% of\
-                   the swing from its driven level of [format %.3f $level] V between [bench::_ns $start] and\
-                   [bench::_ns $end] ns, so nothing held it toward the other rail"
+        if {[catch {let_go $wave(held) $wave(rail) 0.0 $gap $sign $let_go_share} released]} {
+            error "[dict get $description name] $output, driven [expr {$sign > 0 ? "high" : "low"}]\
+                   and disabled at [bench::_ns $edge] ns: $released"
         }
-        set moved [dict get $values ${tag}_moved]
-        lappend results [list arc $arc_number $quantity $slew_index] [expr {$moved - $edge}]
+        lappend results [list arc $arc_number $quantity $slew_index] [expr {$start + $released - $edge}]
     }
     return $results
 }

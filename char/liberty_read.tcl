@@ -56,6 +56,10 @@ proc ::dulvar::liberty::parse {text {source liberty}} {
     if {[llength $statements] != 1 || [lindex $statements 0 0] ne "group"} {
         error "$source: expected one library group"
     }
+    set type [dict get [lindex $statements 0 1] type]
+    if {$type ne "library"} {
+        error "$source: expected one library group, found a group '$type'"
+    }
     return [lindex $statements 0 1]
 }
 

@@ -121,3 +121,98 @@ proc ::dulvar::char::mean {values} {
     if {$values eq ""} { error "no value to average" }
     return [expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
+
+# A wave is {times values}: times rising, a value at each.
+proc ::dulvar::char::_wave_checked {name wave} {
+    if {[llength $wave] != 2} {
+        error "$name: a wave is a list of times and a list of values"
+    }
+    lassign $wave times values
+    if {[llength $times] != [llength $values]} {
+        error "$name: [llength $times] times against [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "$name: a wave needs two points at least"
+    }
+    set last ""
+    foreach time $times value $values {
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "$name: '$time' '$value' is not a time and a value"
+        }
+        if {$last ne "" && $time < $last} {
+            error "$name: its times fall from $last to $time"
+        }
+        set last $time
+    }
+}
+
+# the wave's values at each of `grid` (rising), straight between its
+# points; a grid time outside the wave fails
+proc ::dulvar::char::_resample {name wave grid} {
+    lassign $wave times values
+    set count [llength $times]
+    set k 0
+    set result {}
+    foreach time $grid {
+        if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+            error "$name: no value at $time, outside [lindex $times 0] to [lindex $times end]"
+        }
+        while {$k < $count - 2 && [lindex $times $k+1] < $time} {
+            incr k
+        }
+        set t0 [lindex $times $k]
+        set t1 [lindex $times $k+1]
+        set v0 [lindex $values $k]
+        set v1 [lindex $values $k+1]
+        if {$t1 <= $t0} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+# When a three-state driver lets go of its output: `held` is the current
+# into a hold that keeps the output off its driven rail and `rail` the
+# current with the output held at that rail, which is only what the enable
+# and its inverse couple through the enable devices. The driver's current
+# is their difference, taken at every point of either inside [from, to];
+# its value at `from` must have the driver's sense (`sign`, +1 into the
+# hold), and the driver lets go where that current last falls below
+# `share` of it. It must stay below to `to`.
+proc ::dulvar::char::let_go {held rail from to sign share} {
+    _wave_checked "the held run" $held
+    _wave_checked "the rail run" $rail
+    if {!($to > $from)} {
+        error "an empty window from $from to $to"
+    }
+    set grid [lsort -real -unique [concat $from $to \
+        [lmap time [concat [lindex $held 0] [lindex $rail 0]] {
+            if {$time <= $from || $time >= $to} continue
+            set time
+        }]]]
+    set driver [lmap a [_resample "the held run" $held $grid] b [_resample "the rail run" $rail $grid] {
+        expr {$a - $b}
+    }]
+    set on [lindex $driver 0]
+    if {$sign * $on <= 0} {
+        error "the driver carries [format %.3g $on] A into the hold before the edge, not a current\
+               [expr {$sign > 0 ? "into" : "out of"}] it"
+    }
+    set ratios [lmap current $driver {expr {$current / $on}}]
+    if {[lindex $ratios end] >= $share} {
+        error "the driver still carries [format %.3g [expr {100.0 * [lindex $ratios end]}]]% of its current\
+               at the end of its window, so it never let go"
+    }
+    for {set k [expr {[llength $ratios] - 1}]} {$k > 0} {incr k -1} {
+        set before [lindex $ratios $k-1]
+        if {$before >= $share} {
+            set after [lindex $ratios $k]
+            set t0 [lindex $grid $k-1]
+            set t1 [lindex $grid $k]
+            return [expr {$t0 + ($t1 - $t0) * ($before - $share) / ($before - $after)}]
+        }
+    }
+    error "the driver's current never fell below [expr {100.0 * $share}]% of its value"
+}

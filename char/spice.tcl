@@ -22,7 +22,7 @@ proc ::dulvar::char::spice::start {folder deck} {
     set workers($id) [dict create chan $chan params {} options "" marker 0 folder $folder]
     set lines [_exchange $id {}]
     foreach line $lines {
-        if {[_fatal $line]} {
+        if {[_fatal [string trim $line]]} {
             stop $id
             error "ngspice could not load $folder/bench.sp: $line"
         }
@@ -157,23 +157,46 @@ proc ::dulvar::char::spice::_fatal {line} {
     return [regexp -nocase {error|warning|no such command|aborted|too small|singular|not found|cannot|can't} $line]
 }
 
-# measured values from ngspice's output; a failed measure is allowed only
-# where it is optional, and any other complaint stops the run
+# Measured values from ngspice's output. A measure is {name command
+# ?kind?}: kind 0 or none is a required value, 1 an optional one that may
+# fail, and wave a required list of values that the command echoes on one
+# line as "name = v1 v2 ...". Any other complaint stops the run.
 proc ::dulvar::char::spice::parse {lines measures} {
     set wanted [dict create]
     foreach measure $measures {
-        lassign $measure name command optional
-        dict set wanted [string tolower $name] [expr {$optional eq "" ? 0 : $optional}]
+        lassign $measure name command kind
+        if {$kind eq ""} {
+            set kind 0
+        }
+        if {$kind ni {0 1 wave}} {
+            error "measure $name: kind '$kind' is not 0, 1 or wave"
+        }
+        dict set wanted [string tolower $name] $kind
     }
     set values [dict create]
     set failed {}
     foreach line $lines {
         set text [string trim $line]
-        if {[regexp {^(\S+)\s*=\s*(\S*)} $text -> name value] && [dict exists $wanted [string tolower $name]]} {
+        if {[regexp {^(\S+)\s*=\s*(.*)$} $text -> name value] && [dict exists $wanted [string tolower $name]]} {
+            set key [string tolower $name]
+            if {[dict get $wanted $key] eq "wave"} {
+                set wave [regexp -all -inline {\S+} $value]
+                if {![llength $wave]} {
+                    error "garbled wave line: '$text'"
+                }
+                foreach number $wave {
+                    if {![string is double -strict $number]} {
+                        error "garbled wave line: '[string range $text 0 79]'"
+                    }
+                }
+                dict set values $key [lmap number $wave {expr {double($number)}}]
+                continue
+            }
+            set value [lindex [regexp -all -inline {\S+} $value] 0]
             if {![string is double -strict $value]} {
                 error "garbled measurement line: '$text'"
             }
-            dict set values [string tolower $name] [expr {double($value)}]
+            dict set values $key [expr {double($value)}]
             continue
         }
         if {[regexp -nocase {^meas\s+\S+\s+(\S+)\s.*failed!$} $text -> name]} {
@@ -186,10 +209,10 @@ proc ::dulvar::char::spice::parse {lines measures} {
         }
     }
     set result [dict create]
-    dict for {name optional} $wanted {
+    dict for {name kind} $wanted {
         if {[dict exists $values $name]} {
             dict set result $name [dict get $values $name]
-        } elseif {!($optional && $name in $failed)} {
+        } elseif {!($kind eq "1" && $name in $failed)} {
             error "ngspice gave no value for measure $name"
         }
     }

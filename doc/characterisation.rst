@@ -80,7 +80,7 @@ Methods
    * - three-state enable
      - one run for each output edge. The run starts from the operating point with the driver off and the data at its new value, pulls the output to the other rail through 1 kohm (divided by the drive), lets it go, and enables it at the table's transition and load. Delay, transition and internal energy are taken as for any arc. The cell's inner nodes (the stack's middle nodes) start as they settle with the driver off, which is also where signoff's ``arcs`` check starts them.
    * - three-state disable
-     - the output is held through a resistor of 30 kohm (divided by the drive) toward the rail opposite the one it is driven to, at the least load. The delay runs from the enable's 50% point until the output has moved 10% of the swing from the level at which it sat, driven against the resistor, when the enable's ramp began. The table has one row over the enable's transition, as no load is driven, and its transitions are zero, as in the kit. ``cell_fall`` is the output leaving 1 and ``cell_rise`` the output leaving 0. A run whose output does not move within its window, or whose resistor holds it beyond 50% of the swing against its driver, stops with an error.
+     - the time from the enable's 50% point until the driver lets go of the output (Disable delay). Two runs at each enable transition: in the first a source holds the output 10% of the swing off the rail it is driven to, through 1 ohm, and in the second at that rail. The driver's current is the first run's current into the hold less the second's, and the delay ends at its last fall below 10% of its value before the enable's ramp. The table has one row over the enable's transition, as no load is driven, and its transitions are zero, as in the kit. ``cell_fall`` is the output leaving 1 and ``cell_rise`` the output leaving 0. A run whose driver carries no current of its own sense before the edge, or still carries 10% or more at the end of its window, stops with an error.
    * - capacitance of a three-state output
      - the output's driver is turned off and the output is ramped through 1 ohm at the middle slew of the index (0.35 ns). The charge over VDD, less the load, is the capacitance.
    * - setup and hold of a clock gate
@@ -151,7 +151,7 @@ signoff's models check (``signoff/dulvar_models.toml``, kind models, on the comm
         --netlists build/extracted --lef build/lef/dulvar.lef --run build/study --lib lib \
         --out build/study/midpoints.csv dulvar_inv_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
 
-The index study of 2026-12-20 on the committed Liberty (1200 runs at three corners, 79 s on two workers) simulated 4080 midpoints of 78 tables (26 a corner) and found none past 5% or 2 ps at any corner. The largest miss of each corner:
+The index study of 2026-12-20 on the committed Liberty, rerun after the disable bench changed (1224 runs at three corners, 35 s on six workers), simulated 4080 midpoints of 78 tables (26 a corner) and found none past 5% or 2 ps at any corner. The disable tables' largest misses are +0.52 ps of 2 ps (Z leaving 1 at 0.105 ns, ``ss_n40C_1v60``) and -1.70 ps of 2.94 ps (Z leaving 0 at 0.25 ns, tt). The largest miss of each corner:
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +188,155 @@ Every energy table was compared with a run whose windows are all twice as long (
 
 The read driver's rise energy at 0.16 pF is now 10.21 fJ at tt, 8.44 fJ at ``ss_100C_1v60`` and 7.55 fJ at ``ss_n40C_1v60`` (against 10.19, 8.42 and 7.52 fJ at 0.05 pF). The Liberty of the last landing gave 6.79 fJ, -7.7 fJ and -37.0 fJ at 0.16 pF, because leakage was read from the last tenth of the window while the output still charged (design review R23 and R25).
 
+Disable delay
+-------------
+
+A disabled three-state output keeps its charge, so nothing moves it when its driver turns off, and a disable delay needs a bench that defines when the driver has let go. The earlier bench held the output through 30 kohm toward the other rail and took the delay at a move of 10% of the swing. That figure followed the resistor, not the cell: the resistor pulled Z away from its driven level before TE_B moved, and Z moved 10% while the pull-up was still on, down to -1010.9 ps at a 1.5 ns TE_B transition at ``ss_n40C_1v60`` (design review R21).
+
+The delay now runs from TE_B at 50% until the driver lets go of Z (R26). Each row of the table takes two runs of the same waves. In the first a source holds Z 10% of the swing off the level that the driver drives it to (through 1 ohm, first at 90% of VDD while the driver drives it high, then at 10% while it drives it low). In the second the source holds Z at the driven rail, where the driver carries no current and the current through the hold is what TE_B and its inverse couple into Z. ngspice echoes the hold's current and the time at every point of each run (``echo NAME = $&VECTOR``, times in ps from the start of each edge's window, so that their six printed digits resolve 0.01 ps or better where the current falls). ``::dulvar::char::let_go`` in ``char/measure.tcl`` takes the first run's current less the second's at every time point of either run inside the window, straight between each run's own points. Its value where TE_B's ramp begins is the driver's on current, which must have the driver's sense. The driver has let go at the last fall of that current below 10% of its on value, and it must stay below to the end of the window, or the run stops. The hold moves between the two edges' windows, while the driver is off. Each row costs two runs, 27 more than before at three corners (4518 runs in all).
+
+The read driver's disable figures in ps, before (held through 30 kohm, commit 4455714's Liberty) and after (the committed Liberty), at every TE_B transition:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, edge, figure
+     - 0.01 ns
+     - 0.025 ns
+     - 0.06 ns
+     - 0.15 ns
+     - 0.35 ns
+     - 0.65 ns
+     - 0.95 ns
+     - 1.25 ns
+     - 1.5 ns
+   * - ``tt_025C_1v80``, Z leaving 1, resistor
+     - 13.0
+     - 10.6
+     - -2.6
+     - -43.2
+     - -140.8
+     - -290.4
+     - -440.6
+     - -591.3
+     - -716.8
+   * - ``tt_025C_1v80``, Z leaving 1, driver
+     - -3.2
+     - -4.3
+     - -4.2
+     - 0.7
+     - 13.8
+     - 33.9
+     - 54.2
+     - 74.5
+     - 91.6
+   * - ``tt_025C_1v80``, Z leaving 0, resistor
+     - 36.9
+     - 41.6
+     - 48.5
+     - 56.9
+     - 64.6
+     - 64.0
+     - 56.9
+     - 46.3
+     - 35.7
+   * - ``tt_025C_1v80``, Z leaving 0, driver
+     - 19.2
+     - 24.5
+     - 35.3
+     - 49.9
+     - 64.4
+     - 71.7
+     - 71.6
+     - 67.6
+     - 62.4
+   * - ``ss_100C_1v60``, Z leaving 1, resistor
+     - 15.6
+     - 13.3
+     - -2.3
+     - -47.6
+     - -155.9
+     - -323.4
+     - -492.2
+     - -661.1
+     - -802.6
+   * - ``ss_100C_1v60``, Z leaving 1, driver
+     - -3.8
+     - -4.8
+     - -3.6
+     - 5.1
+     - 28.2
+     - 63.2
+     - 98.3
+     - 134.3
+     - 163.4
+   * - ``ss_100C_1v60``, Z leaving 0, resistor
+     - 44.8
+     - 50.8
+     - 62.8
+     - 82.2
+     - 110.0
+     - 134.6
+     - 150.5
+     - 161.5
+     - 168.3
+   * - ``ss_100C_1v60``, Z leaving 0, driver
+     - 29.0
+     - 35.1
+     - 50.0
+     - 79.2
+     - 120.5
+     - 162.1
+     - 192.9
+     - 217.8
+     - 235.6
+   * - ``ss_n40C_1v60``, Z leaving 1, resistor
+     - 12.7
+     - 8.6
+     - -14.9
+     - -72.2
+     - -206.2
+     - -413.6
+     - -623.7
+     - -834.8
+     - -1010.9
+   * - ``ss_n40C_1v60``, Z leaving 1, driver
+     - -5.9
+     - -12.0
+     - -21.9
+     - -42.5
+     - -83.6
+     - -143.9
+     - -204.3
+     - -266.0
+     - -315.8
+   * - ``ss_n40C_1v60``, Z leaving 0, resistor
+     - 39.9
+     - 46.7
+     - 60.2
+     - 84.4
+     - 127.0
+     - 175.2
+     - 213.8
+     - 246.6
+     - 270.9
+   * - ``ss_n40C_1v60``, Z leaving 0, driver
+     - 22.9
+     - 29.9
+     - 46.2
+     - 77.9
+     - 128.5
+     - 186.7
+     - 234.6
+     - 276.4
+     - 307.9
+
+The figure as a property of the cell is held by two tests on the read driver's extracted netlist at every transition of the index (``tests/char.test``, which needs ``make extract`` first). The first doubles the held share to 20% at tt and at both slow corners, and each figure must move by less than 5% of the input ramp or 2 ps (char-90a to char-90c). At transitions of 0.15 ns and more every figure passes. The largest movement is 72.0 ps of 125 ps allowed (Z leaving 1 at 1.5 ns, ``ss_100C_1v60``): with a slow TE_B the enable pfet lets go below its threshold, where its current depends on the voltage across it. Seven figures at 0.01 to 0.06 ns move past the bound, the largest by 3.45 ps of 2.08 ps allowed (Z leaving 1 at 0.025 ns, ``ss_100C_1v60``): at tt Z leaving 1 by 3.01 ps of 2.08 ps at 0.025 ns; at ``ss_100C_1v60`` Z leaving 0 by 2.27 ps of 2.00 ps at 0.01 ns and 2.24 ps of 2.08 ps at 0.025 ns, and Z leaving 1 by 3.45 ps of 2.08 ps at 0.025 ns and 5.34 ps of 5.00 ps at 0.06 ns; at ``ss_n40C_1v60`` Z leaving 1 by 3.05 ps of 2.08 ps at 0.025 ns and 5.10 ps of 5.00 ps at 0.06 ns. The three cases are listed misses in ``signoff/pending``.
+
+The second test compares Z leaving 1 with a hand estimate: the driver lets go as TE_B, a straight ramp, reaches the enable pfet's source less its threshold, both read from an ngspice operating point of the held bench before the edge (at tt the pfet's threshold is 0.757 V and its source, the stack's middle node, sits at 1.714 V, so TE_B crosses at 53.1% of its swing). At the fastest transition, 0.01 ns at tt, the figure is -3.24 ps against an estimate of +0.52 ps, outside the factor of 1.5 that the plan sets (char-90d, a listed miss). At the slowest transition, 1.5 ns, the figure is 1.17 times the estimate at tt (91.6 ps against 78.2 ps), 1.20 times at ``ss_100C_1v60`` (163.4 ps against 136.5 ps) and 0.91 times at ``ss_n40C_1v60`` (-315.8 ps against -345.3 ps), where the pfet's threshold is 0.946 V and its source 1.525 V (char-90e).
+
+The fast transitions miss because the run held at the rail does not carry the held run's coupling. A one-off script on the characteriser's own disable job, with the channel current of each enable device added to every run (BSIM4's drain current of the device, which carries none of its charging current; 2026-12-20 on the netlist and characteriser of this landing, not in the repository), gives the second way. For Z leaving 0 the nfet's own current falls below 10% 2.0 to 3.7 ps after the figure at every transition and corner. For Z leaving 1 the figure is 5.4 to 15.8 ps earlier than the pfet's own current at every transition and corner. At 0.01 ns and tt the pfet's current falls below 10% at 10.6 ps into TE_B's ramp (+2.3 ps from its 50% point), while the two runs' difference does so at 5.1 ps and then swings to -21 uA. In the run held at the rail the pfet's source is at VDD, so it turns off at a higher TE_B, and the charge that TE_B couples into the stack's middle node flows through the pfet's channel into Z (19.7 uA at 4.5 ps into the ramp). The difference of the two runs therefore holds part of each run's coupling, which is as large as the driver's own current at the fastest transitions. The figure is that of the method the plan sets; it is not replaced by the channel current, which needs the enable device's name in each netlist.
+
 Runs and cost
 -------------
 
@@ -195,7 +344,7 @@ One ngspice process serves one worker on one bench, which holds one cell at one 
 
 The slow corner's models print ``Warning: Eta0 = ... is negative`` at every device setup. That exact notice is accepted; any other warning fails the run.
 
-Every run is written to ``build/char/profile.csv`` (corner, cell, job kind, input slew, time points and seconds), and ``char/profile.tcl`` sums it by corner and kind, or with ``--by slew`` by slew too. ``make lib`` writes the summary to ``build/log/char_profile.txt``. The profile before is commit ce421ce's characteriser with the same record added and nothing else changed, run on two cores (``taskset -c 0,1``) on 2026-12-20 while other runs used the other cores (734.1 s). The profile after is the committed characteriser on the same two cores with the machine otherwise idle (191.1 s). Seconds are summed over both workers.
+Every run is written to ``build/char/profile.csv`` (corner, cell, job kind, input slew, time points and seconds), and ``char/profile.tcl`` sums it by corner and kind, or with ``--by slew`` by slew too. ``make lib`` writes the summary to ``build/log/char_profile.txt``. The profile before is commit ce421ce's characteriser with the same record added and nothing else changed, run on two cores (``taskset -c 0,1``) on 2026-12-20 while other runs used the other cores (734.1 s). The profile after is the characteriser of commit 4455714 on the same two cores with the machine otherwise idle (191.1 s); the disable bench of the next landing adds one run to each disable row (Disable delay). Seconds are summed over both workers.
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +520,7 @@ Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) 
 
 Pin capacitances at tt are 2.72 fF (inverter A), 1.83 fF (latch D) and 4.03 fF (latch GATE).
 
-The read driver and the clock gate, from the same run, at the same transition and load (disable delays at their least load):
+The read driver and the clock gate, from the same run, at the same transition and load (disable delays, which drive no load, from the run of this landing that wrote the committed Liberty; every other figure of the run before it is unchanged to the last digit):
 
 .. list-table::
    :header-rows: 1
@@ -397,13 +546,13 @@ The read driver and the clock gate, from the same run, at the same transition an
      - 104.8 ps
      - 119.2 ps
    * - TE_B to Z disable, Z leaving 0
-     - 36.9 ps
-     - 44.8 ps
-     - 39.9 ps
+     - 19.2 ps
+     - 29.0 ps
+     - 22.9 ps
    * - disable, Z leaving 1
-     - 13.0 ps
-     - 15.6 ps
-     - 12.7 ps
+     - -3.2 ps
+     - -3.8 ps
+     - -5.9 ps
    * - ``dulvar_icg_1`` CLK to GCLK, rise
      - 80.3 ps
      - 134.3 ps
@@ -431,7 +580,7 @@ The read driver and the clock gate, from the same run, at the same transition an
 
 Pin capacitances at tt are 1.85 fF (driver A), 2.77 fF (TE_B), 1.35 fF (Z with the driver off), 5.21 fF (clock gate CLK) and 1.69 fF (GATE).
 
-The disable delay of Z leaving 1 falls steeply with a slow TE_B: -716.8 ps at 1.5 ns and tt. The pull-up stack weakens as soon as TE_B starts to rise, and against 30 kohm Z has moved 10% of the swing once the stack has lost about a third of its current, well before TE_B reaches 50%. Z leaving 0 is driven by the nfet stack through the enable inverter and does not show this (35.7 ps at 1.5 ns). The enable delay depends on the charge left on the stack's middle nodes. Taken from their settled state, as here and in signoff's check, Z rises in 31.6 ps at 0.025 ns and 0.5 fF at tt. The same edge at 0.04 ns after the driver had just driven Z low took 44.4 ps in the characteriser's first bench, which moved the data while Z floated, against 36.9 ps from the settled state. The Liberty does not cover that slower case.
+The disable delay of Z leaving 1 rises with a slow TE_B at tt and ``ss_100C_1v60`` (91.6 ps and 163.4 ps at 1.5 ns) and falls at ``ss_n40C_1v60`` (-315.8 ps), where the enable pfet's threshold is 0.95 V of a 1.60 V supply and the pfet lets go with TE_B at 36% of its swing (Disable delay). Z leaving 0 is driven by the nfet stack through the enable inverter (62.4 ps at 1.5 ns and tt). The enable delay depends on the charge left on the stack's middle nodes. Taken from their settled state, as here and in signoff's check, Z rises in 31.6 ps at 0.025 ns and 0.5 fF at tt. The same edge at 0.04 ns after the driver had just driven Z low took 44.4 ps in the characteriser's first bench, which moved the data while Z floated, against 36.9 ps from the settled state. The Liberty does not cover that slower case.
 
 Latch write bench
 -----------------
@@ -542,14 +691,18 @@ The read driver and the clock gate were checked the same way on 2026-12-20, with
      - Liberty
      - Second way
      - Ratio
-   * - ``dulvar_tbufn_1`` disable, Z leaving 0, TE_B at 0.01 ns
-     - 36.9 ps
-     - 35.1 ps, the driver's current falling to 10% of its on value
-     - 1.05
-   * - disable, Z leaving 1, TE_B at 0.01 ns
-     - 13.0 ps
-     - 6.0 ps, the same
-     - 2.17
+   * - ``dulvar_tbufn_1`` disable, Z leaving 0, TE_B at 0.01 ns (Liberty of this landing)
+     - 19.2 ps
+     - 21.1 ps, the enable nfet's own current falling to 10% (Disable delay)
+     - 0.91
+   * - disable, Z leaving 1, TE_B at 0.01 ns (Liberty of this landing)
+     - -3.2 ps
+     - +2.3 ps, the enable pfet's own current; +0.5 ps, the hand estimate of char-90d
+     - no ratio; a listed miss (Disable delay)
+   * - disable, Z leaving 1, TE_B at 1.5 ns (Liberty of this landing)
+     - 91.6 ps
+     - 102.7 ps, the enable pfet's own current; 78.2 ps, the hand estimate of char-90e
+     - 0.89; 1.17
    * - Z capacitance with the driver off
      - 1.353 fF
      - 1.357 fF, wiring and drain capacitance of Z
@@ -559,7 +712,7 @@ The read driver and the clock gate were checked the same way on 2026-12-20, with
      - fails at 180 ps, passes from 181 ps (sweep in 1 ps steps)
      - 1.00
 
-The driver's current is taken in a second run of the disable bench in which Z is held at the level it was driven to (0.167 V and 1.386 V) through 1 ohm, so that the current through the hold is the driver's current alone (54.4 uA and 46.2 uA when on). A sense source in series with the enable device's drain is no measure of it, because the drain junction carries Z's own current as Z moves. Z leaving 0 agrees. Z leaving 1 moves 10% of the swing 7 ps after the pull-up stack's current has fallen to 10%, a factor of 2.2 on delays of a few picoseconds, and at slower TE_B transitions the two part further (-43.2 ps against 3.2 ps at 0.15 ns, -716.5 ps against -17.5 ps at 1.5 ns) for the reason given under Results. The capacitance sum takes the extracted wiring capacitance of Z (0.383 fF) and, from ngspice operating points of the two enable devices every 0.1 V of Z with the driver off, the mean drain junction capacitance (0.434 fF pfet, 0.311 fF nfet) and gate-drain overlap capacitance (0.069 fF pfet, 0.160 fF nfet). The sweep of the clock gate's setup applies the characteriser's own pass rule at each margin, with the ample-margin delay of 79.1 ps.
+The disable rows compare the Liberty of this landing, whose disable bench is described under Disable delay, with the enable devices' own channel currents and the hand estimate of that section (the earlier bench, which held Z through 30 kohm, gave 36.9 ps and 13.0 ps at 0.01 ns, and -716.8 ps for Z leaving 1 at 1.5 ns). The capacitance sum takes the extracted wiring capacitance of Z (0.383 fF) and, from ngspice operating points of the two enable devices every 0.1 V of Z with the driver off, the mean drain junction capacitance (0.434 fF pfet, 0.311 fF nfet) and gate-drain overlap capacitance (0.069 fF pfet, 0.160 fF nfet). The sweep of the clock gate's setup applies the characteriser's own pass rule at each margin, with the ample-margin delay of 79.1 ps.
 
 The repair of this landing moved the delays, transitions and constraints at the grid points that both indexes share by at most 8 ps (0.3%, the read driver's A to Z rise at 0.01 ns and 0.16 pF at ``ss_100C_1v60``) and one or two bisection steps, and the capacitances by at most 0.0032 fF, except the read driver's enable fall transition at 0.01 ns and 0.5 fF, which the last crossing took from 73.2 to 37.2 ps (tt), so these comparisons stand for the committed Liberty. Its energies changed where the old leakage term was wrong (Energy at the largest load), and the doubled-window comparison is their second simulation. Its leakage moved by up to 4.0% (the clock gate with CLK and GATE low at ``ss_100C_1v60``, 2.905 nW to 3.022 nW), where the old 2 ms run had not settled under the default tolerances. A plain ngspice operating point of that state gives 3.022 nW.
 
@@ -570,7 +723,9 @@ Tests
 
 ``tests/char.test`` covers the measurement code: brackets that pass at both ends, fail at both ends or are reversed, a bracket 1 ps too wide for 12 steps, narrow brackets that miss on either side and are widened, six doublings that reach a threshold and one 1 ps beyond them that fails, a widened bracket that meets the full bracket, whole setup and pulse tables on model latches with their run counts, the capture and hold rules 0.01 ps or 0.1 mV past each limit, the greater pulse width in both orders, ngspice output with a garbled line, a required measure that finds nothing, an ngspice error and a foreign warning, a deck whose netlist is missing, setup and hold found on a model latch and its non-bracketing cases, leakage that has not settled, missing table entries, garbled corner, description and Liberty files, the Verilog writer, and the bench's pulse taken as the greater of two slow libraries in either order, with a missing, garbled or incomplete library failing.
 
-Cases written for cells that Dulvar does not yet have cover a negative delay written as measured, an output that never crosses or crosses after its window, an edge arc to an inverted output on a model of the kit's ``dlxbp_1``, body ports on the bench, and a latch with no true output, an edge arc to a logic output and an edge arc given a sense, which fail. One case runs ngspice on the kit's own ``inv_4`` and ``dlxbp_1`` netlists and finds the inverter's fall at 1.5 ns and its least load negative and every ``Q_N`` delay positive. The step rule is tested at a step 1.25 times the output's share on either side, with a re-run that carries its edge to the next load, and with an output edge that keeps pace with the step and fails after three runs. Cases on exact limits, computed as the rules compute them, hold the capture rule's two limits and the hold rule's two limits, and a bracket that halves onto the resolution, which must stop with three runs. Further cases check that the latch's D is toggled only after GATE has closed, that each leakage state is written with its own condition and value, and that internal power keeps the arc's and the pin's condition. Ten planted faults, nine in ``tests/faults/char_*.patch`` and one in ``tests/faults/study_least_miss.patch`` (the job_pin condition negated, leakage collected by the wrong key, an arc's condition dropped from its internal power, the hold rule's swing share divided, either capture limit made strict, the bisection's early exit made strict, the disable edges swapped, the load's charge taken over the whole swing, and the study's largest miss taken as the least) are applied by signoff's ``faults`` check to a copy, each with the one case that must catch it (``tclsh tests/all.tcl -file char.test -match CASE``; cases that a run does not ask for are not counted as skipped). Three-state outputs and clock gates have their own cases: the enable and data levels and senses for an enable that floats the output while high and one that floats it while low (char-82), seven descriptions that must fail (char-83) and five for clock gates (char-91), an enable row that moves the data only while the output floats (char-85, char-85a), disable delays taken by edge through the stated resistor, halved for a drive-2 cell (char-86, char-86a), a disable run that never moves, is held beyond 50% against its driver or moves only after its window (char-87), the output's capacitance with its driver off (char-88), the bench's hold resistors (char-89), the clock gate's stored leakage states (char-92, char-93), setup and hold of a model clock gate for both enable edges and its non-bracketing cases (char-94 to char-95b), and the Liberty and Verilog of both kinds of cell (char-96 to char-98). Test char-90 runs ngspice on the kit's ``ebufn_1`` and requires a disable bench without the resistor to fail.
+Cases written for cells that Dulvar does not yet have cover a negative delay written as measured, an output that never crosses or crosses after its window, an edge arc to an inverted output on a model of the kit's ``dlxbp_1``, body ports on the bench, and a latch with no true output, an edge arc to a logic output and an edge arc given a sense, which fail. One case runs ngspice on the kit's own ``inv_4`` and ``dlxbp_1`` netlists and finds the inverter's fall at 1.5 ns and its least load negative and every ``Q_N`` delay positive. The step rule is tested at a step 1.25 times the output's share on either side, with a re-run that carries its edge to the next load, and with an output edge that keeps pace with the step and fails after three runs. Cases on exact limits, computed as the rules compute them, hold the capture rule's two limits and the hold rule's two limits, and a bracket that halves onto the resolution, which must stop with three runs. Further cases check that the latch's D is toggled only after GATE has closed, that each leakage state is written with its own condition and value, and that internal power keeps the arc's and the pin's condition. Eleven planted faults, ten in ``tests/faults/char_*.patch`` and one in ``tests/faults/study_least_miss.patch`` (the job_pin condition negated, leakage collected by the wrong key, an arc's condition dropped from its internal power, the hold rule's swing share divided, either capture limit made strict, the bisection's early exit made strict, the disable edges swapped, the first fall of the driver's current taken for the last, the load's charge taken over the whole swing, and the study's largest miss taken as the least) are applied by signoff's ``faults`` check to a copy, each with the one case that must catch it (``tclsh tests/all.tcl -file char.test -match CASE``; cases that a run does not ask for are not counted as skipped). Three-state outputs and clock gates have their own cases: the enable and data levels and senses for an enable that floats the output while high and one that floats it while low (char-82), seven descriptions that must fail (char-83) and five for clock gates (char-91), an enable row that moves the data only while the output floats (char-85, char-85a), disable delays taken by edge where a model driver's current falls below 10%, with a coupling current in both runs that alone would cross 10% twice (char-86, char-86c), the disable bench's two runs, their hold levels and the hold moving only between the windows, for an enable of either level (char-86a, char-86b), a model driver that never lets go, one left at 10.1% and one at 9.9% of its current, and drivers with no current or the wrong sense (char-87, char-87a), the let-go rule on waves with two falls in either order, a rail current taken off at every point of either run, and garbled, short and out-of-window waves (char-87b to char-87d), the output's capacitance with its driver off (char-88), the bench's hold (char-89), the clock gate's stored leakage states (char-92, char-93), setup and hold of a model clock gate for both enable edges and its non-bracketing cases (char-94 to char-95b), and the Liberty and Verilog of both kinds of cell (char-96 to char-98). Test char-90 runs ngspice on the kit's ``ebufn_1`` at its slowest enable transition and requires a bench without the hold to fail, because its driver then carries no current. The read driver's doubling test and hand estimate (char-90a to char-90e) are described under Disable delay.
+
+Cases written for faults that a random draw of single changes let through the earlier suite: the characteriser run whole on three workers to a written Liberty with status 0, every worker's folder present (char-23e, on the two-device inverter of ``tests/cases/char/run/``), a run with a failing job that ends with status 1 and writes no Liberty (char-23f, on an inverter whose output is held low), an unknown option that ends with status 2 and the usage (char-23g), status 1 for a missing netlist and a cell with no LEF macro (char-23, char-23b), the latch's opening-edge runs moving D and GATE a settling time apart at a slow and the fast transition (char-66c), setup and hold runs that start with GATE at VDD (char-36a), the slow corner's Eta0 notice with a trailing blank or carriage return (char-18a), Liberty line numbers in a file that starts with a newline and a top group that is not a library (char-45a), and a zero met1 or met2 pitch in the pin-access template (``tests/pin_access.test``, pin_access-19a). The corner, option, description and Liberty reader cases match the message each expects (char-28, char-28b, char-30, char-45). ngspice's waves are read by char-18b (a wave line, a garbled value, an empty and a missing wave) and char-18c (a run echoed whole).
 
 ``tests/char.test`` is written on the five-point index that its cases were first written for, and sets it at its start. The step rule is tested under both rules: the reference rule's shares, re-runs and bounds (char-64 to char-65b, char-85) and the edge rule's one bound for each kind of run, its divisor and its simulator options (char-64b), which name the same options for a table run and a search run so that none is left behind in a process (char-64f). Energy cases take the load's charge over the swing reached and only on a rise (char-12), take off the DC supply power of the state that an event ends in and fail on a state without one (char-12a), and run a model output that is still moving when its window closes, whose energies must equal those of a window twice as long at every load (char-12b). One case runs ngspice on an output that dips through 80% before it falls and requires the table's crossing to be the edge's (char-41b). Others cover a run stuck a rounding error short of its stop, which is run again half a step longer at most three times, and one stuck elsewhere, which is not (char-41c, char-41d), a deck that carries one section of a model library, with a missing library, an absent section, a line it cannot carry and a section with no end failing (char-64c to char-64e), and the profile's label of a run inside and outside a worker (char-41e).
 

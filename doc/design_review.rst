@@ -36,7 +36,7 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - ``dulvar_tbufn_1`` with A = 1 and TE_B rising. Z was driven high and nothing moves it once the driver turns off, so Z never crosses 50% and the disable arc cannot be measured. signoff fails a three-state output with no disable arc, and does not re-simulate disable tables.
      - Z is held through a stated resistor toward the opposite rail. Disable runs from TE_B at 50% until Z has moved 10% of swing.
      - A test where a disable bench without the resistor must fail. One disable point compared with the time at which the driver current falls to 10% of its on value.
-     - Covered. The characteriser holds a three-state output through 30 kohm (divided by the drive) toward the rail opposite its driven level, at the least load, and measures the disable delay from the enable's 50% point until the output has moved 10% of the swing (``doc/characterisation.rst``). Test char-90 runs ngspice on the kit's ``ebufn_1``: the disable delays lie between 0 and 0.2 ns with the resistor, and the same bench without the resistor stops with "Z did not move 10% of the swing ... so nothing held it toward the other rail". Test char-87 covers a model output that never moves, one held beyond 50% of the swing against its driver and one that moves only after its window. One disable point of ``dulvar_tbufn_1`` is compared with the time at which the driver's current falls to 10% of its on value in ``doc/characterisation.rst``.
+     - Replaced by R21 and R26. The resistor of this fix made the figure follow the bench (R21). The disable delay now runs until the driver lets go of Z, held by a source 10% of the swing off its driven level, less a run held at the rail (Characterisation, Disable delay). Test char-90 runs ngspice on the kit's ``ebufn_1``: its disable delays at a 1.5 ns enable lie between -0.5 and 0.5 ns, and the same bench without the hold stops with "the driver carries 0 A into the hold before the edge". The driver's current is compared with the enable devices' own channel currents under Disable delay.
    * - R5
      - medium
      - Kit calibration on about eleven kit cells at two corners costs 11 to 14 min on two cores, against a 6 min line shared with Verilog and datasheets. The kitref sign-off run had no line. CI exceeded 60 min.
@@ -188,7 +188,7 @@ The design review of the plan records a fourth review, which ran the landed char
      - The disable delay followed the bench, not the cell. Held through 30 kohm toward the other rail, Z of the kit's ebufn_2 was pulled to 1.288 V before TE_B moved, and Z moved 10% while the pull-up was still on: -704 ps at a 1.5 ns slew (the kit's Liberty gives -104 ps), -317 ps with 100 kohm and -12 ps with 300 kohm. The read driver states -1.01 ns at ss_n40C_1v60. signoff does not simulate disable arcs.
      - The disable delay runs from TE_B at 50% until the driver's current into Z, held 10% of the swing from its driven level, less the coupling current of a run held at the rail, has fallen for the last time below 10% of its on value (R26).
      - A test that doubles the held share at every slew of the read driver, within 5% of the input ramp or 2 ps, and one point compared with a hand estimate within a factor of 1.5.
-     - Not in the project yet. Waits for the repair of the disable figure. The disable tables still come from the resistive hold.
+     - Covered. The disable tables come from the driver's current (Characterisation, Disable delay), with no resistor on the bench: the read driver's Z leaving 1 at 1.5 ns is 91.6 ps at tt and -315.8 ps at ``ss_n40C_1v60``, against -716.8 ps and -1010.9 ps through 30 kohm. At 1.5 ns it lies within a factor of 0.91 to 1.20 of the hand estimate at every corner (char-90e). The doubling test and the hand estimate at 0.01 ns miss at fast transitions, under R26.
    * - R22
      - high
      - Between grid points the tables missed ngspice by more than 5%: the read driver's TE_B to Z enable rise by 9.2% at 325 ps and 1.25 fF at tt, the kit's inv_4 rise by 7.2% at 1 ns and 98 fF, and its nor2_1 fall by 8.3%, while every grid point passed. signoff's cells check samples grid points only.
@@ -218,7 +218,7 @@ The design review of the plan records a fourth review, which ran the landed char
      - The current-based disable figure also followed its hold. Doubling the held share from 10% to 20% moved the driver's 0-to-Z from 20.4 to 18.2 ps at a 10 ps slew and from 17.7 to 5.1 ps at 1.5 ns, and 1-to-Z at 1.5 ns from 41.5 to 3.1 ps. At 10 ps the 1-to-Z current crossed 10% twice (5.3 and 19.0 ps), because TE_B and its inverse couple into Z through the enable devices.
      - One stated share (10%). The coupling current of a run held at the rail is subtracted and the last crossing taken. The doubling test is bounded by 5% of the input ramp or 2 ps, and the cross-check is a hand estimate within a factor of 1.5.
      - The doubling test at every slew and corner on the read driver.
-     - Not in the project yet. Waits for the repair of the disable figure, with R21.
+     - Covered, with listed misses. The rail run is subtracted and the last fall taken (char-86, char-86c, char-87b, and the planted fault ``char_let_go_first_fall``), and the doubling test and the hand estimate run on the extracted read driver in CI (char-90a to char-90e). Every figure at 0.15 ns and slower moves within its bound, the largest by 72.0 ps of 125 ps. Seven figures at 0.01 to 0.06 ns move past it, by at most 3.45 ps of 2.08 ps (Z leaving 1 at 0.025 ns, ``ss_100C_1v60``), and Z leaving 1 at 0.01 ns and tt is -3.24 ps against a hand estimate of +0.52 ps. The run held at the rail does not carry the held run's coupling: its enable pfet turns off at a higher TE_B and passes the charge coupled into the stack's middle node to Z. These are the rows ``miss:tests:char-90a`` to ``char-90d`` of the pending list (Characterisation, Disable delay).
    * - R27
      - high
      - signoff's models check draws one between-point interval for each arc and edge, while a 5 by 5 table has 16. R22's three misses lay in different intervals, so a claim that the check judges every interval was false, and an index grown until that one interval passes is tuned to it.

@@ -135,6 +135,13 @@ test pin_access-19 "a template line the reader cannot parse fails" -body {
 } -match glob -result {1 {error: *template_met1_pitch.tcl:*: cannot parse 'variable met1_pitch \[expr {0.37}\]'
 fail: the template cannot be read, so no cell was checked}}
 
+test pin_access-19a "a zero met1 or met2 track pitch fails" -body {
+    list [access --template [template_with met1_pitch {variable met1_pitch 0}] two] \
+        [access --template [template_with met2_pitch {variable met2_pitch 0.000}] two]
+} -match glob -result {{1 {error: *template_met1_pitch.tcl: a track pitch is zero
+fail: the template cannot be read, so no cell was checked}} {1 {error: *template_met2_pitch.tcl: a track pitch is zero
+fail: the template cannot be read, so no cell was checked}}}
+
 test pin_access-20 "a template without a value the check needs fails" -body {
     access --template [template_with mcon_size {# no mcon size}] two
 } -match glob -result {1 {error: *template_mcon_size.tcl: no value for mcon_size
