@@ -193,7 +193,7 @@ Disable delay
 
 A disabled three-state output keeps its charge, so nothing moves it when its driver turns off, and a disable delay needs a bench that defines when the driver has let go. The earlier bench held the output through 30 kohm toward the other rail and took the delay at a move of 10% of the swing. That figure followed the resistor, not the cell: the resistor pulled Z away from its driven level before TE_B moved, and Z moved 10% while the pull-up was still on, down to -1010.9 ps at a 1.5 ns TE_B transition at ``ss_n40C_1v60`` (design review R21).
 
-The delay now runs from TE_B at 50% until the driver lets go of Z (R26). Each row of the table takes two runs of the same waves. In the first a source holds Z 10% of the swing off the level that the driver drives it to (through 1 ohm, first at 90% of VDD while the driver drives it high, then at 10% while it drives it low). In the second the source holds Z at the driven rail, where the driver carries no current and the current through the hold is what TE_B and its inverse couple into Z. ngspice echoes the hold's current and the time at every point of each run (``echo NAME = $&VECTOR``, times in ps from the start of each edge's window, so that their six printed digits resolve 0.01 ps or better where the current falls). ``::dulvar::char::let_go`` in ``char/measure.tcl`` takes the first run's current less the second's at every time point of either run inside the window, straight between each run's own points. Its value where TE_B's ramp begins is the driver's on current, which must have the driver's sense. The driver has let go at the last fall of that current below 10% of its on value, and it must stay below to the end of the window, or the run stops. The hold moves between the two edges' windows, while the driver is off. Each row costs two runs, 27 more than before at three corners (4518 runs in all).
+The delay now runs from TE_B at 50% until the driver lets go of Z (R26). Each row of the table takes two runs of the same waves. In the first a source holds Z 10% of the swing off the level that the driver drives it to (through 1 ohm, first at 90% of VDD while the driver drives it high, then at 10% while it drives it low). In the second the source holds Z at the driven rail, where the driver carries no current and the current through the hold is what TE_B and its inverse couple into Z. ngspice echoes the hold's current and the time at every point of each run (``echo NAME = $&VECTOR``, times in ps from the start of each edge's window, so that their six printed digits resolve 0.01 ps or better where the current falls). ``::dulvar::char::let_go`` in ``char/measure.tcl`` takes the first run's current less the second's at every time point of either run inside the window, straight between each run's own points. Its value where TE_B's ramp begins is the driver's on current, which must have the driver's sense. The driver has let go at the last fall of that current below 10% of its on value, and it must stay below to the end of the window, or the run stops. The hold moves between the two edges' windows, while the driver is off. Each row costs two runs, 27 more than before at three corners (4518 runs in all). In a ``.ci/run`` of commit a6e6dd8 on a clean clone with an empty HOME on two cores (``taskset -c 0,1``), ``make lib`` took 212.5 s for them and ``make check`` 469 s in all.
 
 The read driver's disable figures in ps, before (held through 30 kohm, commit 4455714's Liberty) and after (the committed Liberty), at every TE_B transition:
 
@@ -725,7 +725,7 @@ Tests
 
 Cases written for cells that Dulvar does not yet have cover a negative delay written as measured, an output that never crosses or crosses after its window, an edge arc to an inverted output on a model of the kit's ``dlxbp_1``, body ports on the bench, and a latch with no true output, an edge arc to a logic output and an edge arc given a sense, which fail. One case runs ngspice on the kit's own ``inv_4`` and ``dlxbp_1`` netlists and finds the inverter's fall at 1.5 ns and its least load negative and every ``Q_N`` delay positive. The step rule is tested at a step 1.25 times the output's share on either side, with a re-run that carries its edge to the next load, and with an output edge that keeps pace with the step and fails after three runs. Cases on exact limits, computed as the rules compute them, hold the capture rule's two limits and the hold rule's two limits, and a bracket that halves onto the resolution, which must stop with three runs. Further cases check that the latch's D is toggled only after GATE has closed, that each leakage state is written with its own condition and value, and that internal power keeps the arc's and the pin's condition. Eleven planted faults, ten in ``tests/faults/char_*.patch`` and one in ``tests/faults/study_least_miss.patch`` (the job_pin condition negated, leakage collected by the wrong key, an arc's condition dropped from its internal power, the hold rule's swing share divided, either capture limit made strict, the bisection's early exit made strict, the disable edges swapped, the first fall of the driver's current taken for the last, the load's charge taken over the whole swing, and the study's largest miss taken as the least) are applied by signoff's ``faults`` check to a copy, each with the one case that must catch it (``tclsh tests/all.tcl -file char.test -match CASE``; cases that a run does not ask for are not counted as skipped). Three-state outputs and clock gates have their own cases: the enable and data levels and senses for an enable that floats the output while high and one that floats it while low (char-82), seven descriptions that must fail (char-83) and five for clock gates (char-91), an enable row that moves the data only while the output floats (char-85, char-85a), disable delays taken by edge where a model driver's current falls below 10%, with a coupling current in both runs that alone would cross 10% twice (char-86, char-86c), the disable bench's two runs, their hold levels and the hold moving only between the windows, for an enable of either level (char-86a, char-86b), a model driver that never lets go, one left at 10.1% and one at 9.9% of its current, and drivers with no current or the wrong sense (char-87, char-87a), the let-go rule on waves with two falls in either order, a rail current taken off at every point of either run, and garbled, short and out-of-window waves (char-87b to char-87d), the output's capacitance with its driver off (char-88), the bench's hold (char-89), the clock gate's stored leakage states (char-92, char-93), setup and hold of a model clock gate for both enable edges and its non-bracketing cases (char-94 to char-95b), and the Liberty and Verilog of both kinds of cell (char-96 to char-98). Test char-90 runs ngspice on the kit's ``ebufn_1`` at its slowest enable transition and requires a bench without the hold to fail, because its driver then carries no current. The read driver's doubling test and hand estimate (char-90a to char-90e) are described under Disable delay.
 
-Cases written for faults that a random draw of single changes let through the earlier suite: the characteriser run whole on three workers to a written Liberty with status 0, every worker's folder present (char-23e, on the two-device inverter of ``tests/cases/char/run/``), a run with a failing job that ends with status 1 and writes no Liberty (char-23f, on an inverter whose output is held low), an unknown option that ends with status 2 and the usage (char-23g), status 1 for a missing netlist and a cell with no LEF macro (char-23, char-23b), the latch's opening-edge runs moving D and GATE a settling time apart at a slow and the fast transition (char-66c), setup and hold runs that start with GATE at VDD (char-36a), the slow corner's Eta0 notice with a trailing blank or carriage return (char-18a), Liberty line numbers in a file that starts with a newline and a top group that is not a library (char-45a), and a zero met1 or met2 pitch in the pin-access template (``tests/pin_access.test``, pin_access-19a). The corner, option, description and Liberty reader cases match the message each expects (char-28, char-28b, char-30, char-45). ngspice's waves are read by char-18b (a wave line, a garbled value, an empty and a missing wave) and char-18c (a run echoed whole).
+Cases written for faults that a random draw of single changes let through the earlier suite: the characteriser run whole on three workers to a written Liberty with status 0, every worker's folder present (char-23e, on the two-device inverter of ``tests/cases/char/run/``), a run with a failing job that ends with status 1 and writes no Liberty (char-23f, on an inverter whose output is held low), an unknown option that ends with status 2 and the usage (char-23g), a worker whose error escapes its jobs, planted by ``tests/cases/char/run/worker_error.patch`` in a copy of ``char/``, which the background error handler ends with status 1 (char-23h), status 1 for a missing netlist and a cell with no LEF macro (char-23, char-23b), the latch's opening-edge runs moving D and GATE a settling time apart at a slow and the fast transition (char-66c), setup and hold runs that start with GATE at VDD (char-36a), the slow corner's Eta0 notice with a trailing blank or carriage return (char-18a), Liberty line numbers in a file that starts with a newline and a top group that is not a library (char-45a), and a zero met1 or met2 pitch in the pin-access template (``tests/pin_access.test``, pin_access-19a). The corner, option, description and Liberty reader cases match the message each expects (char-28, char-28b, char-30, char-45). ngspice's waves are read by char-18b (a wave line, a garbled value, an empty and a missing wave) and char-18c (a run echoed whole).
 
 ``tests/char.test`` is written on the five-point index that its cases were first written for, and sets it at its start. The step rule is tested under both rules: the reference rule's shares, re-runs and bounds (char-64 to char-65b, char-85) and the edge rule's one bound for each kind of run, its divisor and its simulator options (char-64b), which name the same options for a table run and a search run so that none is left behind in a process (char-64f). Energy cases take the load's charge over the swing reached and only on a rise (char-12), take off the DC supply power of the state that an event ends in and fail on a state without one (char-12a), and run a model output that is still moving when its window closes, whose energies must equal those of a window twice as long at every load (char-12b). One case runs ngspice on an output that dips through 80% before it falls and requires the table's crossing to be the edge's (char-41b). Others cover a run stuck a rounding error short of its stop, which is run again half a step longer at most three times, and one stuck elsewhere, which is not (char-41c, char-41d), a deck that carries one section of a model library, with a missing library, an absent section, a line it cannot carry and a section with no end failing (char-64c to char-64e), and the profile's label of a run inside and outside a worker (char-41e).
 
