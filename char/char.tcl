@@ -325,16 +325,24 @@ proc ::dulvar::char::main {argv} {
     write_profile [file join [dict get $options --run] profile.csv]
     puts "[llength [dict get $run corners]] corners, $runs transient runs, $workers workers,\
           [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    return 0
+}
+
+# Runs a script's main and exits with the status that it returns. An error
+# in the main, or in a worker that the event loop resumed, prints what
+# failed and exits with 1.
+proc ::dulvar::char::script {label main argv} {
+    interp bgerror {} [list apply {{label message options} {
+        puts stderr "$label failed: $message"
+        exit 1
+    }} $label]
+    if {[catch {{*}$main $argv} status]} {
+        puts stderr "$label failed: $status"
+        exit 1
+    }
+    exit $status
 }
 
 if {[info script] eq $::argv0} {
-    interp bgerror {} [list apply {{message options} {
-        puts stderr "characterisation failed: $message"
-        exit 1
-    }}]
-    if {[catch {::dulvar::char::main $argv} message]} {
-        puts stderr "characterisation failed: $message"
-        exit 1
-    }
-    exit 0
+    ::dulvar::char::script characterisation ::dulvar::char::main $argv
 }

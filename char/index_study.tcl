@@ -264,13 +264,5 @@ proc ::dulvar::study::main {argv} {
 }
 
 if {[info script] eq $::argv0} {
-    interp bgerror {} [list apply {{message options} {
-        puts stderr "index study failed: $message"
-        exit 1
-    }}]
-    if {[catch {::dulvar::study::main $argv} status]} {
-        puts stderr "index study failed: $status"
-        exit 1
-    }
-    exit $status
+    ::dulvar::char::script "index study" ::dulvar::study::main $argv
 }

@@ -233,8 +233,8 @@ proc ::dulvar::char::stored_pin {description} {
     return ""
 }
 
-# the state an event ends in: every input's level at `time` and, where the
-# cell stores a value, the stored pin's measured level
+# the state an event ends in: every input's level at `time`; a stored
+# pin's level is added once it is measured (_with_stored)
 proc ::dulvar::char::end_state {description waves time vdd} {
     set state [dict create]
     foreach pin [inputs $description] {

@@ -48,7 +48,7 @@ proc ::dulvar::char::spice::_write {path text} {
 }
 
 # params: name -> value in SI units; measures: list of {name command
-# optional}; returns name -> value for every measure that ngspice gave
+# ?kind?} (parse); returns name -> value for every measure that ngspice gave
 #
 # The sources and loads that changed since the last run are set with
 # `alter`, which needs no `reset`: a reset rebuilds the circuit and took
@@ -181,13 +181,14 @@ proc ::dulvar::char::spice::parse {lines measures} {
             set key [string tolower $name]
             if {[dict get $wanted $key] eq "wave"} {
                 set wave [regexp -all -inline {\S+} $value]
-                if {![llength $wave]} {
-                    error "garbled wave line: '$text'"
-                }
+                set garbled [expr {![llength $wave]}]
                 foreach number $wave {
                     if {![string is double -strict $number]} {
-                        error "garbled wave line: '[string range $text 0 79]'"
+                        set garbled 1
                     }
+                }
+                if {$garbled} {
+                    error "garbled wave line: '[string range $text 0 79]'"
                 }
                 dict set values $key [lmap number $wave {expr {double($number)}}]
                 continue
