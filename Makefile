@@ -1,5 +1,6 @@
-CELLS := dulvar_inv_1 dulvar_tap_1 dulvar_fill_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
-PINLESS := dulvar_tap_1 dulvar_fill_1
+CELLS := dulvar_inv_1 dulvar_inv_2 dulvar_buf_4 dulvar_tie_1 dulvar_tap_1 dulvar_fill_1 dulvar_fill_2 dulvar_fill_4 \
+	dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
+PINLESS := dulvar_tap_1 dulvar_fill_1 dulvar_fill_2 dulvar_fill_4
 SETS := low high down up odd even
 BUILD := build
 TCLSH ?= tclsh

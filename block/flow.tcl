@@ -72,15 +72,39 @@ check_placement -verbose
 
 # fill before routing, so that the master check sees every row cell
 set fillers {}
+set fill_sites {}
 foreach lib [[ord::get_db] getLibs] {
     foreach master [$lib getMasters] {
         if {[string match dulvar_fill_* [$master getName]]} {
             lappend fillers [$master getName]
+            lappend fill_sites [expr {round([ord::dbu_to_microns [$master getWidth]] / $site_width)}]
         }
     }
 }
+set before {}
+foreach inst [[ord::get_db_block] getInsts] {
+    dict set before [$inst getName] 1
+}
 filler_placement $fillers
 check_placement -verbose
+
+# each gap takes the widest fill that fits first
+set placed [dict create]
+foreach inst [[ord::get_db_block] getInsts] {
+    set sites [expr {round([ord::dbu_to_microns [[$inst getMaster] getWidth]] / $site_width)}]
+    lassign [$inst getLocation] x y
+    dict lappend placed $y [list $x $sites [expr {![dict exists $before [$inst getName]]}]]
+}
+set rows {}
+foreach y [lsort -integer [dict keys $placed]] {
+    lappend rows [lmap item [lsort -integer -index 0 [dict get $placed $y]] {lrange $item 1 2}]
+}
+set misses [::dulvar::block::fill_misses $rows $fill_sites]
+if {$misses ne ""} {
+    puts "fill: [join $misses "\nfill: "]"
+    exit 1
+}
+puts "fill: widest first in every gap"
 
 # every row cell of the library must be in the block
 set used {}

@@ -69,3 +69,58 @@ proc ::dulvar::block::missing {library used} {
     }
     return $missing
 }
+
+# Fill that is not the widest that fits first, as one line per gap. rows
+# holds each row's instances from left to right as {sites filled}, where
+# filled marks an instance that the fill step placed; fills holds the
+# sites of each fill master. A gap is a run of the fill step's instances.
+proc ::dulvar::block::fill_misses {rows fills} {
+    if {$fills eq ""} {
+        error "no fill master"
+    }
+    foreach width $fills {
+        if {![string is integer -strict $width] || $width < 1} {
+            error "a fill master of '$width' sites"
+        }
+    }
+    set fills [lsort -integer -decreasing -unique $fills]
+    set misses {}
+    set number 0
+    foreach row $rows {
+        incr number
+        set gaps {}
+        set gap {}
+        foreach item [concat $row [list {0 0}]] {
+            if {[llength $item] != 2 || ![string is integer -strict [lindex $item 0]]
+                    || [lindex $item 1] ni {0 1}} {
+                error "row $number: '$item' is not a size in sites and a fill mark"
+            }
+            lassign $item sites filled
+            if {$filled} {
+                lappend gap $sites
+                continue
+            }
+            if {$gap ne ""} {
+                lappend gaps $gap
+            }
+            set gap {}
+        }
+        foreach gap $gaps {
+            set left [tcl::mathop::+ {*}$gap]
+            set widest {}
+            foreach width $fills {
+                while {$left >= $width} {
+                    lappend widest $width
+                    incr left -$width
+                }
+            }
+            if {$left != 0} {
+                lappend misses "row $number: a gap of [tcl::mathop::+ {*}$gap] sites has no widest-first fill"
+            } elseif {[lsort -integer $gap] ne [lsort -integer $widest]} {
+                lappend misses "row $number: a gap of [tcl::mathop::+ {*}$gap] sites holds fill of\
+                    [join $gap { + }] sites, not [join $widest { + }]"
+            }
+        }
+    }
+    return $misses
+}

@@ -159,6 +159,8 @@ proc ::dulvar::char::liberty::cell {description area results} {
     }
     lappend lines "        cell_leakage_power : [format %.7g [expr {[mean [dict values $states]] * 1e9}]];"
     foreach {when value} $states {
+        # a cell with no input has one state, which cell_leakage_power gives
+        if {$when eq ""} continue
         lappend lines "        leakage_power () \{" \
             "            when : \"$when\";" \
             "            value : [format %.7g [expr {$value * 1e9}]];" \

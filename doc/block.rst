@@ -1,7 +1,7 @@
 Routed block
 ============
 
-The block ``dulvar_block`` proves that the cells place, abut, tap and route in rows with OpenROAD. Its top, ``block/rtl/dulvar_block.v``, holds a cell sampler, structural Verilog with an instance of every row cell that has pins, each driving the next. The register file joins the same top later. Tap and fill cells are placed by the flow. ``signoff run signoff/dulvar.toml`` judges the routed block in its ``routed`` check: every row cell is used as now drawn, and the block's GDS passes DRC (Magic and KLayout) and LVS.
+The block ``dulvar_block`` proves that the cells place, abut, tap and route in rows with OpenROAD. Its top, ``block/rtl/dulvar_block.v``, holds a cell sampler, structural Verilog with an instance of every row cell but the tap, each cell with pins driving a real load. The register file joins the same top later. Taps are placed by the flow, and fill by the flow's fill step as well as the sampler. ``signoff run signoff/dulvar.toml`` judges the routed block in its ``routed`` check: every row cell is used as now drawn, and the block's GDS passes DRC (Magic and KLayout) and LVS.
 
 Cell sampler
 ------------
@@ -16,13 +16,13 @@ Cell sampler
    * - ``sample_inv_d``
      - ``dulvar_inv_1``
      - port D
-     - D of ``sample_latch``
+     - D of ``sample_latch``, A of ``sample_tbufn_d``
    * - ``sample_latch``
      - ``dulvar_latch_1``
      - D from ``sample_inv_d``, GATE from port GATE
-     - A of ``sample_inv_q``
+     - A of ``sample_inv_q`` and of ``sample_tbufn_q``
    * - ``sample_inv_q``
-     - ``dulvar_inv_1``
+     - ``dulvar_inv_2``
      - Q of ``sample_latch``
      - port Q
    * - ``sample_inv_sel``
@@ -32,21 +32,37 @@ Cell sampler
    * - ``sample_tbufn_d``
      - ``dulvar_tbufn_1``
      - A from ``sample_inv_d``, TE_B from port SEL
-     - the bus, D of ``sample_latch_bus``
+     - the bus
    * - ``sample_tbufn_q``
      - ``dulvar_tbufn_1``
      - A from ``sample_latch``, TE_B from ``sample_inv_sel``
-     - the bus, D of ``sample_latch_bus``
+     - the bus
+   * - ``sample_tie``
+     - ``dulvar_tie_1``
+     - none
+     - HI to GATE of ``sample_icg``, LO to TE_B of ``sample_tbufn_on``
+   * - ``sample_tbufn_on``
+     - ``dulvar_tbufn_1``
+     - A from the bus, TE_B from the tie's LO
+     - port T
    * - ``sample_icg``
      - ``dulvar_icg_1``
-     - CLK from port CLK, GATE from port EN
+     - CLK from port CLK, GATE from the tie's HI
+     - A of ``sample_buf``
+   * - ``sample_buf``
+     - ``dulvar_buf_4``
+     - GCLK of ``sample_icg``
      - GATE of ``sample_latch_bus``
    * - ``sample_latch_bus``
      - ``dulvar_latch_1``
-     - D from the bus, GATE from ``sample_icg``
+     - D from the bus, GATE from ``sample_buf``
      - port R
+   * - ``sample_fill_1``, ``sample_fill_2``, ``sample_fill_4``
+     - ``dulvar_fill_1``, ``dulvar_fill_2``, ``dulvar_fill_4``
+     - none
+     - none
 
-The two read drivers share one bus. SEL enables ``sample_tbufn_d`` while it is 0 and ``sample_tbufn_q`` while it is 1, so the two are never enabled together.
+The two read drivers on the bus are never enabled together: SEL enables ``sample_tbufn_d`` while it is 0 and ``sample_tbufn_q`` while it is 1. The tie holds the clock gate open and ``sample_tbufn_on`` enabled, so both tie outputs feed real inputs. The sampler holds one of each fill cell because the fill step places only the widths that its gaps need, and the master check must see every row cell whatever gaps a placement leaves.
 
 Every instance carries ``(* keep *)`` and is set ``dont_touch`` before placement. A cell added to the library joins the sampler in the same change, with a real load on its output and no floating input.
 
@@ -76,7 +92,7 @@ Flow
    * - Placement
      - global placement at a target density 0.25 above the utilisation, detailed placement and mirroring
    * - Fill
-     - every ``dulvar_fill_*`` cell, after detailed placement and before routing
+     - every ``dulvar_fill_*`` cell, after detailed placement and before routing, the widest that fits first
    * - Master check
      - the masters in the database against ``[library] cells`` of ``signoff/dulvar.toml``; a row cell with no instance stops the flow
    * - Routing
@@ -84,7 +100,7 @@ Flow
    * - GDS
      - the routed DEF read by KLayout with the kit's layer map (``sky130A.map``), every Dulvar cell taken from its own GDS in ``build/gds/``, so that each stays a cell of its own
 
-Fill goes in before routing because the master check must see every row cell, fill included. A fill cell holds only its rails, so routing over it is the same as over an empty site.
+Fill goes in before routing because the master check must see every row cell, fill included. A fill cell holds only its rails, so routing over it is the same as over an empty site. OpenROAD's ``filler_placement`` fills each gap with the widest fill that fits, then the next, and the flow holds it to that: ``::dulvar::block::fill_misses`` in ``block/masters.tcl`` takes every run of the fill step's own instances in each row, and the flow stops where a run differs from the widest-first choice of its width (a gap of six sites must hold a fill of four and one of two). The sampler's fill instances were placed by the placer and are no part of any gap.
 
 Pin access
 ----------
@@ -126,7 +142,7 @@ The on-grid points are the same points in both. OpenROAD also rejects track 3 of
 Result
 ------
 
-From ``make block`` and ``signoff run signoff/dulvar.toml`` on 2026-12-20, on the sources of the landing that adds the read driver and the clock gate:
+From ``make block`` and ``signoff run signoff/dulvar.toml`` on 2026-12-20, on the sources of the landing that adds ``dulvar_inv_2``, ``dulvar_buf_4``, ``dulvar_tie_1``, ``dulvar_fill_2`` and ``dulvar_fill_4``:
 
 .. list-table::
    :header-rows: 1
@@ -134,14 +150,14 @@ From ``make block`` and ``signoff run signoff/dulvar.toml`` on 2026-12-20, on th
    * - Item
      - Value
    * - Rows
-     - 4 of 26 sites; core 12.48 by 13.32 um, die 19.20 by 19.98 um
+     - 5 of 31 sites; core 14.88 by 16.65 um, die 21.60 by 23.31 um
    * - Instances
-     - 8 of the sampler, 8 end taps, 49 fill cells
+     - 14 of the sampler (three of them fill), 10 end taps and 3 taps inside the rows, 27 fill cells of the fill step (14 of four sites, 3 of two, 10 of one)
    * - Utilisation
-     - 49% of the sites beside the end taps; 45% of the core
+     - 48% of the sites beside the end taps; 45% of the core
    * - Wiring
-     - 147 um (34 um met1, 72 um met2, 40 um met3), 50 vias, no violation after detailed routing
+     - 143 um (49 um met1, 51 um met2, 41 um met3), 55 vias, no violation after detailed routing
    * - Pin access
-     - no failure on 21 cell pins
+     - no failure on 28 cell pins
    * - signoff ``routed``
-     - each of the six cells used as now drawn; DRC clean in Magic and KLayout; LVS with 68 devices matched
+     - each of the eleven row cells used as now drawn; DRC clean in Magic and KLayout; LVS with 84 devices matched

@@ -44,7 +44,7 @@ The Liberty files follow the kit: ns, pF, V, mA and nW, energy in pJ, delay from
 
 A delay or transition table must agree with ngspice within 5% or 2 ps between its grid points, not only on them, and its index has as many points as that takes (see Tables between grid points). The index is stated once, in ``char/jobs.tcl``, and the loads follow the drive.
 
-What each cell is characterised for is stated in ``cells/CELL/CELL.arcs.tcl``: its pins, each output's function, the arcs with their sense or edge, the latch's data and enable, its constraints and pulses, and for each input the state in which it is toggled alone. Tap and fill cells are described as physical and get a Liberty cell with area, ``dont_use`` and ``dont_touch``, and no pin. ``char/char.tcl --arcs DIR`` reads the descriptions from ``DIR/CELL/CELL.arcs.tcl`` instead, which is how cells that are not Dulvar's are characterised (the kit cells described in ``tests/cases/char/kit/``).
+What each cell is characterised for is stated in ``cells/CELL/CELL.arcs.tcl``: its pins, each output's function, the arcs with their sense or edge, the latch's data and enable, its constraints and pulses, and for each input the state in which it is toggled alone. Tap and fill cells are described as physical and get a Liberty cell with area, ``dont_use`` and ``dont_touch``, and no pin. A cell with outputs and no input, the tie cell, is described by its outputs' constant functions (``-function 1`` and ``-function 0``) and gets its leakage alone, one state written as ``cell_leakage_power`` with no ``leakage_power`` group. ``char/char.tcl --arcs DIR`` reads the descriptions from ``DIR/CELL/CELL.arcs.tcl`` instead, which is how cells that are not Dulvar's are characterised (the kit cells described in ``tests/cases/char/kit/``).
 
 On the bench VPWR and VGND are the cell's supply and ground, and the body ports VPB and VNB, which the kit's cells have, are tied to them. Any other port that is not a described pin stops the run. Cells that share one netlist file are all placed on the bench with one ``.include``.
 
@@ -151,7 +151,7 @@ signoff's models check (``signoff/dulvar_models.toml``, kind models, on the comm
         --netlists build/extracted --lef build/lef/dulvar.lef --run build/study --lib lib \
         --out build/study/midpoints.csv dulvar_inv_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
 
-The index study of 2026-12-20 on the committed Liberty, rerun after the disable bench changed (1224 runs at three corners, 35 s on six workers), simulated 4080 midpoints of 78 tables (26 a corner) and found none past 5% or 2 ps at any corner. The disable tables' largest misses are +0.52 ps of 2 ps (Z leaving 1 at 0.105 ns, ``ss_n40C_1v60``) and -1.70 ps of 2.94 ps (Z leaving 0 at 0.25 ns, tt). The largest miss of each corner:
+The second inverter and the buffer were studied on the Liberty of the landing that adds them (2026-12-20, ``dulvar_inv_2 dulvar_buf_4``, 336 runs, 8 s on four workers): none of their 1344 midpoints is past, and the largest miss is the inverter's A to Y fall delay at 0.5 ns and 67 fF at tt, -4.9% (274.2 ps in the table against 288.2 ps). The tie cell has no table. The index study of 2026-12-20 on the committed Liberty, rerun after the disable bench changed (1224 runs at three corners, 35 s on six workers), simulated 4080 midpoints of 78 tables (26 a corner) and found none past 5% or 2 ps at any corner. The disable tables' largest misses are +0.52 ps of 2 ps (Z leaving 1 at 0.105 ns, ``ss_n40C_1v60``) and -1.70 ps of 2.94 ps (Z leaving 0 at 0.25 ns, tt). The largest miss of each corner:
 
 .. list-table::
    :header-rows: 1
@@ -461,6 +461,8 @@ Runs a corner by kind of cell, from the same run:
 
 The searches differ between corners by the doublings of their narrow brackets. The plan's eleven simulated cells are three one-input gates (inv_1, inv_2, buf_4) at about 75 runs, two two-input gates at about 150, the read driver at 240, the clock gate at about 515, and four sequential cells like the latch (the latch, the flop, the datapath latch and the mux latch, the last with a second constrained input) at 670 to about 1,000. That is about 4,300 runs a corner and 17,300 at four corners. The kit calibration (four kit cells with tables and one setup and hold point each) adds about 650 a corner, 2,600 at four corners. At the 0.043 s of this measurement the 19,900 runs take about 14.1 min on two cores, against 15 min for the two characterisation lines of the plan's budget (12 min for Dulvar's cells, 3 min for the kit's).
 
+The landing that adds the second inverter, the buffer and the tie cell characterises them with 76 to 80, 77 to 78 and 1 runs a corner, 453 runs at three corners, so a full run is 4971 runs (``make lib`` on eight workers, 2026-12-20).
+
 Results
 -------
 
@@ -581,6 +583,42 @@ The read driver and the clock gate, from the same run, at the same transition an
 Pin capacitances at tt are 1.85 fF (driver A), 2.77 fF (TE_B), 1.35 fF (Z with the driver off), 5.21 fF (clock gate CLK) and 1.69 fF (GATE).
 
 The disable delay of Z leaving 1 rises with a slow TE_B at tt and ``ss_100C_1v60`` (91.6 ps and 163.4 ps at 1.5 ns) and falls at ``ss_n40C_1v60`` (-315.8 ps), where the enable pfet's threshold is 0.95 V of a 1.60 V supply and the pfet lets go with TE_B at 36% of its swing (Disable delay). Z leaving 0 is driven by the nfet stack through the enable inverter (62.4 ps at 1.5 ns and tt). The enable delay depends on the charge left on the stack's middle nodes. Taken from their settled state, as here and in signoff's check, Z rises in 31.6 ps at 0.025 ns and 0.5 fF at tt. The same edge at 0.04 ns after the driver had just driven Z low took 44.4 ps in the characteriser's first bench, which moved the data while Z floated, against 36.9 ps from the settled state. The Liberty does not cover that slower case.
+
+The second inverter, the buffer and the tie cell, from the run of their landing that wrote the committed Liberty, at an input transition of 0.01 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ss_n40C_1v60
+   * - ``dulvar_inv_2`` A to Y, rise and fall, 0.5 fF
+     - 14.3, 11.0 ps
+     - 18.6, 15.7 ps
+     - 22.7, 13.6 ps
+   * - ``dulvar_inv_2`` A to Y, rise and fall, 20 fF
+     - 70.4, 43.5 ps
+     - 89.7, 64.9 ps
+     - 114.5, 53.8 ps
+   * - ``dulvar_buf_4`` A to X, rise and fall, 0.5 fF
+     - 65.6, 91.6 ps
+     - 96.4, 127.6 ps
+     - 92.0, 152.7 ps
+   * - ``dulvar_buf_4`` A to X, rise and fall, 20 fF
+     - 99.5, 123.9 ps
+     - 143.0, 173.1 ps
+     - 143.3, 193.8 ps
+   * - A capacitance, inverter and buffer
+     - 5.11, 2.72 fF
+     - 5.03, 2.68 fF
+     - 4.75, 2.54 fF
+   * - leakage, inverter, buffer and tie cell
+     - 0.505, 1.26, 1.0e-7 nW
+     - 2.83, 7.07, 9.6e-8 nW
+     - 0.00035, 0.00088, 1.1e-7 nW
+
+Figures at 20 fF are read from the tables between grid points. The tie cell's outputs carry no DC current, since each output device's other terminal is a rail and each gate node feeds only a gate, so its leakage is at the simulator's floor, about 1e-7 nW against 0.5 nW for the inverter at tt. It has no table: signoff's ``logic`` check judges HI and LO at their rails at every corner directly, so the cell needs no stated bench in its place. ``benches/tie_start.tcl`` holds the tie to one state: it starts HI at 0 and LO at VDD, with the inner nodes first at 0 and then at VDD, and both outputs must be within 10% of their rails after 20 ns at every corner (test tie-1, on the extracted netlist). From the worst start (nl at VDD, nh at 0) the outputs reach 90% and 10% of the swing in 0.07 ns at tt and 2.3 ns (HI) and 4.5 ns (LO) at ``ss_n40C_1v60``, where the diode-connected nfet pulls nl under its threshold only by subthreshold current (one-off decks, 2026-12-20). A first tie of two devices whose outputs held each other's device on kept the wrong start through every probe at tt and ss, -40, 25 and 100 C (the longest simulated 3 ms, at ss and 100 C), and test tie-2 holds the bench to failing that form.
 
 Latch write bench
 -----------------

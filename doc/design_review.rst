@@ -54,7 +54,7 @@ The design review of the plan (Dulvar architecture) took place once, before desi
      - Sixteen row cells give 528 side-by-side junctions, and an ordinary abutment run lays at most 500, so some junctions go unjudged in CI.
      - Past 500 junctions CI adds ``signoff run signoff/dulvar.toml --release --only abutment``, which lays up to 5,000.
      - The release-size abutment run in CI.
-     - Not in the project yet. Waits until there are more than 500 junctions. The four row cells of this landing give far fewer.
+     - Not in the project yet. Waits until there are more than 500 junctions. The eleven row cells of the landing that adds the second inverter, the buffer, the tie and the wider fills give 253 (``signoff run signoff/dulvar.toml``, 2026-12-20).
    * - R8
      - medium
      - A schematic-level probe of a latch with swapped feedback phases held Q within 3 mV for 20 us at ss and 100 C for GATE pulses of 0.3 ns or more. It lost the state only in a window of about 0.06 ns near the minimum pulse. A margin on the pulse would let the planted fault through.

@@ -129,9 +129,9 @@ A cell script gives the order of its device columns and the wiring between them,
    * - Wiring from columns
      - Heights in the band between the strips follow from the diffusion beside them (a poly contact keeps 0.19 um from n diffusion and 0.235 um from p diffusion). Met1 wires run on met1 tracks. A width that leaves the band too narrow for what it must hold stops the build with the item, the height it needs and the height it has
    * - Pins
-     - A pin goes on the met2 track nearest its net's li1 that has room for at least two access points, covers up to four met1 tracks and joins the net's li1 directly or with li1 of its own
+     - A pin goes on the met2 track nearest its net's li1 that has room for at least two access points, covers up to four met1 tracks and joins the net's li1 directly or with li1 of its own. A joint one track high to a farther track is refused where it would come within the li1 spacing of its own net's li1 without meeting it, because the slot between them breaks li.3
    * - Fingers
-     - A device wider than its strip (1.25 um for a pfet and 1.09 um for an nfet in the template, or a narrower limit that its group states) is drawn as fingers on the 0.005 um grid that share diffusion and add up to its width. A gate's pfet and nfet take the same count, the fingers are joined by a poly bar across the band, and copies of a signal contact are joined by li1. An even count ends its diffusion run. The CDL keeps one device line with the total width
+     - A device wider than its strip (1.25 um for a pfet and 1.09 um for an nfet in the template, or a narrower limit that its group states) is drawn as fingers on the 0.005 um grid that share diffusion and add up to its width. A gate's pfet and nfet take the same count, the fingers are joined by a poly bar across the band, and copies of a signal contact are joined by li1. A contact copied between fingers keeps the least spacing, not a margin that the cell script gave the first one for its wiring. An even count ends its diffusion run. The CDL keeps one device line with the total width
    * - Stacks
      - A device in a series stack, and either half of a split gate, is never fingered, so its range stops at its strip limit
    * - Width groups
@@ -139,7 +139,7 @@ A cell script gives the order of its device columns and the wiring between them,
    * - Stated range
      - Every combination of widths inside the ranges draws clean, so the ranges form a box. A shipped width outside its range, a range under the device minimum, a range that reaches widths that neither one finger nor two minimum fingers can draw, and ranges of a pfet and nfet that cannot share a finger count all stop the build with the device, its width and the limit
 
-The shipped ranges are in the ``.widths`` files. In the latch the band between the strips is shared by the pass gate's GATE contact, the poly jog, the clocked gate's GATE contact, the x and xb wires and the cut over the feedback contacts, which holds the transmission gate's and the feedback stack's pfets to 0.60 um and the feedback inverter's pfet to 0.65 um.
+The shipped ranges are in the ``.widths`` files. The buffer's output inverter states a strip of 1.10 um for its pfets and 0.74 um for its nfets, so that it keeps four fingers over its whole range and each finger leaves the band room for the xn and A contacts. The tie cell's gate contacts sit low and high in the band beside the HI and LO pins, which holds its pfets to 1.00 um and its nfets to 0.80 um. In the latch the band between the strips is shared by the pass gate's GATE contact, the poly jog, the clocked gate's GATE contact, the x and xb wires and the cut over the feedback contacts, which holds the transmission gate's and the feedback stack's pfets to 0.60 um and the feedback inverter's pfet to 0.65 um.
 
 Width sets
 ----------
@@ -159,7 +159,7 @@ Six library-wide width sets prove the ranges. ``make widths`` builds each in ``b
    * - ``odd``, ``even``
      - the groups numbered along each run, odd ones a step up and even ones a step down, and the reverse, so that neighbours differ and every diffusion steps
 
-Sites of each cell in each set, from ``make widths`` run on 2026-12-19 on the sources of this landing:
+Sites of each cell in each set, from ``make widths`` run on 2026-12-20 on the sources of the landing that adds the second inverter, the buffer and the tie cell:
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +180,30 @@ Sites of each cell in each set, from ``make widths`` run on 2026-12-19 on the so
      - 2
      - 2
      - 2
+   * - ``dulvar_inv_2``
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
+   * - ``dulvar_buf_4``
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+   * - ``dulvar_tie_1``
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
    * - ``dulvar_latch_1``
      - 9
      - 9
@@ -188,14 +212,30 @@ Sites of each cell in each set, from ``make widths`` run on 2026-12-19 on the so
      - 9
      - 10
      - 10
-   * - ``dulvar_tap_1``, ``dulvar_fill_1``
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
+   * - ``dulvar_tbufn_1``
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+   * - ``dulvar_icg_1``
+     - 11
+     - 11
+     - 11
+     - 11
+     - 11
+     - 12
+     - 12
+   * - ``dulvar_tap_1``, ``dulvar_fill_1``, ``dulvar_fill_2``, ``dulvar_fill_4``
+     - 1, 1, 2, 4
+     - the same
+     - the same
+     - the same
+     - the same
+     - the same
+     - the same
 
 Pins and access points
 ----------------------

@@ -445,6 +445,7 @@ proc ::dulvar::layout::pin {net x} {
             } else {
                 set y1 [expr {[track_y $best] - $c}]
                 set y2 [expr {[track_y $best] + $c}]
+                if {[_crowded $net [list $x1 $y1 $x2 $y2]]} continue
             }
             if {![_clear [_li_blocked $net $x1 $x2] $y1 $y2]} continue
             set joint [list $x1 $y1 $x2 $y2]
@@ -460,6 +461,21 @@ proc ::dulvar::layout::pin {net x} {
         return $tx
     }
     error "$name: no met2 track near x = [format %.3f $x] um has room for pin $net with two access points"
+}
+
+# a wire that comes within the li1 spacing of its own net's li1 without
+# meeting it leaves a slot that the rules refuse
+proc ::dulvar::layout::_crowded {net box} {
+    variable shapes
+    foreach shape $shapes {
+        lassign $shape layer other
+        if {$layer ne "locali" || $other ne $net} continue
+        set distance [_distance $box [lrange $shape 2 end]]
+        if {$distance > 1e-6 && $distance < [t li1_spacing] - 1e-6} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # An access point is a crossing of a met2 and a met1 track inside a pin
@@ -760,8 +776,10 @@ proc ::dulvar::layout::_fingers {run} {
                 lappend names [dict get $right name]
                 continue
             }
+            # a margin made for wiring beside the first finger is not repeated
             set copy_name "[dict get $outer name].$f"
-            dict set columns $copy_name [dict replace $outer name $copy_name copy_of [dict get $outer name]]
+            dict set columns $copy_name [dict replace $outer name $copy_name copy_of [dict get $outer name] \
+                left 0.0 right 0.0]
             lappend names $copy_name
         }
         if {$fingers % 2 == 0 && $k + 2 < $count} {

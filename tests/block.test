@@ -16,7 +16,8 @@ proc report_of {path} {
 
 test block-1 "the library's cells are read from the sign-off configuration" -body {
     ::dulvar::block::library_cells [file join $root signoff dulvar.toml]
-} -result {dulvar_inv_1 dulvar_tap_1 dulvar_fill_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1}
+} -result {dulvar_inv_1 dulvar_inv_2 dulvar_buf_4 dulvar_tie_1 dulvar_tap_1 dulvar_fill_1 dulvar_fill_2 dulvar_fill_4\
+    dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1}
 
 test block-2 "a list over several lines, with comments, in the library section only" -body {
     ::dulvar::block::library_cells [file join $cases cells_split.toml]
@@ -90,12 +91,14 @@ close $handle
 
 test block-9 "the masters of the sampler are read from its instances" -body {
     lsort $sampled
-} -result {dulvar_icg_1 dulvar_inv_1 dulvar_latch_1 dulvar_tbufn_1}
+} -result {dulvar_buf_4 dulvar_fill_1 dulvar_fill_2 dulvar_fill_4 dulvar_icg_1 dulvar_inv_1 dulvar_inv_2 dulvar_latch_1\
+    dulvar_tbufn_1 dulvar_tie_1}
 
 set here [pwd]
 cd $root
 set number 10
-foreach master $sampled {
+# the fill step may place a fill cell that the sampler lacks
+foreach master [lsearch -all -inline -not $sampled dulvar_fill_*] {
     test block-$number "the master check fails on the sampler without $master" -body {
         set folder [sampler_without $master]
         masters_said $folder BLOCK_RTL=[file join $folder dulvar_block.v]
@@ -107,7 +110,8 @@ test block-$number "the master check passes on the whole sampler" -body {
     set folder [file join [::tcltest::temporaryDirectory] block whole]
     file mkdir $folder
     masters_said $folder
-} -result {0 {{masters: 6 row cells placed: dulvar_fill_1, dulvar_icg_1, dulvar_inv_1, dulvar_latch_1, dulvar_tap_1, dulvar_tbufn_1}}}
+} -result {0 {{masters: 11 row cells placed: dulvar_buf_4, dulvar_fill_1, dulvar_fill_2, dulvar_fill_4, dulvar_icg_1,\
+    dulvar_inv_1, dulvar_inv_2, dulvar_latch_1, dulvar_tap_1, dulvar_tbufn_1, dulvar_tie_1}}}
 cd $here
 
 # pin-access failures in the routing log
@@ -167,5 +171,40 @@ test block-28 "a log cut off just before detailed routing ends fails" -body {
 test block-29 "a log cut off just before pin access fails" -body {
     report_of [cut_log before_access {^\[INFO DRT-0165\]}]
 } -returnCodes error -match glob -result {*cut off before pin access}
+
+# widest fill first
+
+set fills {1 2 4}
+
+test block-30 "gaps filled widest first pass, in any order within the gap" -body {
+    ::dulvar::block::fill_misses {{{1 0} {4 1} {2 1} {1 1} {2 0} {1 0}} {{1 0} {1 1} {4 1} {2 0} {2 1} {1 1}}} $fills
+} -result {}
+
+test block-31 "a gap of three sites takes two and one, and a gap of four one fill of four" -body {
+    list [::dulvar::block::fill_misses {{{2 0} {2 1} {1 1} {2 0}}} $fills] \
+        [::dulvar::block::fill_misses {{{2 0} {2 1} {2 1} {2 0}}} $fills]
+} -result {{} {{row 1: a gap of 4 sites holds fill of 2 + 2 sites, not 4}}}
+
+test block-32 "a gap at either end of a row is judged, in both orders of its fill" -body {
+    list [::dulvar::block::fill_misses {{{1 1} {1 1} {2 0}}} $fills] \
+        [::dulvar::block::fill_misses {{{2 0} {2 1} {1 1} {2 1}}} $fills] \
+        [::dulvar::block::fill_misses {{{2 0} {1 1} {2 1} {2 1}}} $fills]
+} -result {{{row 1: a gap of 2 sites holds fill of 1 + 1 sites, not 2}}\
+    {{row 1: a gap of 5 sites holds fill of 2 + 1 + 2 sites, not 4 + 1}}\
+    {{row 1: a gap of 5 sites holds fill of 1 + 2 + 2 sites, not 4 + 1}}}
+
+test block-33 "fill that the placer put beside the fill step's is no part of the gap" -body {
+    ::dulvar::block::fill_misses {{{2 0} {2 0} {2 1} {1 1} {4 0} {1 1}}} $fills
+} -result {}
+
+test block-34 "a gap that the widest-first fills cannot make is a miss" -body {
+    ::dulvar::block::fill_misses {{{2 0} {3 1} {3 1} {2 0}}} {3 4}
+} -result {{row 1: a gap of 6 sites has no widest-first fill}}
+
+test block-35 "a garbled instance, a garbled fill size and no fill master fail" -body {
+    lmap arguments {{{{{2 0} {4}}} {1 2 4}} {{{{2 0}}} {1 two}} {{{{2 0}}} {}}} {
+        list [catch {::dulvar::block::fill_misses {*}$arguments} message] $message
+    }
+} -result {{1 {row 1: '4' is not a size in sites and a fill mark}} {1 {a fill master of 'two' sites}} {1 {no fill master}}}
 
 cleanupTests

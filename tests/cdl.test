@@ -77,6 +77,7 @@ test cdl-14 "every cell's schematic reads" -body {
         lappend names [dict get [::dulvar::cdl::read $path] name]
     }
     set names
-} -result {dulvar_fill_1 dulvar_icg_1 dulvar_inv_1 dulvar_latch_1 dulvar_tap_1 dulvar_tbufn_1}
+} -result {dulvar_buf_4 dulvar_fill_1 dulvar_fill_2 dulvar_fill_4 dulvar_icg_1 dulvar_inv_1 dulvar_inv_2 dulvar_latch_1 dulvar_tap_1\
+    dulvar_tbufn_1 dulvar_tie_1}
 
 cleanupTests

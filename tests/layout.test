@@ -359,6 +359,25 @@ test layout-40 "a pin beside its net, closer than the li1 spacing, is joined ove
     lindex $::painted end
 } -result {locali 0.240 0.840 0.450 2.120}
 
+# a net whose nearest tracks are blocked, with a strap of its own below
+# the track that a joint to a farther track takes
+proc strapped {y} {
+    start inv
+    ::dulvar::layout::li A 1.18 0.6 1.18 2.6
+    ::dulvar::layout::li A 1.18 $y 1.7 $y
+    ::dulvar::layout::li Y 0.90 0.3 0.90 3.0
+}
+
+test layout-40a "a joint to a farther track may run at the li1 spacing from its own net's strap" -body {
+    strapped 1.325
+    ::dulvar::layout::pin A 1.18
+} -result 1.68
+
+test layout-40b "a joint 5 nm inside the li1 spacing from its own net's strap takes no track" -body {
+    strapped 1.33
+    ::dulvar::layout::pin A 1.18
+} -returnCodes error -match glob -result {inv: no met2 track near x = 1.180 um has room for pin A*}
+
 test layout-41 "a pin with no li1 of its net at x fails" -body {
     start inv
     ::dulvar::layout::pin A 0.45
@@ -400,19 +419,22 @@ proc draw {cell} {
 namespace eval ::dulvar::cell {}
 
 test layout-44 "every cell draws at its shipped widths, the latch in nine sites, the driver in six and the clock gate in eleven" -body {
-    lmap cell {dulvar_inv_1 dulvar_tap_1 dulvar_fill_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1} {draw $cell}
-} -result {2 1 1 9 6 11}
+    lmap cell {dulvar_inv_1 dulvar_inv_2 dulvar_buf_4 dulvar_tie_1 dulvar_tap_1 dulvar_fill_1 dulvar_fill_2 dulvar_fill_4
+               dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1} {draw $cell}
+} -result {2 3 6 3 1 1 2 4 9 6 11}
 
 test layout-45 "outputs and inputs take their directions from the devices" -body {
     set directions {}
-    foreach {cell nets} {dulvar_latch_1 {D GATE Q} dulvar_inv_1 {A Y} dulvar_tbufn_1 {A TE_B Z} dulvar_icg_1 {CLK GATE GCLK}} {
+    foreach {cell nets} {dulvar_latch_1 {D GATE Q} dulvar_inv_1 {A Y} dulvar_tbufn_1 {A TE_B Z} dulvar_icg_1 {CLK GATE GCLK}
+                         dulvar_buf_4 {A X} dulvar_tie_1 {HI LO}} {
         set ::dulvar::layout::schematic [::dulvar::cdl::read [file join $root cells $cell $cell.cdl]]
         foreach net $nets {
             lappend directions $net [::dulvar::layout::direction $net]
         }
     }
     set directions
-} -result {D input GATE input Q output A input Y output A input TE_B input Z output CLK input GATE input GCLK output}
+} -result {D input GATE input Q output A input Y output A input TE_B input Z output CLK input GATE input GCLK output\
+    A input X output HI output LO output}
 
 proc merge {args} {
     return [exec tclsh [file join $::root scripts merge_lef.tcl] {*}$args 2>@1]

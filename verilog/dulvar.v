@@ -13,10 +13,46 @@ module dulvar_inv_1 (
     endspecify
 endmodule
 
+module dulvar_inv_2 (
+    input  A,
+    output Y
+);
+    assign Y = ~A;
+
+    specify
+        (A => Y) = (0.107, 0.069);
+    endspecify
+endmodule
+
+module dulvar_buf_4 (
+    input  A,
+    output X
+);
+    assign X = A;
+
+    specify
+        (A => X) = (0.186, 0.235);
+    endspecify
+endmodule
+
+module dulvar_tie_1 (
+    output HI,
+    output LO
+);
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+
 module dulvar_tap_1 ();
 endmodule
 
 module dulvar_fill_1 ();
+endmodule
+
+module dulvar_fill_2 ();
+endmodule
+
+module dulvar_fill_4 ();
 endmodule
 
 module dulvar_latch_1 (

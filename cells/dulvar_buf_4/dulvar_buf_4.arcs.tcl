@@ -1,0 +1,4 @@
+drive 4
+pin A input
+pin X output -function {A}
+arc A X -sense positive_unate

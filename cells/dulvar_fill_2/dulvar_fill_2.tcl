@@ -1,0 +1,2 @@
+frame dulvar_fill_2 SPACER
+sites 2

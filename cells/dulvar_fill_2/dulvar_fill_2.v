@@ -1,0 +1,2 @@
+module dulvar_fill_2 ();
+endmodule

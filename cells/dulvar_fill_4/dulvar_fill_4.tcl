@@ -1,0 +1,2 @@
+frame dulvar_fill_4 SPACER
+sites 4

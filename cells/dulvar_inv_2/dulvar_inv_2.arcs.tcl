@@ -1,0 +1,4 @@
+drive 2
+pin A input
+pin Y output -function {!A}
+arc A Y -sense negative_unate

@@ -1,0 +1,2 @@
+pin HI output -function 1
+pin LO output -function 0

@@ -1,0 +1,7 @@
+module dulvar_tie_1 (
+    output HI,
+    output LO
+);
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule

@@ -7,13 +7,16 @@ Dulvar is a standard-cell library for SKY130 (sky130A) built for dense latch-bas
 | Cell | Function | Sites | Size (um) |
 |---|---|---|---|
 | `dulvar_inv_1` | Y = !A | 2 | 0.96 by 3.33 |
+| `dulvar_inv_2` | Y = !A, twice the drive of `dulvar_inv_1` | 3 | 1.44 by 3.33 |
+| `dulvar_buf_4` | X = A, an input inverter into an output inverter of four fingers | 6 | 2.88 by 3.33 |
+| `dulvar_tie_1` | HI = 1 and LO = 0 | 3 | 1.44 by 3.33 |
 | `dulvar_latch_1` | Q follows D while GATE = 1, holds while GATE = 0 | 9 | 4.32 by 3.33 |
 | `dulvar_tbufn_1` | Z = A while TE_B = 0, high impedance while TE_B = 1 | 6 | 2.88 by 3.33 |
 | `dulvar_icg_1` | GCLK = CLK and the GATE value latched while CLK = 0 | 11 | 5.28 by 3.33 |
 | `dulvar_tap_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 0.48 by 3.33 |
-| `dulvar_fill_1` | rails, wells and implants only | 1 | 0.48 by 3.33 |
+| `dulvar_fill_1`, `dulvar_fill_2`, `dulvar_fill_4` | rails, wells and implants only | 1, 2, 4 | 0.48, 0.96, 1.92 by 3.33 |
 
-The latch is the buffered-output static latch with tristate feedback (CMOS VLSI Design, Sequential Circuits, "Static Latch Design"). The read driver is an input inverter into a clocked stack whose enable devices sit at Z. The clock gate is a clocked-inverter latch, transparent while CLK = 0, followed by a nand and an output inverter (CMOS VLSI Design, Sequential Circuits, "Design of FF/Latch with Enable", clock gating). Every other cell is tapless and relies on `dulvar_tap_1` in the row. Sites are given at the shipped widths. A cell draws clean for every width in the stated ranges of its `.widths` file and takes as many sites as those widths need.
+The latch is the buffered-output static latch with tristate feedback (CMOS VLSI Design, Sequential Circuits, "Static Latch Design"). The read driver is an input inverter into a clocked stack whose enable devices sit at Z. The clock gate is a clocked-inverter latch, transparent while CLK = 0, followed by a nand and an output inverter (CMOS VLSI Design, Sequential Circuits, "Design of FF/Latch with Enable", clock gating). The tie cell drives HI from a pfet and LO from an nfet, never from a rail wire, and each takes its gate from a diode-connected device of the other type, so the cell has one state from any start. Every other cell is tapless and relies on `dulvar_tap_1` in the row. Sites are given at the shipped widths. A cell draws clean for every width in the stated ranges of its `.widths` file and takes as many sites as those widths need.
 
 ## Commands
 
@@ -53,7 +56,7 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 | `layout/` | CDL reader, width-group reader and Magic generators (namespace `dulvar::layout`) |
 | `cells/CELL/` | schematic (`CELL.cdl`), layout script (`CELL.tcl`), width groups and ranges (`CELL.widths`), functional Verilog (`CELL.v`), what to characterise (`CELL.arcs.tcl`) |
 | `char/` | characteriser, Liberty reader and writer, Verilog writer, the write bench's pulse from the slow Liberty files (`write_pulse.tcl`), the entry-by-entry comparison of two Liberty files (`compare.tcl`), the index study (`index_study.tcl`) and the summary of a run's cost profile (`profile.tcl`) |
-| `benches/` | the specification's benches, run by `signoff` |
+| `benches/` | the specification's benches, run by `signoff`, and the tie cell's start bench (`tie_start.tcl`), run by the tests |
 | `scripts/` | Magic batch driver, LEF merger, width-set writer and pin-access check |
 | `block/` | the routed block: sampler RTL, OpenROAD flow, master check, routing-log reader, GDS writer |
 | `lef/dulvar.lef`, `lib/dulvar_CORNER.lib`, `verilog/dulvar.v` | generated abstract, Liberty and Verilog, held equal to a fresh build by sign-off |
