@@ -107,7 +107,7 @@ Pin access
 
 Two checks hold every cell's pins reachable. ``make pin-access`` runs ``scripts/pin_access.py`` on each cell's GDS and counts the on-grid access points of every signal pin, as the row template defines them (Row template, "Pins and access points"). A signal pin with fewer than two fails. The detailed router prints each pin that it cannot reach (DRT-0073). ``block/route_log.tcl`` counts these per cell master in ``build/block/pin_access.rpt``, and ``make block`` fails on any that is on a Dulvar cell, on a log that is missing or stops before detailed routing ends, and on a pin-access line that it cannot read. The router stops at the first pin with no access point, so a failing report names one pin.
 
-The own count was compared once with OpenROAD's pin access (OpenROAD 26Q2, ``openroad -python -exit block/openroad_access.py CELL``, run on 2026-12-19 on the inverter and the latch; the read driver and the clock gate were not compared). The script places one instance of the cell, runs ``pin_access`` and sorts the points that the router keeps into those on our grid and those off it.
+The own count was compared once with OpenROAD's pin access (OpenROAD 26Q2, ``openroad -python -exit block/openroad_access.py CELL``, run on 2026-12-19 on the inverter and the latch, and on 2026-12-20 on the second inverter, the buffer and the tie cell of the landing that adds them; the read driver and the clock gate were not compared). The script places one instance of the cell, runs ``pin_access`` and sorts the points that the router keeps into those on our grid and those off it.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +136,22 @@ The own count was compared once with OpenROAD's pin access (OpenROAD 26Q2, ``ope
      - 3
      - 3
      - 0
+   * - ``dulvar_inv_2`` A, Y
+     - 4, 4
+     - 4, 4
+     - 0, 0
+   * - ``dulvar_buf_4`` A
+     - 2
+     - 2
+     - 1, at y = 1.480 um
+   * - ``dulvar_buf_4`` X
+     - 4
+     - 4
+     - 0
+   * - ``dulvar_tie_1`` HI, LO
+     - 4, 4
+     - 4, 4
+     - 0, 0
 
 The on-grid points are the same points in both. OpenROAD also rejects track 3 of GATE and Q, where the latch's met1 wire runs. It adds a point halfway between two tracks on a pin with fewer than three on-grid points, which is its default (``-min_access_points``), and that point is the only difference.
 

@@ -461,7 +461,7 @@ Runs a corner by kind of cell, from the same run:
 
 The searches differ between corners by the doublings of their narrow brackets. The plan's eleven simulated cells are three one-input gates (inv_1, inv_2, buf_4) at about 75 runs, two two-input gates at about 150, the read driver at 240, the clock gate at about 515, and four sequential cells like the latch (the latch, the flop, the datapath latch and the mux latch, the last with a second constrained input) at 670 to about 1,000. That is about 4,300 runs a corner and 17,300 at four corners. The kit calibration (four kit cells with tables and one setup and hold point each) adds about 650 a corner, 2,600 at four corners. At the 0.043 s of this measurement the 19,900 runs take about 14.1 min on two cores, against 15 min for the two characterisation lines of the plan's budget (12 min for Dulvar's cells, 3 min for the kit's).
 
-The landing that adds the second inverter, the buffer and the tie cell characterises them with 76 to 80, 77 to 78 and 1 runs a corner, 453 runs at three corners, so a full run is 4971 runs (``make lib`` on eight workers, 2026-12-20).
+The landing that adds the second inverter, the buffer and the tie cell characterises them with 76 to 80, 77 to 78 and 1 runs a corner, 453 runs at three corners, so a full run is 4971 runs. In a ``.ci/run`` of commit c2e1283 on a clean clone with an empty HOME on two cores (``taskset -c 0,1``), ``make lib`` took 237.3 s for them, ``make check`` 528 s and the whole run 8 min 48 s.
 
 Results
 -------

@@ -193,6 +193,13 @@ test layout-21 "fingers are joined by a poly bar across the band" -body {
     llength [lsearch -all -inline -regexp $::painted "^poly [format %.3f $x1] \\S+ [format %.3f $x2] "]
 } -result 1
 
+test layout-21a "a contact copied between fingers keeps the least spacing, not the first one's margin" -body {
+    inverter_at 2.60 1.20 wider
+    set columns [::dulvar::layout::columns [list {contact vdd rail rail -right 0.3} {gate a MP0 MN0} {contact y net net}]]
+    list [dict keys $columns] [format %.3f [expr {[dict get $columns a x] - [dict get $columns vdd x]}]] \
+        [format %.3f [expr {[dict get $columns a.3 x] - [dict get $columns vdd.2 x]}]]
+} -result {{vdd a y a.2 vdd.2 a.3 y.3} 0.300 0.215}
+
 test layout-22 "an even finger count inside a run fails" -body {
     inverter_at 1.26 0.72 wide
     ::dulvar::layout::columns [list {contact y net net -pnet Y -nnet Y} {gate a MP0 MN0} {contact vdd rail rail} \
