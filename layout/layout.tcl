@@ -1152,3 +1152,27 @@ proc ::dulvar::layout::n_top {name} {
 proc ::dulvar::layout::p_bottom {name} {
     return [expr {[t p_top] - [dict get $::dulvar::layout::columns $name wp]}]
 }
+
+# an inverter of any drive, its fingers set by its widths, with a rail
+# contact at each end and the output between the fingers
+proc ::dulvar::layout::inverter_cell {cell} {
+    frame $cell
+    columns {
+        {contact rail rail rail -most 1}
+        {gate gate MP0 MN0}
+        {contact out net net}
+    }
+
+    # input contact left of the first finger, clear of the output li1
+    set xa [expr {[x out] - [t contact_size] - [t li1_spacing]}]
+    set low [contact_low $xa]
+    set high [contact_high $xa]
+    fits "the input contact" $low $high
+    poly_contact A $xa [grid [expr {($low + $high) / 2.0}]]
+
+    set xo [x out]
+    li Y $xo [lindex [contact_li out n] 1] $xo [lindex [contact_li out p] 0]
+
+    pin A $xa
+    pin Y $xo
+}
