@@ -151,7 +151,7 @@ signoff's models check (``signoff/dulvar_models.toml``, kind models, on the comm
         --netlists build/extracted --lef build/lef/dulvar.lef --run build/study --lib lib \
         --out build/study/midpoints.csv dulvar_inv_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
 
-The second inverter and the buffer were studied on the Liberty of the landing that adds them (2026-12-20, ``dulvar_inv_2 dulvar_buf_4``, 336 runs, 8 s on four workers): none of their 1344 midpoints is past, and the largest miss is the inverter's A to Y fall delay at 0.5 ns and 67 fF at tt, -4.9% (274.2 ps in the table against 288.2 ps). The tie cell has no table. The index study of 2026-12-20 on the committed Liberty, rerun after the disable bench changed (1224 runs at three corners, 35 s on six workers), simulated 4080 midpoints of 78 tables (26 a corner) and found none past 5% or 2 ps at any corner. The disable tables' largest misses are +0.52 ps of 2 ps (Z leaving 1 at 0.105 ns, ``ss_n40C_1v60``) and -1.70 ps of 2.94 ps (Z leaving 0 at 0.25 ns, tt). The largest miss of each corner:
+The second inverter and the buffer were studied on the Liberty of the landing that adds them (2026-12-20, ``dulvar_inv_2 dulvar_buf_4``, 336 runs, 8 s on four workers): none of their 1344 midpoints is past, and the largest miss is the inverter's A to Y fall delay at 0.5 ns and 67 fF at tt, -4.8% (274.3 ps in the table against 288.2 ps). The tie cell has no table. The index study of 2026-12-20 on the committed Liberty, rerun after the disable bench changed (1224 runs at three corners, 35 s on six workers), simulated 4080 midpoints of 78 tables (26 a corner) and found none past 5% or 2 ps at any corner. The disable tables' largest misses are +0.52 ps of 2 ps (Z leaving 1 at 0.105 ns, ``ss_n40C_1v60``) and -1.70 ps of 2.94 ps (Z leaving 0 at 0.25 ns, tt). The largest miss of each corner:
 
 .. list-table::
    :header-rows: 1
@@ -594,25 +594,25 @@ The second inverter, the buffer and the tie cell, from the run of their landing 
      - ss_100C_1v60
      - ss_n40C_1v60
    * - ``dulvar_inv_2`` A to Y, rise and fall, 0.5 fF
-     - 14.3, 11.0 ps
-     - 18.6, 15.7 ps
-     - 22.7, 13.6 ps
+     - 14.4, 11.1 ps
+     - 18.7, 15.8 ps
+     - 22.8, 13.7 ps
    * - ``dulvar_inv_2`` A to Y, rise and fall, 20 fF
-     - 70.4, 43.5 ps
-     - 89.7, 64.9 ps
-     - 114.5, 53.8 ps
+     - 70.5, 43.5 ps
+     - 89.9, 65.0 ps
+     - 114.6, 53.8 ps
    * - ``dulvar_buf_4`` A to X, rise and fall, 0.5 fF
-     - 65.6, 91.6 ps
-     - 96.4, 127.6 ps
-     - 92.0, 152.7 ps
+     - 66.1, 92.0 ps
+     - 97.0, 128.3 ps
+     - 92.6, 153.3 ps
    * - ``dulvar_buf_4`` A to X, rise and fall, 20 fF
-     - 99.5, 123.9 ps
-     - 143.0, 173.1 ps
-     - 143.3, 193.8 ps
+     - 99.8, 124.2 ps
+     - 143.4, 173.5 ps
+     - 143.7, 194.3 ps
    * - A capacitance, inverter and buffer
-     - 5.11, 2.72 fF
+     - 5.12, 2.72 fF
      - 5.03, 2.68 fF
-     - 4.75, 2.54 fF
+     - 4.76, 2.54 fF
    * - leakage, inverter, buffer and tie cell
      - 0.505, 1.26, 1.0e-7 nW
      - 2.83, 7.07, 9.6e-8 nW

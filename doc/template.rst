@@ -131,7 +131,7 @@ A cell script gives the order of its device columns and the wiring between them,
    * - Pins
      - A pin goes on the met2 track nearest its net's li1 that has room for at least two access points, covers up to four met1 tracks and joins the net's li1 directly or with li1 of its own. A joint one track high to a farther track is refused where it would come within the li1 spacing of its own net's li1 without meeting it, because the slot between them breaks li.3
    * - Fingers
-     - A device wider than its strip (1.25 um for a pfet and 1.09 um for an nfet in the template, or a narrower limit that its group states) is drawn as fingers on the 0.005 um grid that share diffusion and add up to its width. A gate's pfet and nfet take the same count, the fingers are joined by a poly bar across the band, and copies of a signal contact are joined by li1. A contact copied between fingers keeps the least spacing, not a margin that the cell script gave the first one for its wiring. An even count ends its diffusion run. The CDL keeps one device line with the total width
+     - A device wider than its strip (1.25 um for a pfet and 1.09 um for an nfet in the template, or a narrower limit that its group states) is drawn as fingers on the 0.005 um grid that share diffusion and add up to its width. A gate's pfet and nfet take the same count, the fingers are joined by a poly bar across the band, and copies of a signal contact are joined by li1. A contact copied between fingers keeps the least spacing and every contact that its diffusion holds, not a margin or contact limit that the cell script gave the first one for its wiring. An even count ends its diffusion run. The CDL keeps one device line with the total width
    * - Stacks
      - A device in a series stack, and either half of a split gate, is never fingered, so its range stops at its strip limit
    * - Width groups

@@ -776,10 +776,11 @@ proc ::dulvar::layout::_fingers {run} {
                 lappend names [dict get $right name]
                 continue
             }
-            # a margin made for wiring beside the first finger is not repeated
+            # a margin or contact limit made for wiring beside the first
+            # finger is not repeated
             set copy_name "[dict get $outer name].$f"
             dict set columns $copy_name [dict replace $outer name $copy_name copy_of [dict get $outer name] \
-                left 0.0 right 0.0]
+                left 0.0 right 0.0 most 0]
             lappend names $copy_name
         }
         if {$fingers % 2 == 0 && $k + 2 < $count} {
@@ -1153,8 +1154,7 @@ proc ::dulvar::layout::p_bottom {name} {
     return [expr {[t p_top] - [dict get $::dulvar::layout::columns $name wp]}]
 }
 
-# an inverter of any drive, its fingers set by its widths, with a rail
-# contact at each end and the output between the fingers
+# an inverter of any drive, its fingers set by its widths
 proc ::dulvar::layout::inverter_cell {cell} {
     frame $cell
     columns {

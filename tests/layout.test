@@ -193,12 +193,15 @@ test layout-21 "fingers are joined by a poly bar across the band" -body {
     llength [lsearch -all -inline -regexp $::painted "^poly [format %.3f $x1] \\S+ [format %.3f $x2] "]
 } -result 1
 
-test layout-21a "a contact copied between fingers keeps the least spacing, not the first one's margin" -body {
+test layout-21a "a contact copied between fingers keeps the least spacing and every contact, not the first one's margin and limit" -body {
     inverter_at 2.60 1.20 wider
-    set columns [::dulvar::layout::columns [list {contact vdd rail rail -right 0.3} {gate a MP0 MN0} {contact y net net}]]
+    set columns [::dulvar::layout::columns [list {contact vdd rail rail -right 0.3 -most 1} {gate a MP0 MN0} {contact y net net}]]
+    set contacts [lmap shape $::painted {expr {[lindex $shape 0] eq "pdc" ? [format %.3f [lindex $shape 1]] : [continue]}}]
     list [dict keys $columns] [format %.3f [expr {[dict get $columns a x] - [dict get $columns vdd x]}]] \
-        [format %.3f [expr {[dict get $columns a.3 x] - [dict get $columns vdd.2 x]}]]
-} -result {{vdd a y a.2 vdd.2 a.3 y.3} 0.300 0.215}
+        [format %.3f [expr {[dict get $columns a.3 x] - [dict get $columns vdd.2 x]}]] \
+        [llength [lsearch -all $contacts [format %.3f [expr {[dict get $columns vdd x] - 0.085}]]]] \
+        [llength [lsearch -all $contacts [format %.3f [expr {[dict get $columns vdd.2 x] - 0.085}]]]]
+} -result {{vdd a y a.2 vdd.2 a.3 y.3} 0.300 0.215 1 2}
 
 test layout-22 "an even finger count inside a run fails" -body {
     inverter_at 1.26 0.72 wide

@@ -31,7 +31,7 @@ module dulvar_buf_4 (
     assign X = A;
 
     specify
-        (A => X) = (0.186, 0.235);
+        (A => X) = (0.187, 0.236);
     endspecify
 endmodule
 

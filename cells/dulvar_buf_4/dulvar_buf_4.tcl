@@ -42,13 +42,8 @@ fits "the A contact" $input_low $input_high
 set y_a [grid [expr {($input_low + $input_high) / 2.0}]]
 poly_contact A $xa $y_a
 
-# output
-set outputs [lmap name [dict keys $::dulvar::layout::columns] {
-    expr {$name eq "x" || [string match x.* $name] ? $name : [continue]}
-}]
-foreach name $outputs {
-    li X [x $name] [lindex [contact_li $name n] 1] [x $name] [lindex [contact_li $name p] 0]
-}
+# output; the copy of its contact is strapped to it across the band
+li X [x x] [lindex [contact_li x n] 1] [x x] [lindex [contact_li x p] 0]
 
 pin A $xa
 pin X [x x.3]
