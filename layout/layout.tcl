@@ -1139,6 +1139,24 @@ proc ::dulvar::layout::contact_li {name side} {
     return [dict get $::dulvar::layout::columns $name li$side]
 }
 
+# How far a poly contact stands from a gate's centre when its li1 pad keeps
+# the li1 spacing from a contact column at the least spacing on the gate's
+# other side.
+proc ::dulvar::layout::beside_offset {} {
+    set c [expr {[t contact_size] / 2.0}]
+    set standard [expr {[t contact_to_gate] + $c + [t gate_length] / 2.0}]
+    return [expr {2 * $c + [t li1_spacing] - $standard}]
+}
+
+# x of such a poly contact on the left or right of a gate
+proc ::dulvar::layout::beside {gate side} {
+    switch -- $side {
+        left { return [expr {[x $gate] - [beside_offset]}] }
+        right { return [expr {[x $gate] + [beside_offset]}] }
+    }
+    error "side '$side' is neither left nor right"
+}
+
 # the middle of a contact's li1, where a wire can start without its square
 # end leaving the contact
 proc ::dulvar::layout::contact_y {name side} {
@@ -1164,7 +1182,7 @@ proc ::dulvar::layout::inverter_cell {cell} {
     }
 
     # input contact left of the first finger, clear of the output li1
-    set xa [expr {[x out] - [t contact_size] - [t li1_spacing]}]
+    set xa [beside gate left]
     set low [contact_low $xa]
     set high [contact_high $xa]
     fits "the input contact" $low $high

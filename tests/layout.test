@@ -302,6 +302,14 @@ test layout-33 "a poly contact keeps its spacing to both diffusions" -body {
         [format %.3f [::dulvar::layout::contact_low 0.58]]
 } -result {0.930 2.355 0.510}
 
+test layout-33a "a poly contact beside a gate stands off so that its li1 clears the next contact's, on either side" -body {
+    start inv
+    ::dulvar::layout::columns [inverter]
+    list [format %.3f [::dulvar::layout::beside a left]] [format %.3f [::dulvar::layout::beside a right]] \
+        [format %.3f [expr {[dict get $::dulvar::layout::columns y x] - 0.085 - ([::dulvar::layout::beside a left] + 0.085)}]] \
+        [catch {::dulvar::layout::beside a above} message] $message
+} -result {0.350 0.600 0.170 1 {side 'above' is neither left nor right}}
+
 test layout-34 "a band too narrow for what it must hold stops the build" -body {
     start inv
     ::dulvar::layout::fits "the input contact" 1.51 1.505

@@ -3,14 +3,13 @@ frame dulvar_buf_4
 set c [expr {[t contact_size] / 2.0}]
 set space [t li1_spacing]
 set half [expr {[t poly_width] / 2.0}]
-set beside [expr {$c + [t poly_contact_enclosure]}]
+set poly_pad [expr {$c + [t poly_contact_enclosure]}]
 
 # The xn poly contact sits left of the first output finger, clear of the X
 # contact's li1, so that finger stands back from the rail contact until the
 # poly contact keeps the poly spacing from the input gate.
 set standard [expr {[t contact_to_gate] + $c + [t gate_length] / 2.0}]
-set back [expr {2 * $c + $space - $standard}]
-set right [expr {$half + [t poly_spacing] + $beside + $back - $standard}]
+set right [expr {$half + [t poly_spacing] + $poly_pad + [beside_offset] - $standard}]
 columns [list \
     {contact xn net net} \
     {gate input MP0 MN0} \
@@ -19,7 +18,7 @@ columns [list \
     {contact x net net}]
 
 set xx [x xn]
-set xg [expr {[x output] - $back}]
+set xg [beside output left]
 set pad [expr {$c + [t li1_contact_end]}]
 
 # xn leaves its column above the n contacts, runs right past the A contact
@@ -35,7 +34,7 @@ fits "the xn contact" $y_gate [contact_high $xg]
 poly_contact xn $xg $y_gate
 
 # input contact left of the input gate, inside the loop
-set xa [expr {[x input] - $back}]
+set xa [beside input left]
 set input_low [expr {max([contact_low $xa], [lindex [contact_li xn n] 1] + $space + $pad, $y_low + $clear + $pad)}]
 set input_high [expr {min([contact_high $xa], [lindex [contact_li xn p] 0] - $space - $pad, $y_high - $clear - $pad)}]
 fits "the A contact" $input_low $input_high

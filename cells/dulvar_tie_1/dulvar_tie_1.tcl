@@ -8,20 +8,15 @@ columns {
     {contact low net net}
 }
 
-set c [expr {[t contact_size] / 2.0}]
-set space [t li1_spacing]
-set standard [expr {[t contact_to_gate] + $c + [t gate_length] / 2.0}]
-set offset [expr {2 * $c + $space - $standard}]
-
 # nl comes up from the n contact to the pull-up gate, low in the band
-set xl [expr {[x pull_up] - $offset}]
+set xl [beside pull_up left]
 set y_nl [grid [contact_low $xl]]
 fits "the nl contact" $y_nl [contact_high $xl]
 poly_contact nl $xl $y_nl
 li nl [x high] [contact_y high n] [x high] $y_nl
 
 # nh comes down from the p contact to the pull-down gate, high in the band
-set xh [expr {[x pull_down] + $offset}]
+set xh [beside pull_down right]
 set y_nh [grid [contact_high $xh]]
 fits "the nh contact" [contact_low $xh] $y_nh
 poly_contact nh $xh $y_nh
