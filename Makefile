@@ -53,7 +53,7 @@ $(CORNERS:%=$(BUILD)/lib/dulvar_%.lib) &: $(EXTRACTED) $(foreach cell,$(CELLS),c
 		$(CHARACTERISER) signoff/dulvar.limits.toml signoff/dulvar.toml $(BUILD)/lef/dulvar.lef
 	@mkdir -p $(BUILD)/log
 	$(TCLSH) char/char.tcl --limits signoff/dulvar.limits.toml --config signoff/dulvar.toml --netlists build/extracted \
-		--lef $(BUILD)/lef/dulvar.lef --run $(BUILD)/char --out $(BUILD)/lib $(CELLS) > $(BUILD)/log/char.log 2>&1 \
+		--lef $(BUILD)/lef/dulvar.lef --run $(BUILD)/char --out $(BUILD)/lib $(CORNERS:%=--corner %) $(CELLS) > $(BUILD)/log/char.log 2>&1 \
 		|| { tail -n 20 $(BUILD)/log/char.log; exit 1; }
 	@tail -n 1 $(BUILD)/log/char.log
 	@$(TCLSH) char/profile.tcl $(BUILD)/char/profile.csv > $(BUILD)/log/char_profile.txt

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Every Liberty figure of the library comes from the project's own ngspice runs on the netlists that ``signoff extract signoff/dulvar.toml`` writes to ``build/extracted/`` (Magic's extraction with wiring capacitance, the netlist that signoff's own checks simulate). The models are ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, and the simulator options are those of the ``[spice]`` table of ``signoff/dulvar.toml``, as in signoff's own runs, with the tolerances of the step rule added to each run (Transient step). ``make lib`` runs ``char/char.tcl`` and writes ``build/lib/dulvar_CORNER.lib`` for every corner of ``signoff/dulvar.limits.toml``. ``make verilog`` writes ``build/verilog/dulvar.v`` from the typical Liberty and each cell's functional body. ``make views`` copies the LEF, the Liberty files and the Verilog to ``lef/``, ``lib/`` and ``verilog/``, where they are committed. ``[[rebuilt]]`` holds the committed views equal to a fresh build.
+Every Liberty figure of the library comes from the project's own ngspice runs on the netlists that ``signoff extract signoff/dulvar.toml`` writes to ``build/extracted/`` (Magic's extraction with wiring capacitance, the netlist that signoff's own checks simulate). The models are ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, and the simulator options are those of the ``[spice]`` table of ``signoff/dulvar.toml``, as in signoff's own runs, with the tolerances of the step rule added to each run (Transient step). ``make lib`` runs ``char/char.tcl`` and writes ``build/lib/dulvar_CORNER.lib`` for each corner that the Makefile names (``CORNERS``), with the process, VDD and temperature that ``signoff/dulvar.limits.toml`` gives it. The limits also name the fast corner ``ff_n40C_1v95``, which is not characterised yet and stands in ``signoff/pending``. ``make verilog`` writes ``build/verilog/dulvar.v`` from the typical Liberty and each cell's functional body. ``make views`` copies the LEF, the Liberty files and the Verilog to ``lef/``, ``lib/`` and ``verilog/``, where they are committed. ``[[rebuilt]]`` holds the committed views equal to a fresh build.
 
 .. list-table::
    :header-rows: 1
