@@ -79,15 +79,16 @@ proc ::dulvar::study::largest {records} {
     return $best
 }
 
-# a table of the grid Liberty in seconds and farads: {first second rows}
-proc ::dulvar::study::grid_table {library cell pin related type quantity} {
+# A table of the grid Liberty in seconds, with its second axis in farads
+# (a load) or seconds (a constrained pin's transition): {first second rows}
+proc ::dulvar::study::grid_table {library cell pin related type quantity {second_unit 1e-12}} {
     set cell_group [::dulvar::liberty::group $library cell $cell]
     set timing [::dulvar::liberty::timing [::dulvar::liberty::group $cell_group pin $pin] $related $type]
     set table [::dulvar::liberty::group $timing $quantity]
     set first [lmap value [::dulvar::liberty::index $table 1] {expr {$value * 1e-9}}]
     set second {}
     if {[::dulvar::liberty::has $table index_2]} {
-        set second [lmap value [::dulvar::liberty::index $table 2] {expr {$value * 1e-12}}]
+        set second [lmap value [::dulvar::liberty::index $table 2] {expr {$value * $second_unit}}]
     }
     set rows [lmap row [::dulvar::liberty::values $table] {lmap value $row {expr {$value * 1e-9}}}]
     set shape [expr {[llength $second] ? [list [llength $first] [llength $second]] : [list 1 [llength $first]]}]
@@ -115,23 +116,27 @@ proc ::dulvar::study::same_index {written expected what} {
     }
 }
 
-# every midpoint of one table: records with the point, the interpolated
-# table value and the simulated one; simulated is row -> column -> value
-# over the midpoints, a one-row table having column 0 only
-proc ::dulvar::study::table_records {grid simulated} {
+# Every midpoint of one table: records with the point, the interpolated
+# table value and the simulated one. simulated is row -> column -> value
+# over the midpoints, a one-row table having column 0 only. The second
+# axis is a load, or the data's transition of a constraint table (axis
+# data).
+proc ::dulvar::study::table_records {grid simulated {axis load}} {
     lassign $grid first second rows
     set slews [midpoints $first]
-    set loads [expr {[llength $second] ? [midpoints $second] : {{}}}]
+    set seconds [expr {[llength $second] ? [midpoints $second] : {{}}}]
     set records {}
     foreach slew $slews i [::dulvar::char::_range [llength $slews]] {
-        foreach load $loads j [::dulvar::char::_range [llength $loads]] {
+        foreach other $seconds j [::dulvar::char::_range [llength $seconds]] {
             if {![dict exists $simulated $i $j]} {
                 error "no simulated value at midpoint $i,$j"
             }
-            set value [interpolate $first $second $rows $slew $load]
+            set value [interpolate $first $second $rows $slew $other]
             lassign [miss $value [dict get $simulated $i $j]] table ngspice difference allowed ratio
-            lappend records [dict create slew $slew load $load table $table ngspice $ngspice \
-                                 miss $difference allowed $allowed ratio $ratio]
+            set record [dict create slew $slew load "" data "" table $table ngspice $ngspice \
+                            miss $difference allowed $allowed ratio $ratio]
+            dict set record $axis $other
+            lappend records $record
         }
     }
     return $records
@@ -143,6 +148,9 @@ proc ::dulvar::study::_show {record} {
                   [expr {[dict get $record slew] * 1e12}]]
     if {[dict get $record load] ne ""} {
         append text [format ", %.4g fF" [expr {[dict get $record load] * 1e15}]]
+    }
+    if {[dict get $record data] ne ""} {
+        append text [format ", data %.4g ps" [expr {[dict get $record data] * 1e12}]]
     }
     append text [format ": table %.2f ps, ngspice %.2f ps, allowed %.2f ps" \
                      [expr {[dict get $record table] * 1e12}] [expr {[dict get $record ngspice] * 1e12}] \
@@ -193,6 +201,54 @@ proc ::dulvar::study::judge {library descriptions results slews loads} {
     return $judged
 }
 
+# Judges every setup and hold table and every pulse row of each cell at
+# one corner against its midpoints; slews are the characteriser's
+# constraint index. A pulse row is the greater of writing 1 and writing 0,
+# as the characteriser writes it. Returns {table name} -> its records.
+proc ::dulvar::study::judge_constraints {library descriptions results slews} {
+    set judged [dict create]
+    foreach description $descriptions {
+        set cell [dict get $description name]
+        set own [::dulvar::char::cell_results $results $cell]
+        foreach constraint [dict get $description constraints] {
+            set pin [dict get $constraint pin]
+            set related [dict get $constraint related]
+            foreach kind {setup hold} {
+                set type ${kind}_[dict get $constraint edge]
+                foreach edge {rise fall} {
+                    set name "$cell $related-$pin $type ${edge}_constraint"
+                    set grid [grid_table $library $cell $pin $related $type ${edge}_constraint 1e-9]
+                    same_index [lindex $grid 0] $slews "$name, related slews"
+                    same_index [lindex $grid 1] $slews "$name, data slews"
+                    set simulated [dict create]
+                    dict for {key value} $own {
+                        if {[lrange $key 0 1] eq [list $kind $edge]} {
+                            dict set simulated [lindex $key 2] [lindex $key 3] $value
+                        }
+                    }
+                    dict set judged $name [table_records $grid $simulated data]
+                }
+            }
+        }
+        foreach pulse [dict get $description pulses] {
+            set pin [dict get $pulse pin]
+            set name "$cell $pin min_pulse_width rise_constraint"
+            set grid [grid_table $library $cell $pin $pin min_pulse_width rise_constraint]
+            same_index [lindex $grid 0] $slews "$name, slews"
+            set simulated [dict create]
+            for {set row 0} {[dict exists $own [list pulse 1 $row]] || [dict exists $own [list pulse 0 $row]]} {incr row} {
+                if {![dict exists $own [list pulse 1 $row]] || ![dict exists $own [list pulse 0 $row]]} {
+                    error "$name: midpoint $row has one written value of two"
+                }
+                dict set simulated $row 0 [::dulvar::char::greatest \
+                    [list [dict get $own [list pulse 1 $row]] [dict get $own [list pulse 0 $row]]]]
+            }
+            dict set judged $name [table_records $grid $simulated]
+        }
+    }
+    return $judged
+}
+
 proc ::dulvar::study::main {argv} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     if {[catch {::dulvar::char::options $argv \
@@ -213,25 +269,32 @@ proc ::dulvar::study::main {argv} {
         dict set libraries $name [::dulvar::liberty::read [file join [dict get $options --lib] dulvar_$name.lib]]
     }
 
-    # Delay and enable tables run at the midpoints of both axes. Disable
-    # tables have no load axis and are taken at the least load of the grid,
-    # so they run apart with the grid's loads.
+    # Delay, enable and constraint tables and pulse rows run at the
+    # midpoints of every axis. Disable tables have no load axis and are
+    # taken at the least load of the grid, so they run apart with the
+    # grid's loads.
     set grid_slews $::dulvar::char::slews
     set grid_loads $::dulvar::char::loads
+    set grid_constraint_slews $::dulvar::char::constraint_slews
     set ::dulvar::char::slews [midpoints $grid_slews]
     set ::dulvar::char::loads [midpoints $grid_loads]
+    set ::dulvar::char::constraint_slews [midpoints $grid_constraint_slews]
     set folder [dict get $options --run]
-    set tables [::dulvar::char::pool $run $folder $workers {apply {task {expr {[lindex $task 0] in {table enable}}}}}]
+    set tables [::dulvar::char::pool $run $folder $workers \
+                    {apply {task {expr {[lindex $task 0] in {table enable constraint pulse}}}}}]
     set ::dulvar::char::loads $grid_loads
+    set ::dulvar::char::constraint_slews $grid_constraint_slews
     set disables [::dulvar::char::pool $run $folder $workers {apply {task {expr {[lindex $task 0] eq "disable"}}}}]
 
     set lines {}
-    set rows [list "corner,table,slew_ps,load_ff,table_ps,ngspice_ps,miss_ps,allowed_ps"]
+    set rows [list "corner,table,slew_ps,load_ff,data_slew_ps,table_ps,ngspice_ps,miss_ps,allowed_ps"]
     set past 0
     foreach corner [dict get $run corners] {
         set name [dict get $corner name]
         set results [dict merge [dict get $tables $name] [dict get $disables $name]]
-        set judged [judge [dict get $libraries $name] $descriptions $results $grid_slews $grid_loads]
+        set judged [dict merge \
+                        [judge [dict get $libraries $name] $descriptions $results $grid_slews $grid_loads] \
+                        [judge_constraints [dict get $libraries $name] $descriptions $results $grid_constraint_slews]]
         set worst {}
         dict for {table records} $judged {
             set largest [largest $records]
@@ -243,9 +306,10 @@ proc ::dulvar::study::main {argv} {
             incr past $count
             lappend lines "$name $table: [llength $records] midpoints, $count past, largest [_show $largest]"
             foreach record $records {
-                lappend rows [format "%s,%s,%.4f,%.4f,%.3f,%.3f,%.3f,%.3f" $name $table \
+                lappend rows [format "%s,%s,%.4f,%s,%s,%.3f,%.3f,%.3f,%.3f" $name $table \
                     [expr {[dict get $record slew] * 1e12}] \
-                    [expr {[dict get $record load] eq "" ? 0 : [dict get $record load] * 1e15}] \
+                    [expr {[dict get $record load] eq "" ? "" : [format %.4f [expr {[dict get $record load] * 1e15}]]}] \
+                    [expr {[dict get $record data] eq "" ? "" : [format %.4f [expr {[dict get $record data] * 1e12}]]}] \
                     [expr {[dict get $record table] * 1e12}] [expr {[dict get $record ngspice] * 1e12}] \
                     [expr {[dict get $record miss] * 1e12}] [expr {[dict get $record allowed] * 1e12}]]
             }

@@ -152,4 +152,161 @@ test study-11 "the command line needs its options and refuses an unknown one" -b
         [catch {exec {*}$command --slews 3 dulvar_inv_1} message] [string match "*unknown option --slews*" $message]
 } -result {1 1 1 1}
 
+# constraint tables and a pulse row on planes in the two transitions
+proc constraint_plane {related data} {
+    expr {50e-12 + 0.2 * $related - 0.1 * $data}
+}
+
+proc pulse_plane {related} {
+    expr {100e-12 + 0.3 * $related}
+}
+
+# a latch whose setup and hold tables and pulse row follow the planes, on
+# the characteriser's constraint index or on `slews`
+proc constraint_library {{slews ""}} {
+    if {$slews eq ""} {
+        set slews $::dulvar::char::constraint_slews
+    }
+    set index [join [lmap slew $slews {format %.7f [expr {$slew * 1e9}]}] ", "]
+    set rows [lmap related $slews {
+        string cat \" [join [lmap data $slews {format %.7f [expr {[constraint_plane $related $data] * 1e9}]}] ", "] \"
+    }]
+    set row [join [lmap related $slews {format %.7f [expr {[pulse_plane $related] * 1e9}]}] ", "]
+    set lines [list "library (case) \{" "cell (\"dulvar_latch_1\") \{" "pin (\"D\") \{"]
+    foreach type {setup_falling hold_falling} {
+        lappend lines "timing () \{" "related_pin : \"GATE\";" "timing_type : $type;"
+        foreach edge {rise fall} {
+            lappend lines "${edge}_constraint (\"constraint_template\") \{" "index_1 (\"$index\");" \
+                "index_2 (\"$index\");" "values ([join $rows ", "]);" "\}"
+        }
+        lappend lines "\}"
+    }
+    lappend lines "\}" "pin (\"GATE\") \{" "timing () \{" "related_pin : \"GATE\";" "timing_type : min_pulse_width;" \
+        "rise_constraint (\"pulse_template\") \{" "index_1 (\"$index\");" "values (\"$row\");" "\}" "\}" "\}" "\}" "\}"
+    return [::dulvar::liberty::parse [join $lines \n] case]
+}
+
+# simulated midpoints on the planes; a pulse is written at its plane's
+# width for one value and `lesser` below it for the other, the value `low`
+set latch [::dulvar::char::describe [file join $root cells dulvar_latch_1 dulvar_latch_1.arcs.tcl] dulvar_latch_1]
+
+proc constraint_midpoints {changes {low 0} {lesser 30e-12}} {
+    set results [dict create]
+    set slews [::dulvar::study::midpoints $::dulvar::char::constraint_slews]
+    foreach related $slews row [::dulvar::char::_range [llength $slews]] {
+        foreach data $slews column [::dulvar::char::_range [llength $slews]] {
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    dict set results [list dulvar_latch_1 $kind $edge $row $column] [constraint_plane $related $data]
+                }
+            }
+        }
+        dict set results [list dulvar_latch_1 pulse [expr {1 - $low}] $row] [pulse_plane $related]
+        dict set results [list dulvar_latch_1 pulse $low $row] [expr {[pulse_plane $related] - $lesser}]
+    }
+    foreach {key value} $changes {
+        if {$value eq ""} {
+            dict unset results $key
+        } else {
+            dict set results $key $value
+        }
+    }
+    return $results
+}
+
+proc judged_constraints {library results} {
+    ::dulvar::study::judge_constraints $library [list $::latch] $results $::dulvar::char::constraint_slews
+}
+
+# the tables past their allowance, each with its largest miss in percent
+# or in ps
+proc past {judged {unit %}} {
+    set tables {}
+    dict for {table records} $judged {
+        set record [::dulvar::study::largest $records]
+        if {[dict get $record ratio] > 1} {
+            set miss [dict get $record miss]
+            lappend tables $table [format %.1f [expr {$unit eq "%" ? 100.0 * $miss / [dict get $record ngspice] : $miss * 1e12}]]
+        }
+    }
+    return $tables
+}
+
+test study-14 "constraint tables and a pulse row that hold their planes have no miss, and a setup midpoint moved 6% is found in its table" -body {
+    set library [constraint_library]
+    set clean [judged_constraints $library [constraint_midpoints {}]]
+    set key {dulvar_latch_1 setup fall 0 0}
+    set moved [expr {[dict get [constraint_midpoints {}] $key] * 1.06}]
+    list [dict size $clean] [past $clean] [past [judged_constraints $library [constraint_midpoints [list $key $moved]]]]
+} -result {5 {} {{dulvar_latch_1 GATE-D setup_falling fall_constraint} -5.7}}
+
+test study-15 "a pulse row is judged at the greater of writing 1 and writing 0, whichever value it is" -body {
+    set library [constraint_library]
+    list [past [judged_constraints $library [constraint_midpoints {} 0]]] \
+        [past [judged_constraints $library [constraint_midpoints {} 1]]] \
+        [past [judged_constraints $library [constraint_midpoints {} 0 -30e-12]] ps]
+} -result {{} {} {{dulvar_latch_1 GATE min_pulse_width rise_constraint} -30.0}}
+
+test study-16 "a constraint midpoint that was not simulated, and a pulse midpoint with one written value, fail" -body {
+    set library [constraint_library]
+    list [catch {judged_constraints $library [constraint_midpoints {{dulvar_latch_1 hold rise 0 0} ""}]} message] $message \
+        [catch {judged_constraints $library [constraint_midpoints {{dulvar_latch_1 pulse 0 0} ""}]} message] $message
+} -result {1 {no simulated value at midpoint 0,0} 1 {dulvar_latch_1 GATE min_pulse_width rise_constraint: midpoint 0 has one written value of two}}
+
+test study-17 "constraint tables written on another index fail" -body {
+    set slews $::dulvar::char::constraint_slews
+    set other [lreplace $slews 1 1 [expr {[lindex $slews 1] * 1.5}]]
+    list [catch {judged_constraints [constraint_library $other] [constraint_midpoints {}]} message] $message
+} -match glob -result {1 {dulvar_latch_1 GATE-D setup_falling rise_constraint, related slews: the Liberty's index differs from the characteriser's (*)}}
+
+# One setup or hold point of a cell's extracted netlist, searched by the
+# characteriser over its full bracket at one pair of transitions (s)
+proc searched_constraint {corner_name cell kind edge related_slew data_slew} {
+    set netlists [file join $::root build extracted]
+    if {![file readable [file join $netlists $cell.spice]]} {
+        error "no extracted netlist of $cell: build it with make extract"
+    }
+    set options [dict create --limits [file join $::root signoff dulvar.limits.toml] \
+                     --config [file join $::root signoff dulvar.toml] --netlists $netlists \
+                     --lef [file join $::root lef dulvar.lef] --arcs [file join $::root cells] --corner $corner_name]
+    set run [::dulvar::char::prepare $options [list $cell]]
+    set corner [lindex [dict get $run corners] 0]
+    set simulated [lindex [dict get $run simulated] 0]
+    lassign [::dulvar::char::bench::deck $corner [dict get $run models] [dict get $run spice_options] \
+                 [list $simulated]] deck idle
+    set id [::dulvar::char::spice::start [makeDirectory search_$corner_name] $deck]
+    ::dulvar::char::spice::assume $id $idle
+    set saved $::dulvar::char::constraint_slews
+    set ::dulvar::char::constraint_slews [list $related_slew $data_slew]
+    set failed [catch {
+        set sim [list ::dulvar::char::_simulate $id $idle [::dulvar::char::step_options [list constraint $kind $edge]]]
+        lassign [::dulvar::char::constraint_point $sim $corner 1 [dict get $simulated description] $kind $edge 0 1] value
+    } message]
+    set ::dulvar::char::constraint_slews $saved
+    ::dulvar::char::spice::stop $id
+    if {$failed} {
+        error $message
+    }
+    return $value
+}
+
+# the committed table between its grid points against a search there
+proc constraint_between {corner_name cell pin related type edge related_slew data_slew} {
+    set library [::dulvar::liberty::read [file join $::root lib dulvar_$corner_name.lib]]
+    set grid [::dulvar::study::grid_table $library $cell $pin $related $type ${edge}_constraint 1e-9]
+    set table [::dulvar::study::interpolate {*}$grid $related_slew $data_slew]
+    set kind [lindex [split $type _] 0]
+    set searched [searched_constraint $corner_name $cell $kind $edge $related_slew $data_slew]
+    lassign [::dulvar::study::miss $table $searched] table ngspice difference allowed ratio
+    if {$ratio <= 1} {
+        return held
+    }
+    format "table %.1f ps, ngspice %.1f ps, allowed %.1f ps" \
+        [expr {$table * 1e12}] [expr {$ngspice * 1e12}] [expr {$allowed * 1e12}]
+}
+
+test study-13 "the latch's setup for a falling D holds the committed table at 0.255 ns on both axes, at ss_n40C_1v60" -body {
+    constraint_between ss_n40C_1v60 dulvar_latch_1 D GATE setup_falling fall 0.255e-9 0.255e-9
+} -result held
+
 cleanupTests
