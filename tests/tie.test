@@ -20,7 +20,7 @@ proc tie_start {limits netlist} {
 test tie-1 "the drawn tie cell reaches both rails from the wrong start at every corner" -body {
     lassign [tie_start [file join $root signoff dulvar.limits.toml] [file join $root build extracted dulvar_tie_1.spice]] status lines
     list $status [llength $lines] [llength [lsearch -all $lines *pass]]
-} -result {0 6 6}
+} -result {0 8 8}
 
 test tie-2 "a tie whose outputs hold each other's device on keeps the wrong start and fails" -body {
     lassign [tie_start [file join $cases one_corner.toml] [file join $cases cross_coupled.spice]] status lines
