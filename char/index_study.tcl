@@ -202,24 +202,25 @@ proc ::dulvar::study::judge {library descriptions results slews loads} {
 }
 
 # Judges every setup and hold table and every pulse row of each cell at
-# one corner against its midpoints; slews are the characteriser's
-# constraint index. A pulse row is the greater of writing 1 and writing 0,
-# as the characteriser writes it. Returns {table name} -> its records.
-proc ::dulvar::study::judge_constraints {library descriptions results slews} {
+# one corner against its midpoints; related and data are the
+# characteriser's indices of the related and the data pin. A pulse row is
+# the greater of writing 1 and writing 0, as the characteriser writes it.
+# Returns {table name} -> its records.
+proc ::dulvar::study::judge_constraints {library descriptions results related data} {
     set judged [dict create]
     foreach description $descriptions {
         set cell [dict get $description name]
         set own [::dulvar::char::cell_results $results $cell]
         foreach constraint [dict get $description constraints] {
             set pin [dict get $constraint pin]
-            set related [dict get $constraint related]
+            set related_pin [dict get $constraint related]
             foreach kind {setup hold} {
                 set type ${kind}_[dict get $constraint edge]
                 foreach edge {rise fall} {
-                    set name "$cell $related-$pin $type ${edge}_constraint"
-                    set grid [grid_table $library $cell $pin $related $type ${edge}_constraint 1e-9]
-                    same_index [lindex $grid 0] $slews "$name, related slews"
-                    same_index [lindex $grid 1] $slews "$name, data slews"
+                    set name "$cell $related_pin-$pin $type ${edge}_constraint"
+                    set grid [grid_table $library $cell $pin $related_pin $type ${edge}_constraint 1e-9]
+                    same_index [lindex $grid 0] $related "$name, related slews"
+                    same_index [lindex $grid 1] $data "$name, data slews"
                     set simulated [dict create]
                     dict for {key value} $own {
                         if {[lrange $key 0 1] eq [list $kind $edge]} {
@@ -234,7 +235,7 @@ proc ::dulvar::study::judge_constraints {library descriptions results slews} {
             set pin [dict get $pulse pin]
             set name "$cell $pin min_pulse_width rise_constraint"
             set grid [grid_table $library $cell $pin $pin min_pulse_width rise_constraint]
-            same_index [lindex $grid 0] $slews "$name, slews"
+            same_index [lindex $grid 0] $related "$name, slews"
             set simulated [dict create]
             for {set row 0} {[dict exists $own [list pulse 1 $row]] || [dict exists $own [list pulse 0 $row]]} {incr row} {
                 if {![dict exists $own [list pulse 1 $row]] || ![dict exists $own [list pulse 0 $row]]} {
@@ -275,15 +276,18 @@ proc ::dulvar::study::main {argv} {
     # grid's loads.
     set grid_slews $::dulvar::char::slews
     set grid_loads $::dulvar::char::loads
-    set grid_constraint_slews $::dulvar::char::constraint_slews
+    set grid_related $::dulvar::char::related_slews
+    set grid_data $::dulvar::char::data_slews
     set ::dulvar::char::slews [midpoints $grid_slews]
     set ::dulvar::char::loads [midpoints $grid_loads]
-    set ::dulvar::char::constraint_slews [midpoints $grid_constraint_slews]
+    set ::dulvar::char::related_slews [midpoints $grid_related]
+    set ::dulvar::char::data_slews [midpoints $grid_data]
     set folder [dict get $options --run]
     set tables [::dulvar::char::pool $run $folder $workers \
                     {apply {task {expr {[lindex $task 0] in {table enable constraint pulse}}}}}]
     set ::dulvar::char::loads $grid_loads
-    set ::dulvar::char::constraint_slews $grid_constraint_slews
+    set ::dulvar::char::related_slews $grid_related
+    set ::dulvar::char::data_slews $grid_data
     set disables [::dulvar::char::pool $run $folder $workers {apply {task {expr {[lindex $task 0] eq "disable"}}}}]
 
     set lines {}
@@ -294,7 +298,7 @@ proc ::dulvar::study::main {argv} {
         set results [dict merge [dict get $tables $name] [dict get $disables $name]]
         set judged [dict merge \
                         [judge [dict get $libraries $name] $descriptions $results $grid_slews $grid_loads] \
-                        [judge_constraints [dict get $libraries $name] $descriptions $results $grid_constraint_slews]]
+                        [judge_constraints [dict get $libraries $name] $descriptions $results $grid_related $grid_data]]
         set worst {}
         dict for {table records} $judged {
             set largest [largest $records]

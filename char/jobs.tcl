@@ -8,7 +8,15 @@ namespace eval ::dulvar::char {
     # edges that set a state rather than a figure move at the fastest slew
     variable fast_slew [lindex $slews 0]
     variable loads {0.0005e-12 0.0009e-12 0.0016e-12 0.003e-12 0.007e-12 0.017e-12 0.05e-12 0.16e-12}
-    variable constraint_slews {0.01e-9 0.5e-9 1.5e-9}
+    # Constraint tables run over the transitions of the related pin (the
+    # clock or enable) and of the data pin, pulse rows over the related
+    # pin's. The axes bend in different places, so each has its own index:
+    # the related one is dense where the clock gate's setup and hold cross
+    # zero and the 2 ps floor is the whole allowance, the data one where
+    # the latch's setup for a falling D turns from the slow-GATE push-out
+    # to the slow-D one (char/index_study.tcl).
+    variable related_slews {0.01e-9 0.06e-9 0.15e-9 0.25e-9 0.45e-9 0.55e-9 0.8e-9 1.1e-9 1.5e-9}
+    variable data_slews {0.01e-9 0.025e-9 0.15e-9 0.35e-9 0.45e-9 0.65e-9 0.8e-9 1.5e-9}
 
     # first edge of a run, settling after an edge, and the check of a
     # stored value after the latch closes
@@ -972,12 +980,13 @@ proc ::dulvar::char::_ample {run vdd rail what step} {
 # the step set by the output edge `estimate` where known; returns the
 # point and the output edge it saw
 proc ::dulvar::char::constraint_point {sim corner index description kind edge related_index slew_index {near ""} {estimate ""}} {
-    variable constraint_slews
+    variable related_slews
+    variable data_slews
     variable setup_bracket
     variable hold_bracket
     variable ample_beyond
-    set related_slew [lindex $constraint_slews $related_index]
-    set slew [lindex $constraint_slews $slew_index]
+    set related_slew [lindex $related_slews $related_index]
+    set slew [lindex $data_slews $slew_index]
     label_slew [format %g/%g [expr {$related_slew * 1e9}] [expr {$slew * 1e9}]]
     set ramps [list [bench::ramp $related_slew] [bench::ramp $slew]]
     if {[dict get $description clock_gate] ne ""} {
@@ -1017,16 +1026,16 @@ proc ::dulvar::char::constraint_point {sim corner index description kind edge re
 # a whole setup or hold table; each point after the first starts from the
 # result of the point before it
 proc ::dulvar::char::job_constraint {sim corner index description kind edge} {
-    variable constraint_slews
-    set count [llength $constraint_slews]
+    variable related_slews
+    variable data_slews
     set results {}
     set near ""
     set estimate ""
-    foreach point [table_order $count $count] {
+    foreach point [table_order [llength $related_slews] [llength $data_slews]] {
         lassign $point related slew
         if {[catch {constraint_point $sim $corner $index $description $kind $edge $related $slew \
                         $near $estimate} outcome]} {
-            error "$kind $edge at slews [lindex $constraint_slews $related] [lindex $constraint_slews $slew]: $outcome"
+            error "$kind $edge at slews [lindex $related_slews $related] [lindex $data_slews $slew]: $outcome"
         }
         lassign $outcome near estimate
         lappend results [list $kind $edge $related $slew] $near
@@ -1081,10 +1090,10 @@ proc ::dulvar::char::_pulse_passes {sim corner index description value related_s
 # The data edge comes while the latch is opaque, so only the enable's
 # ramp and the output edge set the step.
 proc ::dulvar::char::pulse_point {sim corner index description value related_index {near ""} {estimate ""}} {
-    variable constraint_slews
+    variable related_slews
     variable pulse_bracket
     variable ample_beyond
-    set related_slew [lindex $constraint_slews $related_index]
+    set related_slew [lindex $related_slews $related_index]
     label_slew [format %g [expr {$related_slew * 1e9}]]
     set vdd [dict get $corner vdd]
     set ample_width [expr {[lindex $pulse_bracket 1] + $ample_beyond}]
@@ -1100,13 +1109,13 @@ proc ::dulvar::char::pulse_point {sim corner index description value related_ind
 # the pulse widths that write `value` at every enable slew, each searched
 # from the one before
 proc ::dulvar::char::job_pulse {sim corner index description value} {
-    variable constraint_slews
+    variable related_slews
     set results {}
     set near ""
     set estimate ""
-    foreach related [_range [llength $constraint_slews]] {
+    foreach related [_range [llength $related_slews]] {
         if {[catch {pulse_point $sim $corner $index $description $value $related $near $estimate} outcome]} {
-            error "pulse writing $value at slew [lindex $constraint_slews $related]: $outcome"
+            error "pulse writing $value at slew [lindex $related_slews $related]: $outcome"
         }
         lassign $outcome near estimate
         lappend results [list pulse $value $related] $near

@@ -42,7 +42,8 @@ proc ::dulvar::char::liberty::_value {results key} {
 
 proc ::dulvar::char::liberty::header {corner} {
     variable ::dulvar::char::slews
-    variable ::dulvar::char::constraint_slews
+    variable ::dulvar::char::related_slews
+    variable ::dulvar::char::data_slews
     set name [dict get $corner name]
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
@@ -80,7 +81,8 @@ proc ::dulvar::char::liberty::header {corner} {
         "    voltage_map (\"VGND\", 0);"]
     set slew_index [_list $slews 1e9]
     set load_index [_list $::dulvar::char::loads 1e12]
-    set constraint_index [_list $constraint_slews 1e9]
+    set related_index [_list $related_slews 1e9]
+    set data_index [_list $data_slews 1e9]
     lappend lines \
         "    lu_table_template (\"disable_template\") \{" \
         "        variable_1 : input_net_transition;" \
@@ -95,12 +97,12 @@ proc ::dulvar::char::liberty::header {corner} {
         "    lu_table_template (\"constraint_template\") \{" \
         "        variable_1 : related_pin_transition;" \
         "        variable_2 : constrained_pin_transition;" \
-        "        index_1 (\"$constraint_index\");" \
-        "        index_2 (\"$constraint_index\");" \
+        "        index_1 (\"$related_index\");" \
+        "        index_2 (\"$data_index\");" \
         "    \}" \
         "    lu_table_template (\"pulse_template\") \{" \
         "        variable_1 : related_pin_transition;" \
-        "        index_1 (\"$constraint_index\");" \
+        "        index_1 (\"$related_index\");" \
         "    \}" \
         "    power_lut_template (\"energy_template\") \{" \
         "        variable_1 : input_transition_time;" \
@@ -139,7 +141,8 @@ proc ::dulvar::char::liberty::_capacitances {results pin} {
 # one cell: description from its .arcs.tcl, area in um2, flat results
 proc ::dulvar::char::liberty::cell {description area results} {
     variable ::dulvar::char::slews
-    variable ::dulvar::char::constraint_slews
+    variable ::dulvar::char::related_slews
+    variable ::dulvar::char::data_slews
     set name [dict get $description name]
     set lines [list "    cell (\"$name\") \{" "        area : [format %.4f $area];"]
     if {[dict get $description physical] ne ""} {
@@ -188,10 +191,9 @@ proc ::dulvar::char::liberty::cell {description area results} {
 
     set loads [::dulvar::char::loads_of $description]
     set delay_indices [list [list $slews 1e9] [list $loads 1e12]]
-    set constraint_indices [list [list $constraint_slews 1e9] [list $constraint_slews 1e9]]
+    set constraint_indices [list [list $related_slews 1e9] [list $data_slews 1e9]]
     set rows [llength $slews]
     set columns [llength $loads]
-    set count [llength $constraint_slews]
 
     dict for {pin details} [dict get $description pins] {
         lappend lines "        pin (\"$pin\") \{"
@@ -228,7 +230,7 @@ proc ::dulvar::char::liberty::cell {description area results} {
                         "                related_pin : \"[dict get $constraint related]\";" \
                         "                timing_type : ${kind}_[dict get $constraint edge];"
                     foreach edge {rise fall} {
-                        set table [_rows $results [list $kind $edge] $count $count]
+                        set table [_rows $results [list $kind $edge] [llength $related_slews] [llength $data_slews]]
                         lappend lines {*}[_table 16 ${edge}_constraint constraint_template $constraint_indices $table 1e9]
                     }
                     lappend lines "            \}"
@@ -237,14 +239,14 @@ proc ::dulvar::char::liberty::cell {description area results} {
             foreach pulse [dict get $description pulses] {
                 if {[dict get $pulse pin] ne $pin} continue
                 set values {}
-                for {set related 0} {$related < $count} {incr related} {
+                for {set related 0} {$related < [llength $related_slews]} {incr related} {
                     lappend values [greatest [list [_value $results [list pulse 1 $related]] \
                                                    [_value $results [list pulse 0 $related]]]]
                 }
                 lappend lines "            timing () \{" \
                     "                related_pin : \"$pin\";" \
                     "                timing_type : min_pulse_width;" \
-                    {*}[_table 16 rise_constraint pulse_template [list [list $constraint_slews 1e9]] [list $values] 1e9] \
+                    {*}[_table 16 rise_constraint pulse_template [list [list $related_slews 1e9]] [list $values] 1e9] \
                     "            \}"
             }
         } else {

@@ -39,10 +39,12 @@ The Liberty files follow the kit: ns, pF, V, mA and nW, energy in pJ, delay from
      - 0.01, 0.025, 0.06, 0.15, 0.35, 0.65, 0.95, 1.25, 1.5 ns
    * - output load of a drive-1 cell (scaled by the drive)
      - 0.0005, 0.0009, 0.0016, 0.003, 0.007, 0.017, 0.05, 0.16 pF
-   * - transitions of constraint tables (related by constrained) and pulse widths
-     - 0.01, 0.5, 1.5 ns
+   * - transition of the related pin (GATE or CLK) of setup and hold tables, and of pulse widths
+     - 0.01, 0.06, 0.15, 0.25, 0.45, 0.55, 0.8, 1.1, 1.5 ns
+   * - transition of the constrained pin (D or GATE) of setup and hold tables
+     - 0.01, 0.025, 0.15, 0.35, 0.45, 0.65, 0.8, 1.5 ns
 
-A delay or transition table must agree with ngspice within 5% or 2 ps between its grid points, not only on them, and its index has as many points as that takes (see Tables between grid points). The index is stated once, in ``char/jobs.tcl``, and the loads follow the drive.
+Every delay, transition, setup and hold table and every row of pulse widths must agree with ngspice within 5% or 2 ps between its grid points, not only on them, and its index has as many points as that takes (see Tables between grid points). The indices are stated once, in ``char/jobs.tcl``, and the loads follow the drive.
 
 What each cell is characterised for is stated in ``cells/CELL/CELL.arcs.tcl``: its pins, each output's function, the arcs with their sense or edge, the latch's data and enable, its constraints and pulses, and for each input the state in which it is toggled alone. Tap and fill cells are described as physical and get a Liberty cell with area, ``dont_use`` and ``dont_touch``, and no pin. A cell with outputs and no input, the tie cell, is described by its outputs' constant functions (``-function 1`` and ``-function 0``) and gets its leakage alone, one state written as ``cell_leakage_power`` with no ``leakage_power`` group. ``char/char.tcl --arcs DIR`` reads the descriptions from ``DIR/CELL/CELL.arcs.tcl`` instead, which is how cells that are not Dulvar's are characterised (the kit cells described in ``tests/cases/char/kit/``).
 
@@ -90,7 +92,7 @@ A three-state output's hold is a conductance from the output toward a level, eac
 
 A bisection first checks its bracket, which must pass at one end and fail at the other. A bracket that passes or fails at both ends, or is reversed, stops the run with an error. The full brackets are 4 ns wide (setup from -1.5 to 2.5 ns, hold from -2 to 2 ns, pulse from 0 to 4 ns), and 12 halvings reach 1 ps. The passing end is reported.
 
-Each setup and hold table, and each row of pulse widths, is one job that visits its points in order, so that every point follows a neighbour (along the first row of a constraint table, back along the second and forward along the third). The first point takes the full bracket. Every later point starts from a bracket 64 ps either side of the result before it, clipped to the full bracket. Where that bracket passes at both ends, its lower end becomes the passing end and the failing end moves twice as far below the neighbour's result, and the same holds upward where it fails at both ends. The bracket may double six times, to 4.096 ns either side, and a search that still does not bracket, or that reaches the full bracket and still passes or fails at both ends there, stops the run. A point found this way costs 10 runs for setup (the ample-margin run, both ends and 7 halvings) and 9 for hold, plus one run for each doubling, against 15 for a full bracket. The result can differ from a full-bracket search by up to one bisection step where the pass rule is monotonic.
+Each setup and hold table, and each row of pulse widths, is one job that visits its points in order, so that every point follows a neighbour (along the first row of a constraint table, back along the second, forward along the third and so on). The first point takes the full bracket. Every later point starts from a bracket 64 ps either side of the result before it, clipped to the full bracket. Where that bracket passes at both ends, its lower end becomes the passing end and the failing end moves twice as far below the neighbour's result, and the same holds upward where it fails at both ends. The bracket may double six times, to 4.096 ns either side, and a search that still does not bracket, or that reaches the full bracket and still passes or fails at both ends there, stops the run. A point found this way costs 10 runs for setup (the ample-margin run, both ends and 7 halvings) and 9 for hold, plus one run for each doubling, against 15 for a full bracket. The result can differ from a full-bracket search by up to one bisection step where the pass rule is monotonic.
 
 With a slow GATE ramp the transmission gate weakens well before GATE's 50% point, and the D-to-Q delay grows by more than 10% long before the latch stops capturing. The rule therefore gives large setup times at the slowest GATE transitions (about 1 ns at 1.5 ns and tt). They are conservative, and signoff's ``arcs`` check finds the latch working at each setup it samples and disturbed 30% short of it.
 
@@ -143,15 +145,16 @@ ce421ce's own rule, run the same way (``--reference 1``, 2026-12-20, 2999 runs i
 Tables between grid points
 --------------------------
 
-signoff's models check (``signoff/dulvar_models.toml``, kind models, on the committed Liberty and the netlists that ``signoff extract`` writes, at every corner) simulates each delay and slew table at one grid point, at its bends and at one point between grid points, and ``make check`` runs it whole. It samples one interval of each table, of the 56 that a table on this index has, so the index is held by the index study.
+signoff's models check (``signoff/dulvar_models.toml``, kind models, on the committed Liberty and the netlists that ``signoff extract`` writes, at every corner) simulates each delay and slew table at one grid point, at its bends and at one point between grid points, and ``make check`` runs it whole. It samples one interval of each table, of the 56 that a delay table on this index has. Its setup, hold and pulse width items run at one grid point each, where the table is the search itself. Between grid points every table is held by the index study.
 
-``char/index_study.tcl`` simulates the midpoint of every interval of every delay and transition table of every cell at every corner with the characteriser's own benches, interpolates the written table there bilinearly (a disable table, which has no load axis, linearly at its least load), and reports each table's largest miss against the 5% or 2 ps that a table must hold. It fails where any midpoint is past, or where a Liberty's index is not the characteriser's. It runs outside CI, whenever the index or the step rule changes::
+``char/index_study.tcl`` simulates the midpoint of every interval of every delay, transition, setup and hold table and every row of pulse widths of every cell at every corner with the characteriser's own benches and searches. It interpolates the written table there bilinearly (a disable table, which has no load axis, linearly at its least load, and a row of pulse widths linearly), and reports each table's largest miss against the 5% or 2 ps that a table must hold. A setup or hold midpoint lies between two transitions of the related pin and two of the constrained pin. A pulse midpoint is the greater of writing 1 and writing 0, as in the table. The study fails where any midpoint is past, or where a Liberty's index is not the characteriser's. It runs outside CI, whenever an index or the step rule changes::
 
     tclsh char/index_study.tcl --limits signoff/dulvar.limits.toml --config signoff/dulvar.toml \
         --netlists build/extracted --lef build/lef/dulvar.lef --run build/study --lib lib \
-        --out build/study/midpoints.csv dulvar_inv_1 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
+        --corner tt_025C_1v80 --corner ss_100C_1v60 --corner ss_n40C_1v60 --out build/study/midpoints.csv \
+        dulvar_inv_1 dulvar_inv_2 dulvar_buf_4 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
 
-The second inverter and the buffer were studied on the Liberty of the landing that adds them (2026-12-20, ``dulvar_inv_2 dulvar_buf_4``, 336 runs, 8 s on four workers): none of their 1344 midpoints is past, and the largest miss is the inverter's A to Y fall delay at 0.5 ns and 67 fF at tt, -4.8% (274.3 ps in the table against 288.2 ps). The tie cell has no table. The index study of 2026-12-20 on the committed Liberty, rerun after the disable bench changed (1224 runs at three corners, 35 s on six workers), simulated 4080 midpoints of 78 tables (26 a corner) and found none past 5% or 2 ps at any corner. The disable tables' largest misses are +0.52 ps of 2 ps (Z leaving 1 at 0.105 ns, ``ss_n40C_1v60``) and -1.70 ps of 2.94 ps (Z leaving 0 at 0.25 ns, tt). The largest miss of each corner:
+The index study of 2026-12-21 on the committed Liberty (15,048 runs at three corners, 133 s on eight workers) simulated 6792 midpoints of 129 tables and found none past 5% or 2 ps at any corner. Of these, 1368 midpoints lie in the 27 setup, hold and pulse tables (nine a corner). The tie cell has no table. The disable tables' largest misses are +0.52 ps of 2 ps (Z leaving 1 at 0.105 ns, ``ss_n40C_1v60``) and -1.70 ps of 2.94 ps (Z leaving 0 at 0.25 ns, tt). The largest miss of each corner, of all tables and of the setup, hold and pulse tables:
 
 .. list-table::
    :header-rows: 1
@@ -162,22 +165,41 @@ The second inverter and the buffer were studied on the Liberty of the landing th
      - Table, ngspice
      - Miss
    * - ``tt_025C_1v80``
-     - inverter A to Y, fall delay
-     - 0.5 ns, 33.5 fF
-     - 276.4 ps, 290.4 ps
+     - second inverter A to Y, fall delay
+     - 0.5 ns, 67 fF
+     - 274.3 ps, 288.2 ps
      - -4.8%
+   * - ``tt_025C_1v80``
+     - latch setup, D falling
+     - GATE 1.3 ns, D 0.4 ns
+     - 460.6 ps, 442.0 ps
+     - +4.2%
    * - ``ss_100C_1v60``
-     - inverter A to Y, rise delay
-     - 0.25 ns, 5 fF
-     - 137.3 ps, 143.0 ps
-     - -4.0%
+     - second inverter A to Y, rise delay
+     - 0.25 ns, 10 fF
+     - 131.9 ps, 137.7 ps
+     - -4.2%
+   * - ``ss_100C_1v60``
+     - clock gate hold, GATE rising
+     - CLK 0.35 ns, GATE 0.0175 ns
+     - -37.2 ps, -35.7 ps
+     - -1.52 ps (2.00 ps allowed)
    * - ``ss_n40C_1v60``
-     - inverter A to Y, rise transition
-     - 0.105 ns, 1.25 fF
-     - 41.8 ps, 40.2 ps
-     - +1.59 ps (+4.0%, 2.01 ps allowed)
+     - clock gate setup, GATE rising
+     - CLK 1.3 ns, GATE 0.0175 ns
+     - -49.4 ps, -51.9 ps
+     - +2.47 ps (+4.8%, 2.60 ps allowed)
+   * - ``ss_n40C_1v60``
+     - second inverter A to Y, rise transition
+     - 0.105 ns, 4.6 fF
+     - 48.7 ps, 46.7 ps
+     - +2.04 ps (+4.4%, 2.33 ps allowed)
 
-The index was chosen from eleven candidates, each judged by the study's grid and midpoint runs of the delay tables alone at every corner (one-off runs, 2026-12-20). The five-point index of the earlier landings missed by 9.2% between points (the read driver's enable rise at 325 ps and 1.25 fF, tt, found by signoff's models check). A seven-point geometric index (0.01 to 1.5 ns and 0.5 to 160 fF, each step a factor of about 2.5) left 22 midpoints past at tt and ``ss_100C_1v60``, once transitions took the last crossing. Every one lay above 0.65 ns. The read driver's enable rise with a slow TE_B and a small load was the worst, 24% at 1.08 ns and 0.9 fF, because the pull-up's current grows with TE_B's overdrive as TE_B falls, so that Z's delay bends in both axes and crosses zero near 1.2 ns, where 2 ps is the whole allowance. Slews 0.3 ns apart above 0.35 ns left one midpoint past, between 1 and 2 fF, and loads less than a factor of two apart below 3 fF removed it. A load step of more than three at the top (30 to 160 fF) failed the inverter at slow slews, so the loads above 3 fF stay within a factor of 3.2. A first crossing of 80% had put the read driver's enable fall transition at 73 ps at 0.01 ns and 0.5 fF against 41 ps one load up, and its interval missed by 43%, which no index can hold. The last crossing gives 37 ps.
+The rows of pulse widths miss by at most 1.8% (-5.74 ps at 0.035 ns, ``ss_n40C_1v60``). Test study-13 searches the latch's setup for a falling D at 0.255 ns on both axes at ``ss_n40C_1v60`` over the full bracket and holds the committed table to it there (427.3 ps in the table against 425.8 ps).
+
+The constraint indices were chosen from a reference run of every setup and hold table and every row of pulse widths of the latch and the clock gate on 17 transitions per axis at the three corners (a one-off script on the characteriser's own jobs, 2026-12-21, 67,074 runs). Candidate indices taken from those 17 transitions were judged with the reference's values at their grid points and a monotone cubic through the reference at their midpoints, and the best candidates of each size were then run as the study runs them. The setup of a falling D into the latch sets the data axis. With a slow GATE it is long at a fast D (0.96 ns at a GATE transition of 1.5 ns and tt), falls steeply as D slows, to 0.41 ns at a D transition of 0.65 ns, and then grows slowly again, so the data index takes steps of 0.1 to 0.2 ns between 0.15 and 0.8 ns. The clock gate's setup and hold of a rising GATE set the related axis, since they cross zero along it, where 2 ps is the whole allowance. Related and data indices of eight and seven transitions held every setup and hold table, but the row of pulse widths on those eight missed by 6.5% at 0.15 ns and tt, where the write of 0 levels off (178 ps at 0.1 ns, 206 ps at 0.15 ns and 207 ps at 0.2 ns in the reference). Nine and eight transitions hold every table, with the rows of pulse widths on the related index. In the estimate, one index of nine transitions for both axes left the worst midpoint at its limit (1.01 of its allowance).
+
+The index of the delay and transition tables was chosen from eleven candidates, each judged by the study's grid and midpoint runs of the delay tables alone at every corner (one-off runs, 2026-12-20). The five-point index of the earlier landings missed by 9.2% between points (the read driver's enable rise at 325 ps and 1.25 fF, tt, found by signoff's models check). A seven-point geometric index (0.01 to 1.5 ns and 0.5 to 160 fF, each step a factor of about 2.5) left 22 midpoints past at tt and ``ss_100C_1v60``, once transitions took the last crossing. Every one lay above 0.65 ns. The read driver's enable rise with a slow TE_B and a small load was the worst, 24% at 1.08 ns and 0.9 fF, because the pull-up's current grows with TE_B's overdrive as TE_B falls, so that Z's delay bends in both axes and crosses zero near 1.2 ns, where 2 ps is the whole allowance. Slews 0.3 ns apart above 0.35 ns left one midpoint past, between 1 and 2 fF, and loads less than a factor of two apart below 3 fF removed it. A load step of more than three at the top (30 to 160 fF) failed the inverter at slow slews, so the loads above 3 fF stay within a factor of 3.2. A first crossing of 80% had put the read driver's enable fall transition at 73 ps at 0.01 ns and 0.5 fF against 41 ps one load up, and its interval missed by 43%, which no index can hold. The last crossing gives 37 ps.
 
 Energy at the largest load
 --------------------------
@@ -438,7 +460,7 @@ By corner the time before was 381 s at tt, 455 s at ``ss_100C_1v60`` and 504 s a
 
 The two characterisers were run one after the other on the same two cores, each with ``nproc`` at 2 and the machine otherwise idle, on the netlists of this landing (2026-12-20). The committed characteriser took 191.1 s and ce421ce, run straight after it, 934.2 s, a ratio of 0.20. Two earlier runs of ce421ce on the same cores took 1100.4 s and 1072.4 s, so its time varies by 18% on this machine and the ratio lies between 0.17 and 0.20. The repair runs 4491 transients against 3435, at 0.043 s of wall time a run on two workers against 0.27 to 0.32 s. The per-run figure of the plan's budget (0.037 s) assumed the earlier mix of runs, in which searches, the cheapest runs, were most of the count, and the finer index adds table runs, the dearest. An earlier pair of the two, with a characteriser that differed only in the first edge's settling at the largest load, took 234.7 s and 1072.4 s (0.22). In a ``.ci/run`` of commit b0c9877 on a clean clone with an empty HOME on two cores (``taskset -c 0,1``), ``make lib`` took 222.6 s for the same 4491 runs and ``make check`` 470 s in all.
 
-Runs a corner by kind of cell, from the same run:
+Runs a corner by cell, from the characteriser run of 2026-12-21 that wrote the committed Liberty (19,671 runs at three corners):
 
 .. list-table::
    :header-rows: 1
@@ -446,27 +468,28 @@ Runs a corner by kind of cell, from the same run:
    * - Cell
      - Kind
      - Runs a corner
-   * - ``dulvar_inv_1``
+   * - ``dulvar_inv_1``, ``dulvar_inv_2``, ``dulvar_buf_4``
      - combinational, one input
      - 75
+   * - ``dulvar_tie_1``
+     - constant outputs, leakage only
+     - 1
    * - ``dulvar_tbufn_1``
      - three-state
-     - 240
+     - 249
    * - ``dulvar_icg_1``
      - clock gate
-     - 480 to 548
+     - 2852 to 2970
    * - ``dulvar_latch_1``
      - latch
-     - 640 to 696
+     - 3156 to 3228
 
-The searches differ between corners by the doublings of their narrow brackets. The plan's eleven simulated cells are three one-input gates (inv_1, inv_2, buf_4) at about 75 runs, two two-input gates at about 150, the read driver at 240, the clock gate at about 515, and four sequential cells like the latch (the latch, the flop, the datapath latch and the mux latch, the last with a second constrained input) at 670 to about 1,000. That is about 4,300 runs a corner and 17,300 at four corners. The kit calibration (four kit cells with tables and one setup and hold point each) adds about 650 a corner, 2,600 at four corners. At the 0.043 s of this measurement the 19,900 runs take about 14.1 min on two cores, against 15 min for the two characterisation lines of the plan's budget (12 min for Dulvar's cells, 3 min for the kit's).
-
-The landing that adds the second inverter, the buffer and the tie cell characterises them with 76 to 80, 77 to 78 and 1 runs a corner, 453 runs at three corners, so a full run is 4971 runs. In a ``.ci/run`` of commit c2e1283 on a clean clone with an empty HOME on two cores (``taskset -c 0,1``), ``make lib`` took 237.3 s for them, ``make check`` 528 s and the whole run 8 min 48 s.
+The searches differ between corners by the doublings of their narrow brackets. A setup or hold table of nine by eight transitions has 72 points, at 10.0 runs a setup point and 9.5 a hold point in this run, so the setup and hold tables take 17,454 of the 19,671 runs, against 2,518 on the three-point tables before. The plan's eleven simulated cells add two two-input gates at about 150 runs, the flop and the datapath latch at about 3,200 like the latch, and the mux latch, whose second constrained input doubles its tables, at about 6,000. That is about 19,000 runs a corner and 77,000 at four corners, with about 2,600 more for the kit calibration. At the 0.03 s of wall time that a search run takes on two workers, that is about 40 min against the 15 min of the plan's two characterisation lines, so the landings that add those cells or the fast corner must make the searches cheaper or split the stage.
 
 Results
 -------
 
-From the characteriser run of 2026-12-20 that wrote the committed Liberty (``lib/dulvar_CORNER.lib``), at an input transition of 0.01 ns and a load of 0.0005 pF. Setup and hold have both transitions at 0.01 ns.
+From the committed Liberty (``lib/dulvar_CORNER.lib``, written by the characteriser run of 2026-12-21), at an input transition of 0.01 ns and a load of 0.0005 pF. Setup and hold have both transitions at 0.01 ns.
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +539,7 @@ From the characteriser run of 2026-12-20 that wrote the committed Liberty (``lib
      - 247.1 ps
      - 300.8 ps
 
-The Liberty's ``min_pulse_width`` is the greater of the two pulses. At GATE transitions of 0.5 ns and 1.5 ns the write of 1 is the longer at the slow corners (0.414 and 0.668 ns at 100 C, 0.483 and 0.905 ns at -40 C). The pulses by written value are from the characteriser's pulse jobs run alone for each value (a one-off script on the committed characteriser, 2026-12-20).
+The Liberty's ``min_pulse_width`` is the greater of the two pulses. The write of 0 is the longer at GATE transitions up to 0.25 ns at every corner, and the write of 1 from 0.35 ns, except above 0.8 ns at tt and above 1.1 ns at ``ss_100C_1v60``, where the write of 0 is the longer again (0.318 against 0.290 ns and 0.681 against 0.668 ns at 1.5 ns). At ``ss_n40C_1v60`` and 1.5 ns the write of 1 needs 0.905 ns and the write of 0 0.821 ns. The pulses by written value are from the reference run of every row of pulse widths on 17 transitions (Tables between grid points).
 
 Every arc in which Q falls is slower at -40 C than at 100 C, by 19% (GATE to Q) to 28% (setup of a falling D), and the write of 0 needs a 22% longer pulse. GATE to Q and D to Q with Q rising are about 2% slower at 100 C, the setup of a rising D is 15% longer there, and the write of 1 is 15% shorter cold at the fastest GATE transition. The inverter shows the same split. Its rise, driven by the pfet, is slower cold (30.1 ps against 24.6 ps), and its fall is slower hot (20.0 ps against 16.9 ps). A hold of a falling D needs 65 ps more at 100 C. At tt the inverter's A to Y delay is 18.7 ps rising and 13.7 ps falling. The latch's internal energy of a write through GATE at tt is 14.9 fJ with Q rising and 19.1 fJ with Q falling.
 
@@ -769,9 +792,9 @@ Cases written for faults that a random draw of single changes let through the ea
 
 ``char/compare.tcl`` is tested on a library against itself, an entry on each side of the 1% limit and of the floor of every kind, an entry one bisection step away as printed, the largest change picked in either order, a library missing a table, and libraries in other units, garbled or of another shape, which fail (char-76 to char-81).
 
-``tests/study.test`` covers the index study: bilinear interpolation exact on a plane at and off a midpoint, a one-row table along its slews, a point outside the index and an index that does not increase, a miss just past 5% and one just within it on both sides of a table value, the 2 ps floor on both sides and on a negative delay, the largest miss of two tables found in either order with a tie keeping the first, a table holding a plane with no miss and one with a midpoint moved by 6% found by name, a midpoint that was not simulated, a Liberty written on another index, and a missing, a garbled and an incomplete Liberty and a bad command line, which fail. ``tests/profile.test`` sums a profile by corner and kind and fails on a missing, short, garbled, empty or foreign one.
+``tests/study.test`` covers the index study: bilinear interpolation exact on a plane at and off a midpoint, a one-row table along its slews, a point outside the index and an index that does not increase, a miss just past 5% and one just within it on both sides of a table value, the 2 ps floor on both sides and on a negative delay, the largest miss of two tables found in either order with a tie keeping the first, a table holding a plane with no miss and one with a midpoint moved by 6% found by name, a midpoint that was not simulated, a Liberty written on another index, and a missing, a garbled and an incomplete Liberty and a bad command line, which fail. Setup and hold tables and a row of pulse widths on planes in the two transitions have no miss, on the characteriser's indices and on a related index of three and a data index of four, and a setup midpoint moved by 6% is found in its table (study-14, study-18). A row of pulse widths is judged at the greater of writing 1 and writing 0, whichever it is, and a row whose lesser write is the greater by 30 ps misses by that much (study-15). A constraint midpoint that was not simulated, a pulse midpoint with one written value, and tables written on another index of either pin fail (study-16, study-17). Test study-13 runs the characteriser's setup search on the extracted latch at ``ss_n40C_1v60`` (Tables between grid points), so ``make extract`` comes first. ``tests/profile.test`` sums a profile by corner and kind and fails on a missing, short, garbled, empty or foreign one.
 
 Verilog
 -------
 
-``verilog/dulvar.v`` has each cell's functional body from ``cells/CELL/CELL.v`` with a ``specify`` block from the typical Liberty. Each delay, setup, hold and width is its table's middle entry (0.35 ns and 0.003 pF for delays, 0.5 ns for constraints). Setup and hold are given together in ``$setuphold``, which takes the latch's negative hold times. A three-state path takes six delays in Verilog's order (0 to 1, 1 to 0, 0 to z, z to 1, 1 to z, z to 0), the enable delays for the edges that leave z and the disable delays, from their one-row tables, for those that reach it.
+``verilog/dulvar.v`` has each cell's functional body from ``cells/CELL/CELL.v`` with a ``specify`` block from the typical Liberty. Each delay, setup, hold and width is its table's middle entry (0.35 ns and 0.003 pF for delays, 0.45 ns of the related pin and 0.35 ns of the constrained pin for setup and hold, 0.45 ns for widths). Setup and hold are given together in ``$setuphold``, which takes the latch's negative hold times. A three-state path takes six delays in Verilog's order (0 to 1, 1 to 0, 0 to z, z to 1, 1 to z, z to 0), the enable delays for the edges that leave z and the disable delays, from their one-row tables, for those that reach it.

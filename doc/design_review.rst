@@ -194,7 +194,7 @@ The design review of the plan records a fourth review, which ran the landed char
      - Between grid points the tables missed ngspice by more than 5%: the read driver's TE_B to Z enable rise by 9.2% at 325 ps and 1.25 fF at tt, the kit's inv_4 rise by 7.2% at 1 ns and 98 fF, and its nor2_1 fall by 8.3%, while every grid point passed. signoff's cells check samples grid points only.
      - Index points are added until every table agrees with ngspice between its points, shown by the index study at every interval (R27). ``signoff/dulvar_models.toml`` (kind models, the project's Liberty and extracted netlists) samples one interval of each table at every corner in CI.
      - ``signoff run signoff/dulvar_models.toml`` in ``make check``, whole. The index study's largest miss at every corner.
-     - Covered. The index has nine slews and eight loads, denser where the read driver's enable bends (``doc/characterisation.rst``). ``make check`` runs ``signoff run signoff/dulvar_models.toml`` whole, and it passes at every corner on the committed Liberty. The index study found no interval past 5% or 2 ps at any corner (index study of 2026-12-20 on the committed Liberty, 4080 midpoints, largest miss -4.8% of an allowed 5% at tt).
+     - Covered. The index has nine slews and eight loads, denser where the read driver's enable bends (``doc/characterisation.rst``). ``make check`` runs ``signoff run signoff/dulvar_models.toml`` whole, and it passes at every corner on the committed Liberty. The index study found no interval past 5% or 2 ps at any corner (index study of 2026-12-21 on the committed Liberty, 6792 midpoints, largest miss -4.8% of an allowed 5% at tt).
    * - R23
      - high
      - The energy window of a table point closed before the output settled at the largest load, so the "leakage" read from the window's last tenth was charging current (0.589 uA against 2.6 pA settled, kit nor2_1 at 0.16 pF), and the subtraction made the energy negative. The read driver stated a rise energy of -37 fJ at 0.16 pF at ss_n40C_1v60, against +7 fJ at 0.04 pF. signoff compares energy at 1 fF only.
@@ -224,10 +224,32 @@ The design review of the plan records a fourth review, which ran the landed char
      - signoff's models check draws one between-point interval for each arc and edge, while a 5 by 5 table has 16. R22's three misses lay in different intervals, so a claim that the check judges every interval was false, and an index grown until that one interval passes is tuned to it.
      - The plan and the documents say what the check samples. An index study simulates the midpoint of every interval of every delay and slew table at every corner whenever the index or the step rule changes.
      - ``char/index_study.tcl`` with its tests (``tests/study.test``) and the planted fault ``study_least_miss``. Its figures in ``doc/characterisation.rst``, naming the run.
-     - Covered. The study on the committed Liberty found no midpoint past 5% or 2 ps at any corner. Its largest misses are -4.8% (tt), -4.0% (``ss_100C_1v60``) and +1.59 ps of an allowed 2.01 ps (``ss_n40C_1v60``).
+     - Covered. The study on the committed Liberty, which also takes every setup, hold and pulse table, found no midpoint past 5% or 2 ps at any corner. Its largest misses are -4.8% (tt), -4.2% (``ss_100C_1v60``) and +2.47 ps of an allowed 2.60 ps (``ss_n40C_1v60``).
    * - R28
      - medium
      - 508 s for 3,435 runs on two workers is 0.148 s of wall time a run, not the 0.30 s first written, so a quarter of the time is 0.037 s a run, not 0.06 s. A 7 by 7 index with its midpoints would add about 4,560 runs at four corners, 4.6 min at 0.06 s, which put the total at 61.6 min.
      - The budget is restated at 0.037 s a run with the finer index counted, and the index study runs outside CI.
      - The repair's time ratio and run count, and CI timed on two cores.
      - Covered. A ``.ci/run`` of commit b0c9877 on two cores took 470 s, of which characterisation took 222.6 s. The count is restated in ``doc/characterisation.rst``: about 19,900 runs for the plan's eleven simulated cells and the kit calibration at four corners, 14.1 min on two cores at the measured 0.043 s a run, against the 15 min of the two characterisation lines. The figure a run is above 0.037 s because the finer index adds table runs, the dearest kind.
+
+Findings after landing
+----------------------
+
+A fault found in landed work, outside a review of the plan, is kept in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 27 18 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - high
+     - Setup, hold and pulse tables of three transitions missed ngspice between points by up to 17.8% (latch setup, D falling, 0.255 ns on both axes, ``ss_n40C_1v60``).
+     - Nine related and eight data transitions.
+     - The index study, study-13.
+     - Covered.

@@ -162,27 +162,31 @@ proc pulse_plane {related} {
 }
 
 # a latch whose setup and hold tables and pulse row follow the planes, on
-# the characteriser's constraint index or on `slews`
-proc constraint_library {{slews ""}} {
-    if {$slews eq ""} {
-        set slews $::dulvar::char::constraint_slews
+# the characteriser's indices or on others
+proc constraint_library {{related ""} {data ""}} {
+    if {$related eq ""} {
+        set related $::dulvar::char::related_slews
     }
-    set index [join [lmap slew $slews {format %.7f [expr {$slew * 1e9}]}] ", "]
-    set rows [lmap related $slews {
-        string cat \" [join [lmap data $slews {format %.7f [expr {[constraint_plane $related $data] * 1e9}]}] ", "] \"
+    if {$data eq ""} {
+        set data $::dulvar::char::data_slews
+    }
+    set related_index [join [lmap slew $related {format %.7f [expr {$slew * 1e9}]}] ", "]
+    set data_index [join [lmap slew $data {format %.7f [expr {$slew * 1e9}]}] ", "]
+    set rows [lmap first $related {
+        string cat \" [join [lmap second $data {format %.7f [expr {[constraint_plane $first $second] * 1e9}]}] ", "] \"
     }]
-    set row [join [lmap related $slews {format %.7f [expr {[pulse_plane $related] * 1e9}]}] ", "]
+    set row [join [lmap first $related {format %.7f [expr {[pulse_plane $first] * 1e9}]}] ", "]
     set lines [list "library (case) \{" "cell (\"dulvar_latch_1\") \{" "pin (\"D\") \{"]
     foreach type {setup_falling hold_falling} {
         lappend lines "timing () \{" "related_pin : \"GATE\";" "timing_type : $type;"
         foreach edge {rise fall} {
-            lappend lines "${edge}_constraint (\"constraint_template\") \{" "index_1 (\"$index\");" \
-                "index_2 (\"$index\");" "values ([join $rows ", "]);" "\}"
+            lappend lines "${edge}_constraint (\"constraint_template\") \{" "index_1 (\"$related_index\");" \
+                "index_2 (\"$data_index\");" "values ([join $rows ", "]);" "\}"
         }
         lappend lines "\}"
     }
     lappend lines "\}" "pin (\"GATE\") \{" "timing () \{" "related_pin : \"GATE\";" "timing_type : min_pulse_width;" \
-        "rise_constraint (\"pulse_template\") \{" "index_1 (\"$index\");" "values (\"$row\");" "\}" "\}" "\}" "\}" "\}"
+        "rise_constraint (\"pulse_template\") \{" "index_1 (\"$related_index\");" "values (\"$row\");" "\}" "\}" "\}" "\}" "\}"
     return [::dulvar::liberty::parse [join $lines \n] case]
 }
 
@@ -192,9 +196,10 @@ set latch [::dulvar::char::describe [file join $root cells dulvar_latch_1 dulvar
 
 proc constraint_midpoints {changes {low 0} {lesser 30e-12}} {
     set results [dict create]
-    set slews [::dulvar::study::midpoints $::dulvar::char::constraint_slews]
-    foreach related $slews row [::dulvar::char::_range [llength $slews]] {
-        foreach data $slews column [::dulvar::char::_range [llength $slews]] {
+    set related_slews [::dulvar::study::midpoints $::dulvar::char::related_slews]
+    set data_slews [::dulvar::study::midpoints $::dulvar::char::data_slews]
+    foreach related $related_slews row [::dulvar::char::_range [llength $related_slews]] {
+        foreach data $data_slews column [::dulvar::char::_range [llength $data_slews]] {
             foreach kind {setup hold} {
                 foreach edge {rise fall} {
                     dict set results [list dulvar_latch_1 $kind $edge $row $column] [constraint_plane $related $data]
@@ -215,7 +220,8 @@ proc constraint_midpoints {changes {low 0} {lesser 30e-12}} {
 }
 
 proc judged_constraints {library results} {
-    ::dulvar::study::judge_constraints $library [list $::latch] $results $::dulvar::char::constraint_slews
+    ::dulvar::study::judge_constraints $library [list $::latch] $results $::dulvar::char::related_slews \
+        $::dulvar::char::data_slews
 }
 
 # the tables past their allowance, each with its largest miss in percent
@@ -253,11 +259,29 @@ test study-16 "a constraint midpoint that was not simulated, and a pulse midpoin
         [catch {judged_constraints $library [constraint_midpoints {{dulvar_latch_1 pulse 0 0} ""}]} message] $message
 } -result {1 {no simulated value at midpoint 0,0} 1 {dulvar_latch_1 GATE min_pulse_width rise_constraint: midpoint 0 has one written value of two}}
 
-test study-17 "constraint tables written on another index fail" -body {
-    set slews $::dulvar::char::constraint_slews
-    set other [lreplace $slews 1 1 [expr {[lindex $slews 1] * 1.5}]]
-    list [catch {judged_constraints [constraint_library $other] [constraint_midpoints {}]} message] $message
-} -match glob -result {1 {dulvar_latch_1 GATE-D setup_falling rise_constraint, related slews: the Liberty's index differs from the characteriser's (*)}}
+test study-17 "constraint tables written on another index of either pin fail" -body {
+    set related $::dulvar::char::related_slews
+    set data $::dulvar::char::data_slews
+    list [catch {judged_constraints [constraint_library [lreplace $related 1 1 [expr {[lindex $related 1] * 1.5}]]] \
+                     [constraint_midpoints {}]} message] $message \
+        [catch {judged_constraints [constraint_library $related [lrange $data 1 end]] [constraint_midpoints {}]} message] $message
+} -match glob -result {1 {dulvar_latch_1 GATE-D setup_falling rise_constraint, related slews: the Liberty's index differs from the characteriser's (*)} 1 {dulvar_latch_1 GATE-D setup_falling rise_constraint, data slews: the Liberty has * points where the characteriser has *}}
+
+test study-18 "on a related index of three points and a data index of four, tables that hold their planes have no miss" -body {
+    set saved [list $::dulvar::char::related_slews $::dulvar::char::data_slews]
+    set ::dulvar::char::related_slews {0.01e-9 0.3e-9 1.5e-9}
+    set ::dulvar::char::data_slews {0.01e-9 0.2e-9 0.7e-9 1.5e-9}
+    set failed [catch {
+        set judged [judged_constraints [constraint_library] [constraint_midpoints {}]]
+        set counts [lmap table [lsort [dict keys $judged]] {llength [dict get $judged $table]}]
+        set found [list $counts [past $judged]]
+    } message]
+    lassign $saved ::dulvar::char::related_slews ::dulvar::char::data_slews
+    if {$failed} {
+        error $message
+    }
+    set found
+} -result {{2 6 6 6 6} {}}
 
 # One setup or hold point of a cell's extracted netlist, searched by the
 # characteriser over its full bracket at one pair of transitions (s)
@@ -276,13 +300,14 @@ proc searched_constraint {corner_name cell kind edge related_slew data_slew} {
                  [list $simulated]] deck idle
     set id [::dulvar::char::spice::start [makeDirectory search_$corner_name] $deck]
     ::dulvar::char::spice::assume $id $idle
-    set saved $::dulvar::char::constraint_slews
-    set ::dulvar::char::constraint_slews [list $related_slew $data_slew]
+    set saved [list $::dulvar::char::related_slews $::dulvar::char::data_slews]
+    set ::dulvar::char::related_slews [list $related_slew]
+    set ::dulvar::char::data_slews [list $data_slew]
     set failed [catch {
         set sim [list ::dulvar::char::_simulate $id $idle [::dulvar::char::step_options [list constraint $kind $edge]]]
-        lassign [::dulvar::char::constraint_point $sim $corner 1 [dict get $simulated description] $kind $edge 0 1] value
+        lassign [::dulvar::char::constraint_point $sim $corner 1 [dict get $simulated description] $kind $edge 0 0] value
     } message]
-    set ::dulvar::char::constraint_slews $saved
+    lassign $saved ::dulvar::char::related_slews ::dulvar::char::data_slews
     ::dulvar::char::spice::stop $id
     if {$failed} {
         error $message

@@ -65,9 +65,9 @@ module dulvar_latch_1 (
             Q = D;
 
     specify
-        $setuphold(negedge GATE, posedge D, 0.365, -0.221);
-        $setuphold(negedge GATE, negedge D, 0.398, -0.268);
-        $width(posedge GATE, 0.236);
+        $setuphold(negedge GATE, posedge D, 0.345, -0.202);
+        $setuphold(negedge GATE, negedge D, 0.386, -0.227);
+        $width(posedge GATE, 0.229);
         (D => Q) = (0.219, 0.355);
         (posedge GATE => (Q +: D)) = (0.207, 0.296);
     endspecify
@@ -100,8 +100,8 @@ module dulvar_icg_1 (
     assign GCLK = CLK & enable;
 
     specify
-        $setuphold(posedge CLK, posedge GATE, 0.213, -0.119);
-        $setuphold(posedge CLK, negedge GATE, 0.475, -0.457);
+        $setuphold(posedge CLK, posedge GATE, 0.192, -0.103);
+        $setuphold(posedge CLK, negedge GATE, 0.427, -0.411);
         (CLK => GCLK) = (0.172, 0.251);
     endspecify
 endmodule
