@@ -13,8 +13,8 @@ namespace eval ::dulvar::char {
     # pin's. The axes bend in different places, so each has its own index:
     # the related one is dense where the clock gate's setup and hold cross
     # zero and the 2 ps floor is the whole allowance, the data one where
-    # the latch's setup for a falling D turns from the slow-GATE push-out
-    # to the slow-D one (char/index_study.tcl).
+    # the latch's setup for a falling D, long with a slow GATE and a fast
+    # D, falls steeply as D slows and then levels off (char/index_study.tcl).
     variable related_slews {0.01e-9 0.06e-9 0.15e-9 0.25e-9 0.45e-9 0.55e-9 0.8e-9 1.1e-9 1.5e-9}
     variable data_slews {0.01e-9 0.025e-9 0.15e-9 0.35e-9 0.45e-9 0.65e-9 0.8e-9 1.5e-9}
 

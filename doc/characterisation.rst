@@ -484,7 +484,9 @@ Runs a corner by cell, from the characteriser run of 2026-12-21 that wrote the c
      - latch
      - 3156 to 3228
 
-The searches differ between corners by the doublings of their narrow brackets. A setup or hold table of nine by eight transitions has 72 points, at 10.0 runs a setup point and 9.5 a hold point in this run, so the setup and hold tables take 17,454 of the 19,671 runs, against 2,518 on the three-point tables before. The plan's eleven simulated cells add two two-input gates at about 150 runs, the flop and the datapath latch at about 3,200 like the latch, and the mux latch, whose second constrained input doubles its tables, at about 6,000. That is about 19,000 runs a corner and 77,000 at four corners, with about 2,600 more for the kit calibration. At the 0.03 s of wall time that a search run takes on two workers, that is about 40 min against the 15 min of the plan's two characterisation lines, so the landings that add those cells or the fast corner must make the searches cheaper or split the stage.
+The searches differ between corners by the doublings of their narrow brackets. A setup or hold table of nine by eight transitions has 72 points, at 10.0 runs a setup point and 9.5 a hold point in this run, so the setup and hold tables take 17,454 of the 19,671 runs, against 2,518 on the three-point tables before. The plan's eleven simulated cells add two two-input gates at about 150 runs, the flop and the datapath latch at about 3,200 like the latch, and the mux latch, whose second constrained input doubles its tables, at about 6,000. That is about 19,000 runs a corner and 77,000 at four corners, with about 2,600 more for the kit calibration.
+
+In a ``.ci/run`` of commit 1209622 on a clean clone with an empty HOME on two cores (``taskset -c 0,1``), ``make lib`` took 534.6 s for the 19,671 runs (0.027 s of wall time a run), against 14 min for this stage in the plan's budget, ``make check`` 833 s and the whole run 13 min 53 s. At that rate the 80,000 runs of the plan's library take about 36 min against the 15 min of the plan's two characterisation lines, so the landings that add those cells or the fast corner must make the searches cheaper or split the stage.
 
 Results
 -------
