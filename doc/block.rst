@@ -62,7 +62,7 @@ Cell sampler
      - none
      - none
 
-The two read drivers on the bus are never enabled together: SEL enables ``sample_tbufn_d`` while it is 0 and ``sample_tbufn_q`` while it is 1. The tie holds the clock gate open and ``sample_tbufn_on`` enabled, so both tie outputs feed real inputs. The sampler holds one of each fill cell because the fill step places only the widths that its gaps need, and the master check must see every row cell whatever gaps a placement leaves.
+SEL enables ``sample_tbufn_d`` while it is 0 and ``sample_tbufn_q`` while it is 1. ``sample_tbufn_q`` takes TE_B through ``sample_inv_sel``, so after each fall of SEL both drive the bus for about that inverter's delay. The tie holds the clock gate open and ``sample_tbufn_on`` enabled, so both tie outputs feed real inputs. The sampler holds one of each fill cell because the fill step places only the widths that its gaps need, and the master check must see every row cell whatever gaps a placement leaves.
 
 Every instance carries ``(* keep *)`` and is set ``dont_touch`` before placement. A cell added to the library joins the sampler in the same change, with a real load on its output and no floating input.
 

@@ -88,6 +88,8 @@ Methods
    * - setup and hold of a clock gate
      - bisection on the time between the enable's 50% point and the rising clock's 50% point. The rising clock must pulse the output where the enable's value at the edge is 1 (the new value in setup, the old one in hold), and leave it low where it is 0. A pulse passes when the output is within 10% of swing of VDD 2 ns after both ramps end, with the clock still high, and its clock-to-output delay is at most 10% above the delay with ample margin. An output that must stay low passes while it stays below 10% of swing from the clock edge to that check.
 
+Every setup, hold and pulse search loads the output with the least load of the index (0.0005 pF).
+
 A three-state output's hold is a conductance from the output toward a level, each a waveform of the run, in series with a 0 V source that carries its current. Where a run does not ask for it the conductance is 0 S, so that the hold is no part of the circuit.
 
 A bisection first checks its bracket, which must pass at one end and fail at the other. A bracket that passes or fails at both ends, or is reversed, stops the run with an error. The full brackets are 4 ns wide (setup from -1.5 to 2.5 ns, hold from -2 to 2 ns, pulse from 0 to 4 ns), and 12 halvings reach 1 ps. The passing end is reported.
