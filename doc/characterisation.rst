@@ -156,7 +156,7 @@ signoff's models check (``signoff/dulvar_models.toml``, kind models, on the comm
         --corner tt_025C_1v80 --corner ss_100C_1v60 --corner ss_n40C_1v60 --out build/study/midpoints.csv \
         dulvar_inv_1 dulvar_inv_2 dulvar_buf_4 dulvar_latch_1 dulvar_tbufn_1 dulvar_icg_1
 
-The index study of 2026-12-21 on the committed Liberty (15,048 runs at three corners, 133 s on eight workers) simulated 6792 midpoints of 129 tables and found none past 5% or 2 ps at any corner. Of these, 1368 midpoints lie in the 27 setup, hold and pulse tables (nine a corner). The tie cell has no table. The disable tables' largest misses are +0.52 ps of 2 ps (Z leaving 1 at 0.105 ns, ``ss_n40C_1v60``) and -1.70 ps of 2.94 ps (Z leaving 0 at 0.25 ns, tt). The largest miss of each corner, of all tables and of the setup, hold and pulse tables:
+The index study of 2026-12-21 on the committed Liberty (15,048 runs at three corners, 133 s on eight workers) simulated 6792 midpoints of 129 tables and found none past 5% or 2 ps at any corner. Of these, 1368 midpoints lie in the 27 setup, hold and pulse tables (nine a corner). The tie cell has no table. The disable tables' largest misses are +0.52 ps of 2 ps (Z leaving 1 at 0.105 ns, ``ss_n40C_1v60``) and -1.70 ps of 2.94 ps (Z leaving 0 at 0.25 ns, tt). The largest miss of each corner among the delay, transition and disable tables and among the setup, hold and pulse tables:
 
 .. list-table::
    :header-rows: 1
