@@ -22,7 +22,7 @@ The latch is the buffered-output static latch with tristate feedback (CMOS VLSI 
 
     make          # builds every cell's .mag, GDS and LEF under build/, the Liberty files, the Verilog and the routed block
     make extract  # extracts every cell with signoff extract into build/extracted/
-    make lib      # characterises the extracted cells with ngspice at every corner into build/lib/ (doc/characterisation.rst)
+    make lib      # characterises the extracted cells with ngspice at the corners that the Makefile names into build/lib/ (doc/characterisation.rst)
     make verilog  # writes build/verilog/dulvar.v with specify blocks from the typical Liberty
     make views    # copies the freshly built LEF, Liberty and Verilog to lef/, lib/ and verilog/ for a commit
     make block    # places and routes the cell sampler in build/block/ (doc/block.rst)
