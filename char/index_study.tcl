@@ -158,15 +158,16 @@ proc ::dulvar::study::_show {record} {
     return $text
 }
 
-# simulated values of one quantity of an arc, row -> column -> value
-proc ::dulvar::study::_simulated {results arc quantity one_row} {
+# simulated values keyed by `prefix` and then their row and column, row ->
+# column -> value; a one-row table's values, keyed by row alone, take
+# column 0
+proc ::dulvar::study::_simulated {results prefix} {
     set simulated [dict create]
+    set count [llength $prefix]
     dict for {key value} $results {
-        if {[lrange $key 0 2] ne [list arc $arc $quantity]} continue
-        if {$one_row} {
-            dict set simulated [lindex $key 3] 0 $value
-        } else {
-            dict set simulated [lindex $key 3] [lindex $key 4] $value
+        if {[lrange $key 0 $count-1] eq $prefix} {
+            set column [expr {[llength $key] > $count + 1 ? [lindex $key $count+1] : 0}]
+            dict set simulated [lindex $key $count] $column $value
         }
     }
     return $simulated
@@ -193,7 +194,7 @@ proc ::dulvar::study::judge {library descriptions results slews loads} {
                     set drive [dict get $description drive]
                     same_index [lindex $grid 1] [lmap load $loads {expr {$load * $drive}}] "$name, loads"
                 }
-                dict set judged $name [table_records $grid [_simulated $own $number $quantity $one_row]]
+                dict set judged $name [table_records $grid [_simulated $own [list arc $number $quantity]]]
             }
             incr number
         }
@@ -221,13 +222,7 @@ proc ::dulvar::study::judge_constraints {library descriptions results related da
                     set grid [grid_table $library $cell $pin $related_pin $type ${edge}_constraint 1e-9]
                     same_index [lindex $grid 0] $related "$name, related slews"
                     same_index [lindex $grid 1] $data "$name, data slews"
-                    set simulated [dict create]
-                    dict for {key value} $own {
-                        if {[lrange $key 0 1] eq [list $kind $edge]} {
-                            dict set simulated [lindex $key 2] [lindex $key 3] $value
-                        }
-                    }
-                    dict set judged $name [table_records $grid $simulated data]
+                    dict set judged $name [table_records $grid [_simulated $own [list $kind $edge]] data]
                 }
             }
         }
@@ -237,12 +232,8 @@ proc ::dulvar::study::judge_constraints {library descriptions results related da
             set grid [grid_table $library $cell $pin $pin min_pulse_width rise_constraint]
             same_index [lindex $grid 0] $related "$name, slews"
             set simulated [dict create]
-            for {set row 0} {[dict exists $own [list pulse 1 $row]] || [dict exists $own [list pulse 0 $row]]} {incr row} {
-                if {![dict exists $own [list pulse 1 $row]] || ![dict exists $own [list pulse 0 $row]]} {
-                    error "$name: midpoint $row has one written value of two"
-                }
-                dict set simulated $row 0 [::dulvar::char::greatest \
-                    [list [dict get $own [list pulse 1 $row]] [dict get $own [list pulse 0 $row]]]]
+            for {set row 0} {$row < [llength $related] - 1} {incr row} {
+                dict set simulated $row 0 [::dulvar::char::liberty::pulse_width $own $row]
             }
             dict set judged $name [table_records $grid $simulated]
         }

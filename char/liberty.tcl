@@ -40,6 +40,11 @@ proc ::dulvar::char::liberty::_value {results key} {
     return [dict get $results $key]
 }
 
+# the pulse width of one related slew: the longer of writing 1 and 0
+proc ::dulvar::char::liberty::pulse_width {results related} {
+    return [greatest [list [_value $results [list pulse 1 $related]] [_value $results [list pulse 0 $related]]]]
+}
+
 proc ::dulvar::char::liberty::header {corner} {
     variable ::dulvar::char::slews
     variable ::dulvar::char::related_slews
@@ -240,8 +245,7 @@ proc ::dulvar::char::liberty::cell {description area results} {
                 if {[dict get $pulse pin] ne $pin} continue
                 set values {}
                 for {set related 0} {$related < [llength $related_slews]} {incr related} {
-                    lappend values [greatest [list [_value $results [list pulse 1 $related]] \
-                                                   [_value $results [list pulse 0 $related]]]]
+                    lappend values [pulse_width $results $related]
                 }
                 lappend lines "            timing () \{" \
                     "                related_pin : \"$pin\";" \

@@ -257,7 +257,7 @@ test study-16 "a constraint midpoint that was not simulated, and a pulse midpoin
     set library [constraint_library]
     list [catch {judged_constraints $library [constraint_midpoints {{dulvar_latch_1 hold rise 0 0} ""}]} message] $message \
         [catch {judged_constraints $library [constraint_midpoints {{dulvar_latch_1 pulse 0 0} ""}]} message] $message
-} -result {1 {no simulated value at midpoint 0,0} 1 {dulvar_latch_1 GATE min_pulse_width rise_constraint: midpoint 0 has one written value of two}}
+} -result {1 {no simulated value at midpoint 0,0} 1 {no result for pulse 0 0}}
 
 test study-17 "constraint tables written on another index of either pin fail" -body {
     set related $::dulvar::char::related_slews
